@@ -1,0 +1,53 @@
+# Isacarry
+
+Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL driver. It sources 0 to 0.999 mA into the driver's NMOS mirror input from a 3.0 to 3.6 V supply, at -40 to 95 C, and is built from IHP SG13G2 sg13_hv devices. The six MSBs are decoded to 63 equal unary cells of 16 LSB and the four LSBs drive binary cells of 1, 2, 4 and 8 unit cells. Each segment boundary (code 16k-1 to 16k) then sets one unary cell against the binary cells alone, so no code step pits the MSB against all lower bits and the unit area is sized for that one step. The register and the thermometer decoder are SystemVerilog and run inside the whole-circuit transient through ngspice's d_cosim with Verilator.
+
+```
+ code[9:0], clk, rst_n (1.2 V)
+        |
+   isa_logic            input register, 6-to-63 thermometer decoder, output register
+        |  therm[62:0], bin[3:0] through kit buffers at vddd
+   isa_driver x67       level-shifting latch, 0 to vdd gate drive, falling edge first
+        |  sw, swb
+   isa_switch x67       PMOS pair, out side to iout, dump side to vss
+        |  cascode drains
+   isa_unary_array      63 cells of 16 units       isa_binary  1, 2, 4, 8 units
+        |  vbp, vbc (decoupled to vdd)
+   isa_bias             <- iref, 15.625 uA sunk by the bench reference
+        iout --> diode-connected sg13_hv_nmos and 1 pF (the next stage)
+```
+
+## Results
+
+<!-- results begin -->
+No sign-off run has been recorded yet.
+<!-- results end -->
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every row of the specification on the project's own benches at the typical, slow and fast corners. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures, each of which stands with its reason in signoff/pending, and that list is printed at the end of every test run. The configuration is signoff/isacarry.toml, which includes the specification's limits in signoff/isacarry.limits.toml unchanged.
+
+The other tools are ngspice 45 with XSPICE d_cosim, Verilator, the IHP SG13G2 kit under PDK_ROOT, GNU make, Python 3 with NumPy and pytest.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make typ` | Steps the whole DAC with its logic at the typical corner through the codes on both sides of every segment boundary and prints DNL and INL there |
+| `make carry` | Runs the 511-to-512 transient and back at the slow corner |
+| `make test` | Builds the logic library, runs the unit tests and the whole sign-off, then prints signoff/pending |
+
+`make test` is the test command, and CI runs it through .ci/run.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One analog block a file, and cells/isa_dac.sp, the top level that only wires them |
+| rtl/ | The register and decoder, and their d_cosim wrapper |
+| benches/ | The ngspice decks and their post scripts |
+| isacarry/ | The measurement code (INL, DNL, settling, glitch area, slot settling) |
+| signoff/ | The sign-off configuration, the specification's limits and the list of open items |
+| tests/ | Unit tests of the measurement code, with their inputs in tests/cases/ |
+| doc/ | The design review table, the bench table and the design failures |
+| runs/ | Results of the long make targets, each naming the command and commit that made it |
