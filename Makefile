@@ -8,6 +8,32 @@ PYTHON ?= python3
 
 all: logic
 
+# Logic for the whole-circuit decks, Verilated for d_cosim
+LOGIC_DIR := build/logic
+LOGIC_SOURCES := rtl/isa_logic_cosim.sv rtl/isa_logic.sv
+LOGIC_LIBRARY := $(LOGIC_DIR)/isa_logic_cosim.so
+
+logic: $(LOGIC_LIBRARY)
+
+# vlnggen names its library after the first .v source and finds none among .sv files, so the
+# library comes out as a hidden .so and is renamed here.
+$(LOGIC_LIBRARY): $(LOGIC_SOURCES)
+	rm -rf $(LOGIC_DIR)
+	mkdir -p $(LOGIC_DIR)
+	cd $(LOGIC_DIR) && ngspice vlnggen $(abspath $(LOGIC_SOURCES)) > vlnggen.log 2>&1
+	mv $(LOGIC_DIR)/.so $@
+
+# Whole DAC with logic at typical, both sides of every segment boundary. The record in
+# runs/typ.txt names the command and the commit that made it.
+typ: logic
+	@mkdir -p build runs
+	$(SIGNOFF) sim $(CONFIG) typ --corner typ > build/typ.log 2>&1; status=$$?; \
+	{ echo "# make typ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells rtl benches isacarry || echo ', with uncommitted changes')"; \
+	  echo "# $(SIGNOFF) sim $(CONFIG) typ --corner typ"; \
+	  cat build/typ.log; \
+	  grep -v "^Note\|^Doing\|^$$" build/signoff/isacarry.sim.typ/spec/typ/typ/post.log 2>/dev/null; } > runs/typ.txt; \
+	cat runs/typ.txt; exit $$status
+
 # Whole DAC with logic, 511 to 512 and back, slow corner
 carry: logic
 	$(SIGNOFF) sim $(CONFIG) carry --corner slow

@@ -27,6 +27,9 @@ LONG_SLOT = 200e-9
 FUNC_SHORT_CODES = (1023, 1022, 1008, 1007, 513, 512, 511, 256, 255, 32, 31, 17, 16, 15)
 FUNC_LONG_CODES = (3, 2, 1)
 
+# typ: full scale, then both sides of every segment boundary from the top down
+TYP_CODES = (1023,) + tuple(code for k in range(63, 0, -1) for code in (16 * k, 16 * k - 1))
+
 # carry: 511 out of reset, up to 512, back to 511
 CARRY_RESET_TIME = 1e-6
 CARRY_LOW = 511
@@ -74,6 +77,14 @@ def func_slots(reset_time=RESET_TIME):
         slots.append(Slot(code, t_edge, length))
         t_edge = round(t_edge + length, 15)
     return slots
+
+
+def typ_slots(reset_time=RESET_TIME):
+    """The make typ slots, 40 ns each, the first code applied as rst_n is released."""
+    _check_apply_time(reset_time)
+    first_edge = reset_time + LATENCY
+    return [Slot(code, round(first_edge + index * SHORT_SLOT, 15), SHORT_SLOT)
+            for index, code in enumerate(TYP_CODES)]
 
 
 def func_zero_window(reset_time=RESET_TIME):
