@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/isacarry.toml
 PYTHON ?= python3
 
-.PHONY: all logic typ carry test clean
+.PHONY: all logic typ carry agreement test clean
 
 all: logic
 
@@ -33,6 +33,16 @@ typ: logic
 	  cat build/typ.log; \
 	  grep -v "^Note\|^Doing\|^$$" build/signoff/isacarry.sim.typ/spec/typ/typ/post.log 2>/dev/null; } > runs/typ.txt; \
 	cat runs/typ.txt; exit $$status
+
+# Func bench currents against static operating points at the same codes, typical corner
+agreement: logic
+	@mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) func --corner typ
+	$(SIGNOFF) sim $(CONFIG) static --corner typ
+	{ echo "# make agreement at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells rtl benches isacarry || echo ', with uncommitted changes')"; \
+	  $(PYTHON) benches/compare_static.py build/signoff/isacarry.sim.func/spec/func/typ \
+	    build/signoff/isacarry.sim.static/spec/static/typ --temperature 27; } > runs/agreement.txt
+	cat runs/agreement.txt
 
 # Whole DAC with logic, 511 to 512 and back, slow corner
 carry: logic

@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while the first cut was designed and simulated, with its cause and the fix that went in.
+
+## Unit source overdrive too high at the slow corner
+
+The planned unit of W 1.2 um and L 5.4 um sat at Vov 0.467 V at ss and -40 C, above the 0.40 V that the mismatch budget assumes. Its aspect ratio was too small for 0.977 uA there. The unit is now W 1.4 um and L 4.65 um, the same 6.5 um^2, which gives 0.399 V at the slow corner.
+
+## Switch drop at a low output voltage
+
+With the switch bulk at vdd, the body effect raises |Vtp| to about 1.28 V at a 1.0 V output, so a switch with its gate at 0 V conducts only once c is about 1.45 V. The planned drop of 0.05 V holds only near the 1.8 V compliance point, where the switch was sized (0.035 to 0.038 V over the corners). At 1.0 V out, c sits 0.42 to 0.48 V above iout. The cascode keeps its saturation there, so the bulk stays at vdd as planned, and the cascode headroom is taken with c near 1.45 V.
+
+## Static sweeps slowed by latch flips
+
+The dnl bench first stepped the code with a .dc sweep on the default solver. Every step that flips a driver latch stopped Newton and fell back to gmin stepping, at 2.5 CPU minutes a run. KLU halved that. At -40 C the operating points at nonzero codes then failed both gmin and source stepping, which a 1 TOhm shunt on every node (`rshunt`, about 1 pA on iout) cured. The bench still takes about 100 s of CPU a run, which is listed as open.
+
+## Code arithmetic in bench sources
+
+`floor` on exact integers in the B-sources that turn the sweep step into a code mapped one step to 1007 instead of 1008. The same slip gave one false error at code 1023 in the code walk, whose codes come from `.csparam` values. Half-code offsets before `floor` fixed the first, rounding fixed the second, and both decks now check every code they decode.
+
+## Whole-circuit runs dominated by matrix factoring
+
+The func, carry, power and walk decks took 7 to 13.5 CPU minutes a run, three quarters of it factoring the matrix in the default sparse solver. `.option klu` in these decks cut the time 8 to 9 times with identical figures. KLU stays out of the global options because it breaks .noise.
+
+## Verilated library name
+
+vlnggen lost `--top-module`, because ngspice takes it as an option of its own, and named the library `.so` when the sources end in `.sv`. The option is dropped, since the top module is unambiguous, and the Makefile renames the library.
+
+## Threshold replica in the carry bench
+
+The carry bench's |Vtp| replica failed to measure, because its nodes were not saved in the operating point. They are now saved.
