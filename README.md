@@ -20,7 +20,33 @@ Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL 
 ## Results
 
 <!-- results begin -->
-No sign-off run has been recorded yet.
+Figures from `signoff run signoff/isacarry.toml` at commit 9a4ca70 (SIGNOFF OPEN, 8 min 17 s on 8 cores), as recorded in runs/signoff/values.csv.
+
+| Row | Limit | Worst | Unit | Runs | Status |
+|---|---|---|---|---|---|
+| boundary_dnl | at most 0.5 | 0.1685 | LSB | 30 | met on the schematic |
+| model_inl | at least 0.95 |  |  | 0 | not measured, pending |
+| model_monotonic | at least 1 |  |  | 0 | not measured, pending |
+| zero_code | at most 0.1 | 0.004462 | LSB | 3 | met on the schematic |
+| gain_tc | at most 30 | 0.1635 | ppm/C | 3 | met on the schematic |
+| compliance | at most 0.5 | 0.004751 | LSB | 1 | met on the schematic |
+| settling | at most 20 | 4.886 | ns | 1 | met on the schematic |
+| power | at most 8 | 4.78 | mW | 1 | met on the schematic |
+| function_typ | at most 0.5 | 0.01561 | LSB | 1 | met on the schematic |
+| function | at most 0.5 | 0.01561 | LSB | 3 | met on the schematic |
+| model_agreement | at most 0.1 |  | LSB | 0 | not measured, pending |
+| logic_bench | at most 0 |  |  | 0 | not measured, pending |
+| logic_reset | at most 0 |  |  | 0 | not measured, pending |
+| clock_period | at most 20 |  | ns | 0 | not measured, pending |
+| timing_derate | at least 5 |  | % | 0 | not measured, pending |
+| setup_slack | at least 0 |  | ns | 0 | not measured, pending |
+| hold_slack | at least 0 |  | ns | 0 | not measured, pending |
+| route_violations | at most 0 |  |  | 0 | not measured, pending |
+| model_inl_stretch | at least 0.95 |  |  | 0 | not measured, pending |
+| gain_tc_stretch | at most 15 | 0.1635 | ppm/C | 3 | met on the schematic (stretch) |
+| code_walk | at most 0 | 0 |  | 1 | met on the schematic |
+| switch_overlap | at most 0.3 | 0 | ns | 1 | met on the schematic |
+| cascode_excursion | at most 0.3 | 0.1125 | V | 1 | met on the schematic |
 <!-- results end -->
 
 ## Sign-off
