@@ -1,15 +1,22 @@
 """The post scripts end to end, on case tables in a run folder of their own."""
 
+import importlib.util
 import math
 
 import numpy as np
 import pytest
 
 from conftest import CASES
+from isacarry import schedule
 from isacarry.data import read_table
 from isacarry.linearity import NOMINAL_LSB
 
 TYPICAL = {"SIGNOFF_TEMP": "27"}
+
+# Case generator, for the levels that it put into func_clean.txt
+_specification = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+make_cases = importlib.util.module_from_spec(_specification)
+_specification.loader.exec_module(make_cases)
 SLOW = {"SIGNOFF_TEMP": "-40"}
 
 
@@ -201,3 +208,43 @@ def test_run_folder_must_be_set(run_post, script):
     result = run_post(script, folder=False, environment=TYPICAL)
     assert_failed_without_figures(result)
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# func against static operating points
+
+def write_static(folder, offsets=None, drop=None):
+    codes = [0] + [slot.code for slot in schedule.func_slots()]
+    rows = [(code, make_cases.level(code) + (offsets or {}).get(code, 0.0) * NOMINAL_LSB)
+            for code in codes if code != drop]
+    lines = [" code iout"] + [f" {code:.10e} {current:.10e}" for code, current in rows]
+    (folder / "static.txt").write_text("\n".join(lines) + "\n")
+
+
+def compare(run_post, tmp_path):
+    folder = str(tmp_path)
+    return run_post("compare_static.py", "func_clean.txt", "func.txt",
+                    arguments=(folder, folder, "--temperature", "27"), folder=False)
+
+
+def test_static_agreement(run_post, tmp_path):
+    write_static(tmp_path)
+    result = compare(run_post, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["agreement_lsb"] < 0.01
+
+
+@pytest.mark.parametrize("offsets", [
+    pytest.param({512: 0.08, 256: -0.04}, id="larger_first"),
+    pytest.param({512: 0.04, 256: -0.08}, id="larger_second"),
+])
+def test_static_disagreement(run_post, tmp_path, offsets):
+    write_static(tmp_path, offsets)
+    result = compare(run_post, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["agreement_lsb"] == pytest.approx(0.08, abs=0.005)
+    assert "outside 0.05 LSB" in result.stdout
+
+
+def test_static_missing_code(run_post, tmp_path):
+    write_static(tmp_path, drop=513)
+    assert_failed_without_figures(compare(run_post, tmp_path))

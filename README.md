@@ -61,9 +61,14 @@ The other tools are ngspice 45 with XSPICE d_cosim, Verilator, the IHP SG13G2 ki
 |---|---|
 | `make typ` | Steps the whole DAC with its logic at the typical corner through the codes on both sides of every segment boundary and prints DNL and INL there |
 | `make carry` | Runs the 511-to-512 transient and back at the slow corner |
+| `make agreement` | Compares the func bench's currents with static operating points at the same codes, typical corner |
 | `make test` | Builds the logic library, runs the unit tests and the whole sign-off, then prints signoff/pending |
 
-`make test` is the test command, and CI runs it through .ci/run.
+`make test` is the test command, and CI runs it through .ci/run. make typ and make agreement write their records to runs/, each naming the command and commit that made it.
+
+## Documents
+
+doc/design_review.rst holds the design review table, with the test or run that answers each finding and what it gave. doc/benches.md lists the benches with their measured CPU times, and doc/failures.md the design failures met so far, with their causes and fixes.
 
 ## Layout of the repository
 
