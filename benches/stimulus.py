@@ -191,22 +191,24 @@ def func_include(reset_time):
                     f"func, reset released at {seconds(reset_time)}")
 
 
+def rechained(slots, reset_time, name):
+    """The schedule's slots, checked to chain from the reset time as the stimulus applies them."""
+    steps = [(slot.code, slot.length) for slot in slots]
+    chained = chain_slots(steps, reset_time)
+    if [slot.t_edge for slot in chained] != [slot.t_edge for slot in slots]:
+        raise SystemExit(f"{name} slots do not chain from the reset time")
+    return chained
+
+
 def typ_include():
     slots = schedule.typ_slots()
-    steps = [(slot.code, slot.length) for slot in slots]
-    chained = chain_slots(steps, schedule.RESET_TIME)
-    if [slot.t_edge for slot in chained] != [slot.t_edge for slot in slots]:
-        raise SystemExit("typ slots do not chain from the reset time")
+    chained = rechained(slots, schedule.RESET_TIME, "typ")
     return stimulus(chained, schedule.RESET_TIME, slots[-1].t_end + schedule.READ_WINDOW, {},
                     "typ, full scale and both sides of every segment boundary")
 
 
 def carry_include():
-    slots = schedule.carry_slots()
-    steps = [(slot.code, slot.length) for slot in slots]
-    chained = chain_slots(steps, schedule.CARRY_RESET_TIME)
-    if [slot.t_edge for slot in chained] != [slot.t_edge for slot in slots]:
-        raise SystemExit("carry slots do not chain from the reset time")
+    chained = rechained(schedule.carry_slots(), schedule.CARRY_RESET_TIME, "carry")
     parameters = {"carry_up_edge": schedule.CARRY_UP_EDGE}
     return stimulus(chained, schedule.CARRY_RESET_TIME, schedule.CARRY_STOP, parameters,
                     "carry, 511 to 512 and back")

@@ -19,7 +19,7 @@ The times were measured with `/usr/bin/time signoff sim signoff/isacarry.toml BE
 
 The dnl bench is more than 1.25 times its budget. Every code step flips driver latches, and each flip costs the solver about 200 iterations, so the sweep stays near 100 s on an idle core. Its 30 runs take about 50 of the whole run's 59 CPU minutes. It stays open in signoff/pending until a faster static method is found.
 
-The whole `signoff run signoff/isacarry.toml` at commit 9a4ca70 took 8 min 17 s of wall time and 59 CPU minutes on 8 cores.
+The whole `signoff run signoff/isacarry.toml` at commit 9a4ca70 took 8 min 17 s of wall time and 59 CPU minutes on 8 cores. The whole CI run, `bash .ci/run` in a clean clone at commit fa950e4 with its installs, took 9 min 4 s of wall time and 66 CPU minutes on 8 cores, which is about 33 minutes on a 2-core machine.
 
 ## Records outside CI
 
