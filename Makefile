@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/isacarry.toml
 PYTHON ?= python3
 
-.PHONY: all logic typ carry agreement test clean
+.PHONY: all logic typ carry agreement times test clean
 
 all: logic
 
@@ -43,6 +43,11 @@ agreement: logic
 	  $(PYTHON) benches/compare_static.py build/signoff/isacarry.sim.func/spec/func/typ \
 	    build/signoff/isacarry.sim.static/spec/static/typ --temperature 27; } > runs/agreement.txt
 	cat runs/agreement.txt
+
+# CPU and wall time of each CI bench at the slow corner
+times: logic
+	@mkdir -p build runs
+	$(PYTHON) doc/bench_times.py
 
 # Whole DAC with logic, 511 to 512 and back, slow corner
 carry: logic

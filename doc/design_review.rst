@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading alone, and a second review of the plan added one case (S1). Each row below gives the failing case that the review showed, its severity, the fix that went into the plan or the design, the test or run that covers it, and what that run gave. A row whose part is not built yet says so and names the work that brings it. Figures name the run that made them. The sign-off run is ``signoff run signoff/isacarry.toml`` at commit 9a4ca70, whose values are recorded in runs/signoff/values.csv.
+The plan was reviewed before any circuit was designed, by reading alone, and a second review of the plan added one case (S1). Each row below gives the failing case that the review showed, its severity, the fix that went into the plan or the design, the test or run that covers it, and what that run gave. A row whose part is not built yet says so and names the work that brings it. Figures name the run that made them and are filled in from the records under runs/ by doc/results.py, through doc/figures.rst. The sign-off run is |signoff run|, whose figures are recorded in runs/signoff/.
+
+.. include:: figures.rst
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +20,13 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - One 12-bit input vector and outputs of at most 32 bits, in the order of the generated headers, which benches/stimulus.py reads.
      - The walk bench steps codes 1, 2, 4 to 512 and 1023 through the logic and buffers and checks all 67 driver inputs at each step (row code_walk).
-     - walk_errors 0 at typical in the sign-off run. A scratch copy with two logic outputs swapped gave 4, so the check sees a port-order slip.
+     - walk_errors |walk typ walk_errors| at typical in the sign-off run. In a scratch copy, not recorded, two logic outputs swapped gave errors, so the check sees a port-order slip.
    * - R2
      - The switch had no dump node, so code 0 would shut every cell off instead of steering it.
      - Serious
      - isa_switch has a vss port for the dump drain.
      - The zero bench prints the vdd current at code 0.
-     - idd_ma 1.032 mA at each corner in the sign-off run.
+     - idd_ma |zero slow_temp_95 idd_ma| mA slow, |zero typ_temp_95 idd_ma| mA typical and |zero fast_temp_95 idd_ma| mA fast, at 95 C in the sign-off run.
    * - R3
      - "The last time the output leaves the band" gives no answer for a step that enters once, and a wrong one for a dip that re-enters.
      - Serious
@@ -48,31 +50,31 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - Code 0 is read from the settled reset, codes are visited from the top down and codes 3, 2 and 1 get 200 ns.
      - make agreement compares the func bench's currents with static operating points at the same codes.
-     - The worst difference is 0.036 LSB at code 1023, typical corner (runs/agreement.txt).
+     - The worst difference is |agreement agreement_lsb| LSB at the typical corner, from |agreement run| (runs/agreement.txt).
    * - R7
      - A fault planted in the array's schematic vanishes once the array is extracted.
      - Serious
      - Circuit faults go into blocks that stay schematic and the layout fault patches the layout script.
      - Each planted fault run by signoff.
-     - Not run yet. The planted faults are listed in signoff/pending, and the vbc fault needs choosing again, since a quarter-width triode device moved fs_shift_lsb only to 0.26 LSB in a scratch run.
+     - Not run yet. The planted faults are listed in signoff/pending, and the vbc fault needs choosing again, since a quarter-width triode device stayed within the compliance limit in a scratch run that is not recorded.
    * - R8
      - With gates swinging 0 to vdd, a crossing at vdd/2 leaves both switches off and c flies up.
      - Serious
      - The driver's weak latch loads make the falling edge lead by about 0.5 ns.
      - The carry bench at the slow corner (rows switch_overlap and cascode_excursion).
-     - both_off_ns 0 and c_excursion_v 0.113 V in the sign-off run.
+     - both_off_ns |carry slow both_off_ns| and c_excursion_v |carry slow c_excursion_v| V in the sign-off run.
    * - R9
      - The power row could not see the logic, which draws nothing in d_cosim.
      - Minor
      - The row takes vdd and vddd of the transistor circuit, and the flow's logic power is added in the datasheet.
      - The power bench with the code alternating 0 and 1023 every clock.
-     - power_mw 4.78 at typical in the sign-off run. The flow's figure comes with the flow work.
+     - power_mw |power typ power_mw| at typical in the sign-off run. The flow's figure comes with the flow work.
    * - R10
      - Bridge defaults of 1 ns would eat the settling budget.
      - Minor
      - Bridges get 0.1 ns edges and 1 ps delay.
      - The carry bench prints the delay from the clock edge to the first driver input.
-     - clock_to_driver_ns 0.182 at the slow corner in the sign-off run.
+     - clock_to_driver_ns |carry slow clock_to_driver_ns| at the slow corner in the sign-off run.
    * - R11
      - With vdd up before vddd every latch state is undefined.
      - Minor
@@ -90,19 +92,19 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - The dnl bench runs 128 codes, power has its own bench, func slots are 40 ns, and a bench past 1.25 times its budget is shortened.
      - Each bench's CPU time at the slow corner and the whole run's time in doc/benches.md.
-     - Every bench is within its budget but dnl, at about 100 s a run against 30 s, which stays open in signoff/pending.
+     - Every bench is within its budget but dnl, at |times dnl cpu_s| s of CPU a run against 30 s (runs/bench_times.csv), which stays open in signoff/pending.
    * - R14
      - The planned unit ran near Vov 0.33 V when cold, where the stretch INL row fails.
      - Serious
      - Vov is pinned at 0.40 V at the slow corner with 6.5 um^2 a unit.
      - The dnl bench prints unit_vov_v at each corner.
-     - 0.399 V slow, 0.441 V typical, 0.485 V fast in the sign-off run. The yield bench comes with the model work.
+     - |dnl slow_sample_1 unit_vov_v| V slow, |dnl typ_sample_1 unit_vov_v| V typical and |dnl fast_sample_1 unit_vov_v| V fast, first mismatch sample of the sign-off run. The yield bench comes with the model work.
    * - R15
      - A 0.05 LSB movement test accepts a slow exponential tail, and a code 0 read too early carries 0.67 LSB.
      - Serious
      - A slot counts only when its last 5 ns slope times the load's time constant is below 0.05 LSB, and code 0 is read after 1 us of reset.
      - tests/test_settling.py with a 46 ns tail leaving 0.4 LSB and a 45 fC / t decay, and the func bench at the fast corner after 1 us and 1.5 us of reset.
-     - Both tails are rejected in pytest. Code 0 reads 0.00446 LSB and code 1 reads 1.013 LSB after either reset (runs/reset_fast.txt).
+     - Both tails are rejected in pytest. Code 0 reads |reset 1us code_0_lsb| LSB and code 1 |reset 1us code_1_lsb| LSB after 1 us of reset, and |reset 1.5us code_0_lsb| LSB and |reset 1.5us code_1_lsb| LSB after 1.5 us (runs/reset_fast.txt).
    * - S1
      - The func bench dropped a slot that had not settled, so a code 15 tail left 0.6 LSB wrong at the slow corner would pass the row on the other codes.
      - Serious

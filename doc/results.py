@@ -1,51 +1,94 @@
 #!/usr/bin/env python3
-"""Writes the README's table of results from a recorded signoff run."""
+"""Writes the documents' generated parts from the records under runs/."""
 
 import argparse
 import csv
+import os
 import re
+import shutil
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BEGIN = "<!-- results begin -->"
-END = "<!-- results end -->"
+RUNS = ROOT / "runs"
+FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)")
 
 
-def rows():
-    """Every [[spec]] row of the configuration and the limits it includes, in order."""
+def replace_between(path, begin, end, generated):
+    text = path.read_text()
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        raise SystemExit(f"{path.name} has no {begin} marker")
+    path.write_text(pattern.sub(lambda _: f"{begin}\n{generated}\n{end}", text))
+
+
+def record_lines(path):
+    """Lines of a record, less its comment lines."""
+    return [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+
+
+def comment(path):
+    """The first comment line of a record, which names the command and commit."""
+    return path.read_text().splitlines()[0].lstrip("# ").strip()
+
+
+# Collection of a sign-off run
+
+def collect(folder, run, log, timing):
+    """Copy a sign-off run's values and every figure its decks and post scripts printed."""
+    verdicts = [line for line in log.read_text().splitlines() if line.startswith("SIGNOFF ")]
+    if not verdicts:
+        raise SystemExit(f"{log} has no SIGNOFF line")
+    times = dict(line.split() for line in timing.read_text().splitlines() if line.startswith(("real", "user")))
+    target = RUNS / "signoff"
+    target.mkdir(parents=True, exist_ok=True)
+    shutil.copy(folder / "spec" / "values.csv", target / "values.csv")
+    rows = []
+    for log in sorted((folder / "spec").glob("*/*/*.log")):
+        for line in log.read_text().splitlines():
+            match = FIGURE.fullmatch(line.strip())
+            if match:
+                rows.append((log.parent.parent.name, log.parent.name, match.group(1), match.group(2)))
+    if not rows:
+        raise SystemExit(f"no figures under {folder}")
+    with open(target / "figures.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["bench", "run", "name", "value"])
+        writer.writerows(sorted(set(rows)))
+    (target / "run.txt").write_text(f"{run}, which ended {' '.join(verdicts[-1].split()[:2])}\n")
+    (target / "time.txt").write_text(f"wall {times['real']}\ncpu {times['user']}\ncores {os.cpu_count()}\n")
+
+
+# README results table
+
+def spec_rows():
     found = []
     for name in ("signoff/isacarry.limits.toml", "signoff/isacarry.toml"):
         found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return found
 
 
-def worst(row, values):
-    """The value that stands furthest on the wrong side of the row's limit."""
-    return max(values) if "max" in row else min(values)
-
-
 def status(row, value, netlist):
     if value is None:
         return "not measured, pending"
-    met = (("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"]))
+    met = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
     text = ("met" if met else "not met") + f" on the {netlist}"
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def table(values_file, run):
+def results_table(run):
     recorded = {}
     netlists = {}
-    with open(values_file, newline="") as handle:
+    with open(RUNS / "signoff" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
             recorded.setdefault(record["row"], []).append(float(record["value"]))
             netlists.setdefault(record["row"], set()).add(record["netlist"])
 
-    lines = [f"Figures from {run}, as recorded in runs/signoff/values.csv.", "",
+    lines = [f"Figures from {run}, as recorded in runs/signoff/.", "",
              "| Row | Limit | Worst | Unit | Runs | Status |", "|---|---|---|---|---|---|"]
-    for row in rows():
+    for row in spec_rows():
         values = recorded.get(row["name"], [])
-        value = worst(row, values) if values else None
+        value = (max(values) if "max" in row else min(values)) if values else None
         limit = " and ".join(f"{'at most' if key == 'max' else 'at least'} {row[key]:g}"
                              for key in ("max", "min") if key in row)
         shown = f"{value:.4g}" if value is not None else ""
@@ -55,19 +98,68 @@ def table(values_file, run):
     return "\n".join(lines)
 
 
+# Bench times table
+
+def times_table():
+    path = RUNS / "bench_times.csv"
+    budget = {"func": "8 min", "power": "3 min", "carry": "5 min", "walk": "none in the plan",
+              "dnl": "0.5 min", "zero": "1 min", "tc": "1 min", "compliance": "1 min"}
+    spent = dict(line.split() for line in (RUNS / "signoff" / "time.txt").read_text().splitlines())
+    lines = [f"The whole CI run, {(RUNS / 'signoff' / 'run.txt').read_text().strip()}, took {spent['wall']} "
+             f"of wall time and {spent['cpu']} of user CPU time on {spent['cores']} cores.", "",
+             f"Measured by {comment(path)}.", "",
+             "| Bench | Budget a run | CPU a run | Wall a run |", "|---|---|---|---|"]
+    for record in csv.DictReader(record_lines(path)):
+        lines.append(f"| {record['bench']} | {budget[record['bench']]} | {record['cpu_s']} s | {record['wall_s']} s |")
+    return "\n".join(lines)
+
+
+# Substitutions for the review table
+
+def substitutions(run):
+    """Every recorded figure as an RST substitution named |bench run name|."""
+    lines = [".. Generated by doc/results.py from the records under runs/: edit those, not this file.", ""]
+    lines.append(f".. |signoff run| replace:: {run}")
+    with open(RUNS / "signoff" / "figures.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            lines.append(f".. |{record['bench']} {record['run']} {record['name']}| replace:: "
+                         f"{float(record['value']):.3g}")
+    for record_name in ("agreement.txt", "typ.txt"):
+        path = RUNS / record_name
+        stem = record_name.removesuffix(".txt")
+        lines.append(f".. |{stem} run| replace:: {comment(path)}")
+        for line in record_lines(path):
+            match = FIGURE.fullmatch(line.strip())
+            if match:
+                lines.append(f".. |{stem} {match.group(1)}| replace:: {float(match.group(2)):.3g}")
+    reset = RUNS / "reset_fast.txt"
+    values = [FIGURE.fullmatch(line.strip()) for line in record_lines(reset)]
+    values = [match for match in values if match]
+    for index, label in enumerate(("1us", "1.5us")):
+        for match in values[3 * index:3 * index + 3]:
+            lines.append(f".. |reset {label} {match.group(1)}| replace:: {float(match.group(2)):.3g}")
+    for record in csv.DictReader(record_lines(RUNS / "bench_times.csv")):
+        lines.append(f".. |times {record['bench']} cpu_s| replace:: {record['cpu_s']}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--values", default=ROOT / "runs/signoff/values.csv", type=Path)
-    parser.add_argument("--run", required=True, help="the run that made the values, in words")
+    parser.add_argument("--collect", type=Path, help="a sign-off run's folder, build/signoff/isacarry")
+    parser.add_argument("--run", help="with --collect, the run that made it, in words")
+    parser.add_argument("--log", type=Path, help="with --collect, the run's printed output")
+    parser.add_argument("--time", type=Path, help="with --collect, the output of bash's time for the run")
     arguments = parser.parse_args()
 
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    if not pattern.search(text):
-        raise SystemExit("README.md has no results markers")
-    generated = f"{BEGIN}\n{table(arguments.values, arguments.run)}\n{END}"
-    readme.write_text(pattern.sub(lambda _: generated, text))
+    if arguments.collect:
+        if not (arguments.run and arguments.log and arguments.time):
+            raise SystemExit("--collect needs --run, --log and --time")
+        collect(arguments.collect, arguments.run, arguments.log, arguments.time)
+    run = (RUNS / "signoff" / "run.txt").read_text().strip()
+
+    replace_between(ROOT / "README.md", "<!-- results begin -->", "<!-- results end -->", results_table(run))
+    replace_between(ROOT / "doc" / "benches.md", "<!-- times begin -->", "<!-- times end -->", times_table())
+    (ROOT / "doc" / "figures.rst").write_text(substitutions(run))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Measures each CI bench's CPU and wall time at the slow corner into runs/bench_times.csv."""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ("func", "power", "carry", "walk", "dnl", "zero", "tc", "compliance")
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells", "rtl", "benches", "isacarry"],
+                           cwd=ROOT).returncode != 0
+    return head + (", with uncommitted changes" if dirty else "")
+
+
+def main():
+    # Start every bench at once, one ngspice thread each, and take each one's own rusage
+    started = {}
+    for bench in BENCHES:
+        command = ["signoff", "sim", "signoff/isacarry.toml", bench, "--corner", "slow", "--samples", "0",
+                   "--out", f"build/times/{bench}"]
+        log = open(ROOT / "build" / f"times_{bench}.log", "w")
+        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        started[process.pid] = (bench, time.monotonic())
+
+    measured = {}
+    failed = []
+    while started:
+        pid, status, usage = os.wait4(-1, 0)
+        bench, start = started.pop(pid)
+        if os.waitstatus_to_exitcode(status) != 0:
+            failed.append(bench)
+        measured[bench] = (usage.ru_utime + usage.ru_stime, time.monotonic() - start)
+    if failed:
+        sys.exit(f"bench_times: {', '.join(failed)} failed, see build/times_*.log")
+
+    lines = [f"# make times at commit {commit()}, {len(BENCHES)} benches at once on {os.cpu_count()} cores",
+             "bench,cpu_s,wall_s"]
+    lines += [f"{bench},{measured[bench][0]:.0f},{measured[bench][1]:.0f}" for bench in BENCHES]
+    (ROOT / "runs" / "bench_times.csv").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

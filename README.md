@@ -20,7 +20,7 @@ Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL 
 ## Results
 
 <!-- results begin -->
-Figures from `signoff run signoff/isacarry.toml` at commit 9a4ca70 (SIGNOFF OPEN, 8 min 17 s on 8 cores), as recorded in runs/signoff/values.csv.
+Figures from `bash .ci/run` (make test) in a clean clone at commit 7d4bc00, which ended SIGNOFF OPEN, as recorded in runs/signoff/.
 
 | Row | Limit | Worst | Unit | Runs | Status |
 |---|---|---|---|---|---|
@@ -62,9 +62,10 @@ The other tools are ngspice 45 with XSPICE d_cosim, Verilator, the IHP SG13G2 ki
 | `make typ` | Steps the whole DAC with its logic at the typical corner through the codes on both sides of every segment boundary and prints DNL and INL there |
 | `make carry` | Runs the 511-to-512 transient and back at the slow corner |
 | `make agreement` | Compares the func bench's currents with static operating points at the same codes, typical corner |
+| `make times` | Measures each CI bench's CPU and wall time at the slow corner |
 | `make test` | Builds the logic library, runs the unit tests and the whole sign-off, then prints signoff/pending |
 
-`make test` is the test command, and CI runs it through .ci/run. make typ and make agreement write their records to runs/, each naming the command and commit that made it.
+`make test` is the test command, and CI runs it through .ci/run. make typ, make agreement and make times write their records to runs/, each naming the command and commit that made it, and doc/results.py turns the records into the generated parts of this README and of doc/.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was designed and simulated, with its cause and the fix that went in.
+Each entry is a failure met while the first cut was designed and simulated, with its cause and the fix that went in. The figures in these notes come from scratch runs during design, which are not recorded. The recorded figures are in runs/.
 
 ## Unit source overdrive too high at the slow corner
 
