@@ -36,7 +36,7 @@ Measured by make times at commit 7d4bc00, 8 benches at once on 8 cores.
 | compliance | 1 min | 3 s | 3 s |
 <!-- times end -->
 
-The dnl bench is more than 1.25 times its budget. Every code step flips driver latches, and each flip costs the solver about 200 iterations. It stays open in signoff/pending until a faster static method is found.
+The dnl bench is more than 1.25 times its budget. Every code step flips driver latches, and each flip costs the solver many Newton iterations. It stays open in signoff/pending until a faster static method is found.
 
 ## Records outside CI
 

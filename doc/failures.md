@@ -12,7 +12,7 @@ With the switch bulk at vdd, the body effect raises |Vtp| to about 1.28 V at a 1
 
 ## Static sweeps slowed by latch flips
 
-The dnl bench first stepped the code with a .dc sweep on the default solver. Every step that flips a driver latch stopped Newton and fell back to gmin stepping, at 2.5 CPU minutes a run. KLU halved that. At -40 C the operating points at nonzero codes then failed both gmin and source stepping, which a 1 TOhm shunt on every node (`rshunt`, about 1 pA on iout) cured. The bench still takes 100 to 130 s of CPU a run against its 30 s budget, which is listed as open.
+The dnl bench first stepped the code with a .dc sweep on the default solver. Every step that flips a driver latch stopped Newton and fell back to gmin stepping, at 2.5 CPU minutes a run. KLU halved that. At -40 C the operating points at nonzero codes then failed both gmin and source stepping, which a 1 TOhm shunt on every node (`rshunt`, about 1 pA on iout) cured. The bench is still past its 30 s budget (runs/bench_times.csv), which is listed as open.
 
 ## Code arithmetic in bench sources
 
