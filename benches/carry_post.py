@@ -25,9 +25,10 @@ def main():
     settle = settling.settling_time(t, i, up.t_edge, schedule.SETTLE_BAND, t_stop=up.t_end)
     settle_back = settling.settling_time(t, i, back.t_edge, schedule.SETTLE_BAND, t_stop=back.t_end)
     glitch = settling.glitch_area(t, i, up.t_edge, low_level, high_level, up.t_end)
+    spike = settling.spike(t, i, up.t_edge, up.t_end, low_level, high_level)
 
     report.note(f"# code 511 at {low_level * 1e6:.5f} uA, code 512 at {high_level * 1e6:.5f} uA, "
-                f"step {(high_level - low_level) / NOMINAL_LSB:+.4f} LSB")
+                f"step {(high_level - low_level) / NOMINAL_LSB:+.4f} LSB, largest spike {spike / NOMINAL_LSB:+.2f} LSB")
     for label, value, slot in (("511 to 512", settle, up), ("512 to 511", settle_back, back)):
         if value is None:
             report.note(f"# {label} is still outside the band at {slot.t_end * 1e9:.0f} ns, no settling time")
@@ -37,6 +38,7 @@ def main():
     if settle_back is not None:
         report.figure("settle_back_ns", settle_back * 1e9)
     report.figure("glitch_fc", glitch * 1e15)
+    report.figure("spike_lsb", abs(spike) / NOMINAL_LSB)
 
 
 if __name__ == "__main__":

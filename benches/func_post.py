@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from isacarry import bench, data, linearity, report, schedule  # noqa: E402
+from isacarry import bench, data, linearity, report, schedule, settling  # noqa: E402
 from isacarry.readings import read_run, unsettled_note  # noqa: E402
 from isacarry.errors import MeasurementError  # noqa: E402
 from isacarry.linearity import NOMINAL_LSB  # noqa: E402
@@ -48,6 +48,13 @@ def main():
         report.note(f"{unsettled}, so no code_error_lsb")
     else:
         report.figure("code_error_lsb", max(abs(error) for error in inl))
+
+    # Largest spike at a code change, from each reading to the next slot
+    spikes = [(settling.spike(t, i, slot.t_edge, slot.t_end, before.current, after.current), before, after)
+              for slot, before, after in zip(slots, readings, readings[1:])]
+    largest, before, after = max(spikes, key=lambda entry: abs(entry[0]))
+    report.note(f"# largest spike {largest / NOMINAL_LSB:+.1f} LSB at {before.code} to {after.code}")
+    report.figure("spike_lsb", abs(largest) / NOMINAL_LSB)
 
     by_code = {reading.code: reading for reading in readings}
     for code, name in ((0, "code_0_lsb"), (1, "code_1_lsb")):

@@ -1,6 +1,6 @@
 * Isacarry bias, low-voltage cascode mirror for the current cells
 
-.subckt isa_bias vdd vss iref vbp vbc
+.subckt isa_bias vdd vddd vss iref vbp vbc hold
 
 * reference branch, a replica of one unary cell
 xsource nsource iref vdd vdd sg13_hv_pmos w=22.4u l=4.65u ng=16   ; same 16 fingers as a unary source
@@ -25,5 +25,24 @@ xcascodediode vbc vbc ntriode vdd sg13_hv_pmos w=10u l=1u ng=2      ; half a una
 * decoupling to vdd
 xdecouplep vdd vbp cap_cmim w=40u l=40u                             ; about 2.4 pF, nothing switches on vbp
 xdecouplec vdd vbc cap_cmim w=40u l=40u                             ; about 2.4 pF, holds vbc through cascode edges
+
+* missing-vddd detector, vdd domain
+* It takes no bias from iref, which may still be absent while vdd comes up. The sense device
+* pulls missing low once vddd passes about one hv threshold, 0.60 to 0.79 V over the corners.
+xpullupa pullup vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1       ; two long devices in series keep
+xpullupb missing vss pullup vdd sg13_hv_pmos w=0.3u l=10u ng=1   ; the static current at 0.9 to 2.5 uA
+xsense missing vddd vss vss sg13_hv_nmos w=2u l=1u ng=1          ; outruns the pull-up 0.1 V above its threshold
+
+* The pull-up is far too weak to follow a 1 us ramp from 0 V, and the hold driver's gate
+* couples present up with vdd. Either leaves hold low until vdd passes about 1.2 V, which
+* triples the output's peak on that ramp. The two capacitors keep missing near vdd and present
+* near vss from the start, so hold comes up once vdd reaches about 0.7 V. The sense device
+* overrides them once vddd is valid.
+xfollow vdd missing cap_cmim w=6u l=6u                           ; about 55 fF against about 10 fF to vss
+xfirstp present missing vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1    ; squares up the slow sense edge
+xfirstn present missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; pulls present low while vddd is missing
+xsettle present vss cap_cmim w=6u l=6u                           ; about 55 fF against the driver's gate to vdd
+xholdp hold present vdd vdd sg13_hv_pmos w=8u l=0.4u ng=1        ; charges 67 hold gates and the wire with vdd
+xholdn hold present vss vss sg13_hv_nmos w=2u l=0.45u ng=1       ; keeps hold at vss in normal operation
 
 .ends isa_bias

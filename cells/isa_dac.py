@@ -6,11 +6,13 @@ from pathlib import Path
 UNARY = 63
 BINARY = 4
 
-# Estimated wire loads, before the array is drawn
+# Estimated loads of the wires outside the drawn array, whose own wiring comes from its extraction
 IOUT_WIRE = "250f"
-CASCODE_WIRE = "8f"
+CASCODE_WIRE = "4f"
+BINARY_CASCODE_WIRE = "8f"
 GATE_WIRE = "15f"
-BIAS_WIRE = "200f"
+BIAS_WIRE = "50f"
+HOLD_WIRE = "150f"
 
 
 def main():
@@ -30,33 +32,34 @@ def main():
         f".subckt isa_dac vdd vddd vss iref iout {thermometer} {binary}",
         "",
         "* bias and current cells",
-        "xbias vdd vss iref vbp vbc isa_bias",
+        "xbias vdd vddd vss iref vbp vbc hold isa_bias",
         f"xunary vdd vbp vbc {cascode_unary} isa_unary_array",
         f"xbinary vdd vbp vbc {cascode_binary} isa_binary",
         "",
         "* drivers and steering switches, unary cells",
     ]
     for k in range(1, UNARY + 1):
-        lines.append(f"xdu{k} vdd vddd vss t{k} swu{k} swbu{k} isa_driver")
+        lines.append(f"xdu{k} vdd vddd vss t{k} hold swu{k} swbu{k} isa_driver")
         lines.append(f"xsu{k} vdd vss cu{k} swu{k} swbu{k} iout isa_switch")
     lines += ["", "* drivers and steering switches, binary cells"]
     for k in range(BINARY):
-        lines.append(f"xdb{k} vdd vddd vss b{k} swb{k} swbb{k} isa_driver")
+        lines.append(f"xdb{k} vdd vddd vss b{k} hold swb{k} swbb{k} isa_driver")
         lines.append(f"xsb{k} vdd vss cb{k} swb{k} swbb{k} iout isa_switch")
 
     lines += [
         "",
-        "* estimated wire loads",
+        "* estimated wire loads outside the array",
         f"cw_iout iout vss {IOUT_WIRE}",
         f"cw_vbp vbp vdd {BIAS_WIRE}",
         f"cw_vbc vbc vdd {BIAS_WIRE}",
+        f"cw_hold hold vss {HOLD_WIRE}",
     ]
     for k in range(1, UNARY + 1):
         lines.append(f"cw_cu{k} cu{k} vss {CASCODE_WIRE}")
         lines.append(f"cw_swu{k} swu{k} vss {GATE_WIRE}")
         lines.append(f"cw_swbu{k} swbu{k} vss {GATE_WIRE}")
     for k in range(BINARY):
-        lines.append(f"cw_cb{k} cb{k} vss {CASCODE_WIRE}")
+        lines.append(f"cw_cb{k} cb{k} vss {BINARY_CASCODE_WIRE}")
         lines.append(f"cw_swb{k} swb{k} vss {GATE_WIRE}")
         lines.append(f"cw_swbb{k} swbb{k} vss {GATE_WIRE}")
     lines += ["", ".ends isa_dac", ""]

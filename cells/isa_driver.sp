@@ -1,6 +1,6 @@
 * Isacarry switch driver, level-shifting latch from the 1.2 V domain to vdd
 
-.subckt isa_driver vdd vddd vss d sw swb
+.subckt isa_driver vdd vddd vss d hold sw swb
 
 * complement of d in the 1.2 V domain
 xinvp db d vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; small load, only the db pull-down gate
@@ -12,7 +12,20 @@ xreset swb db vss vss sg13_hv_nmos w=4u l=0.45u ng=2    ; same as the set side
 
 * Keep the cross-coupled loads weak. The rising output then trails the falling one, so the
 * switch that turns on conducts before the other lets go.
-xloadsw sw swb vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1     ; rise trails the fall by 0.5 ns at slow
+xloadsw sw swb vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1     ; rise trails the fall by 3.3 ns at slow
 xloadswb swb sw vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1    ; same as the sw side
+
+* power-up hold on the dump side
+* With vddd missing both pull-downs are off, so the latch would power up either way. The hold
+* device pulls swb low while hold is high. Its twin on sw stays off and only keeps the two
+* latch nodes equally loaded.
+xhold swb hold vss vss sg13_hv_nmos w=2u l=0.45u ng=1      ; outdrives a fully-on swb load at any vdd, sf and -40 C
+xholdtwin sw vss vss vss sg13_hv_nmos w=2u l=0.45u ng=1    ; same as the hold device, gate off
+
+* Hold both latch nodes near 0.6 of vdd while the loads are still off, below about 0.8 V.
+* Left near a fifth of vdd, sw jumps to vdd within about 60 ns on a 1 us ramp, and the overlaps
+* of the 67 output switches carry about 0.9 uA of that edge into iout.
+xtracksw sw vdd cap_cmim w=4u l=4u                         ; about 25 fF, bottom plate on vdd
+xtrackswb swb vdd cap_cmim w=4u l=4u                       ; same as the sw side
 
 .ends isa_driver

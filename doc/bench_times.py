@@ -8,13 +8,13 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("func", "power", "carry", "walk", "dnl", "zero", "tc", "compliance")
+BENCHES = ("func", "power", "carry", "walk", "dnl", "zero", "tc", "compliance", "bias_step", "bias_start", "powerup")
 
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                           text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells", "rtl", "benches", "isacarry"],
+    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells", "rtl", "benches", "isacarry", "layout"],
                            cwd=ROOT).returncode != 0
     return head + (", with uncommitted changes" if dirty else "")
 

@@ -44,7 +44,15 @@ def collect(folder, run, log, timing):
     target.mkdir(parents=True, exist_ok=True)
     shutil.copy(folder / "spec" / "values.csv", target / "values.csv")
     rows = []
-    for log in sorted((folder / "spec").glob("*/*/*.log")):
+    logs = sorted((folder / "spec").glob("*/*/*.log"))
+
+    # the array's own sign-off sits beside the DAC's
+    array = folder.parent / "array" / "spec"
+    if not array.is_dir():
+        raise SystemExit(f"no array sign-off at {array}")
+    logs += sorted(array.glob("*/*/*.log"))
+    shutil.copy(array / "values.csv", target / "array_values.csv")
+    for log in logs:
         for line in log.read_text().splitlines():
             match = FIGURE.fullmatch(line.strip())
             if match:
@@ -61,9 +69,12 @@ def collect(folder, run, log, timing):
 
 # README results table
 
+# signoff's name for a netlist with the drawn array, in the table's words
+NETLISTS = {"layout": "extracted array", "schematic": "schematic"}
+
 def spec_rows():
     found = []
-    for name in ("signoff/isacarry.limits.toml", "signoff/isacarry.toml"):
+    for name in ("signoff/isacarry.limits.toml", "signoff/isacarry.toml", "signoff/array.toml"):
         found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return found
 
@@ -79,12 +90,15 @@ def status(row, value, netlist):
 def results_table(run):
     recorded = {}
     netlists = {}
-    with open(RUNS / "signoff" / "values.csv", newline="") as handle:
-        for record in csv.DictReader(handle):
-            recorded.setdefault(record["row"], []).append(float(record["value"]))
-            netlists.setdefault(record["row"], set()).add(record["netlist"])
+    for name in ("values.csv", "array_values.csv"):
+        with open(RUNS / "signoff" / name, newline="") as handle:
+            for record in csv.DictReader(handle):
+                recorded.setdefault(record["row"], []).append(float(record["value"]))
+                netlists.setdefault(record["row"], set()).add(record["netlist"])
 
-    lines = [f"Figures from {run}, as recorded in runs/signoff/.", "",
+    lines = [f"Figures from {run}, as recorded in runs/signoff/. A status on the extracted array means "
+             "that the run simulated the drawn unary array's extracted netlist with the other blocks as "
+             "schematics.", "",
              "| Row | Limit | Worst | Unit | Runs | Status |", "|---|---|---|---|---|---|"]
     for row in spec_rows():
         values = recorded.get(row["name"], [])
@@ -92,7 +106,7 @@ def results_table(run):
         limit = " and ".join(f"{'at most' if key == 'max' else 'at least'} {row[key]:g}"
                              for key in ("max", "min") if key in row)
         shown = f"{value:.4g}" if value is not None else ""
-        netlist = " and ".join(sorted(netlists.get(row["name"], [])))
+        netlist = " and ".join(NETLISTS.get(name, name) for name in sorted(netlists.get(row["name"], [])))
         lines.append(f"| {row['name']} | {limit} | {shown} | {row.get('unit', '')} | {len(values)} "
                      f"| {status(row, value, netlist)} |")
     return "\n".join(lines)
@@ -103,7 +117,8 @@ def results_table(run):
 def times_table():
     path = RUNS / "bench_times.csv"
     budget = {"func": "8 min", "power": "3 min", "carry": "5 min", "walk": "none in the plan",
-              "dnl": "0.5 min", "zero": "1 min", "tc": "1 min", "compliance": "1 min"}
+              "dnl": "2 min, planned again", "zero": "1 min", "tc": "1 min", "compliance": "1 min",
+              "bias_step": "none in the plan", "bias_start": "none in the plan", "powerup": "none in the plan"}
     spent = dict(line.split() for line in (RUNS / "signoff" / "time.txt").read_text().splitlines())
     lines = [f"The whole CI run, {(RUNS / 'signoff' / 'run.txt').read_text().strip()}, took {spent['wall']} "
              f"of wall time and {spent['cpu']} of user CPU time on {spent['cores']} cores.", "",

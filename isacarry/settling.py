@@ -116,6 +116,21 @@ def glitch_area(t, i, t_edge, i_before, i_after, t_stop, t_start=None):
     return area
 
 
+def spike(t, i, t_edge, t_stop, i_before, i_after):
+    """Largest excursion in A outside the span of the two levels between t_edge and t_stop.
+
+    Positive above the higher level, negative below the lower one, zero when the
+    current stays between them.
+    """
+    _, currents = window(t, i, t_edge, t_stop)
+    low, high = min(i_before, i_after), max(i_before, i_after)
+    above = float(np.max(currents)) - high
+    below = low - float(np.min(currents))
+    if above <= 0 and below <= 0:
+        return 0.0
+    return above if above >= below else -below
+
+
 def load_tau(current, temperature_c):
     """Time constant n Vt C / I of the load at this current."""
     current = float(current)

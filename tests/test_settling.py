@@ -7,7 +7,7 @@ import pytest
 
 from isacarry import MeasurementError
 from isacarry.linearity import NOMINAL_LSB
-from isacarry.settling import glitch_area, load_tau, mean, remaining_error, settling_time, slot_settled
+from isacarry.settling import glitch_area, load_tau, mean, remaining_error, settling_time, slot_settled, spike
 
 LSB = NOMINAL_LSB
 BAND = 0.5 * LSB
@@ -215,3 +215,17 @@ def test_settled_test_needs_a_positive_tau():
     t, i = tail(0.0, 10e-9)
     with pytest.raises(MeasurementError):
         slot_settled(t, i, SLOT_END, 0.0, LSB)
+
+
+def test_spike_above_and_below_the_step():
+    t = np.arange(0.0, 300e-9 + 0.005e-9, 0.01e-9)
+    step = np.where(t < EDGE, LEVEL, LEVEL + 16 * LSB)
+    up = step + triangle(t, 6 * LSB, 3e-9, 1e-9)
+    down = step - triangle(t, 10 * LSB, 1e-9, 0.5e-9) - 16 * LSB * (t >= EDGE)
+    assert spike(t, up, EDGE, 300e-9, LEVEL, LEVEL + 16 * LSB) == pytest.approx(6 * LSB, rel=1e-3)
+    assert spike(t, down, EDGE, 300e-9, LEVEL, LEVEL) == pytest.approx(-10 * LSB, rel=1e-3)
+
+
+def test_spike_of_a_clean_step_is_zero():
+    t, i = first_order(16 * LSB, 2e-9)
+    assert spike(t, i, EDGE, 300e-9, LEVEL, LEVEL + 16 * LSB) == pytest.approx(0, abs=1e-3 * LSB)

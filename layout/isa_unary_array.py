@@ -1,0 +1,529 @@
+#!/usr/bin/env python3
+"""Draws isa_unary_array: klayout -zz -r layout/isa_unary_array.py -rd output=FILE.gds"""
+
+import math
+import os
+import re
+
+import numpy
+import pya
+
+CELLS = 63
+GRID = 8
+SLOTS = GRID + 2
+CELL_CURRENT = 1e-3 / 64
+FINGERS = 16
+
+# Devices, sized as in cells/isa_unary_array.sp
+SOURCE = {"w": "22.4u", "l": "4.65u", "ng": str(FINGERS)}
+CASCODE = {"w": "20u", "l": "1u", "ng": "4"}
+SOURCE_COLUMN_PITCH = 5.03
+CASCODE_COLUMN_PITCH = 1.38
+COLUMN_X = 0.07
+COLUMN_WIDTH = 0.16
+SOURCE_LENGTH = 80.78
+CASCODE_LENGTH = 5.82
+SOURCE_HEIGHT = 1.4
+CASCODE_HEIGHT = 5.0
+POLY_START = 0.34
+
+# Slot, um from its lower left corner
+ROW_PITCH = 8.4
+DEVICE_Y = 1.6
+CASCODE_X = 82.0
+CHANNEL_X = 88.6
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.3
+SLOT_WIDTH = CHANNEL_X + (GRID + 2) * TRACK_PITCH + 0.4
+LEFT_CHANNEL = 2 * TRACK_PITCH + 0.6
+ARRAY_WIDTH = LEFT_CHANNEL + SLOTS * SLOT_WIDTH
+ARRAY_HEIGHT = SLOTS * ROW_PITCH
+
+# Rows of straps within a slot
+TIE = (0.3, 0.7)
+VDD_STRAP = (DEVICE_Y, DEVICE_Y + 0.48)
+SOURCE_NODE = (DEVICE_Y + 0.82, DEVICE_Y + 1.3)
+OUTPUT = (DEVICE_Y + 3.4, DEVICE_Y + 3.88)
+SOURCE_GATE_Y = DEVICE_Y + SOURCE_HEIGHT + 0.38
+CASCODE_GATE_Y = DEVICE_Y + CASCODE_HEIGHT + 0.38
+GATE_LINE_WIDTH = 0.5
+VDD_METAL3 = (0.2, DEVICE_Y + 1.3)
+VDD_TOP = (0.2, 5.0)
+STACK_Y = 1.55
+VDD_STACKS = (10.0, 30.0, 50.0, 70.0)
+VIA2_OFFSET = 1.0
+VIA2_GROUP = (1.0, 0.29)
+GATE_STACKS = (2.5, 78.0)
+
+# vdd mesh on TopMetal2
+BUS_WIDTH = 20.0
+BUS_GAP = 6.0
+BAR_WIDTH = 4.0
+
+# Rings
+RING_WIDTH = 0.6
+WELL_MARGIN = 0.8
+SUBSTRATE_GAP = 1.6
+CONTACT_STEP = 1.0
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "TEXT": (63, 0),
+    "Metal1.pin": (8, 2), "Metal5.pin": (67, 2), "TopMetal2.pin": (134, 2),
+    "Metal1.text": (8, 25), "Metal5.text": (67, 25), "TopMetal2.text": (134, 25),
+}
+
+# Cut size and spacing. Arrays of 3 by 3 thin vias or more take the wider spacing.
+CUTS = {
+    "Cont": (0.16, 0.18), "Via1": (0.19, 0.22), "Via2": (0.19, 0.22), "Via3": (0.19, 0.22),
+    "Via4": (0.19, 0.22), "TopVia1": (0.42, 0.42), "TopVia2": (0.9, 1.06),
+}
+ARRAY_SPACE = 0.29
+STACK = (("Via3", 1.46), ("Via4", 1.46), ("TopVia1", 1.26), ("TopVia2", 0.9))
+
+
+def cut_array(layer, width, height):
+    """Columns, rows and spacing of the cuts that fit in a width by height box."""
+    size, space = CUTS[layer]
+
+    def fit(span, space):
+        return max(1, int((span + space) / (size + space) + 1e-6))
+
+    across, up = fit(width, space), fit(height, space)
+    if across >= 3 and up >= 3 and layer.startswith("Via"):
+        space = ARRAY_SPACE
+        across, up = fit(width, space), fit(height, space)
+    return across, up, space
+
+
+def cut_count(layer, width, height):
+    across, up, _ = cut_array(layer, width, height)
+    return across * up
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("isa_unary_array")
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(pya.DBox(x1, y1, x2, y2))
+
+    def pin(self, layer, text, x1, y1, x2, y2):
+        self.box(layer, x1, y1, x2, y2)
+        self.box(layer + ".pin", x1, y1, x2, y2)
+        self.top.shapes(self.index[layer + ".text"]).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
+
+    def cuts(self, layer, x, y, width, height):
+        """Centres as many cuts as fit in a width by height box at (x, y)."""
+        size, _ = CUTS[layer]
+        across, up, space = cut_array(layer, width, height)
+        x0 = x - (across * size + (across - 1) * space) / 2
+        y0 = y - (up * size + (up - 1) * space) / 2
+        for i in range(across):
+            for j in range(up):
+                left, bottom = round(x0 + i * (size + space), 3), round(y0 + j * (size + space), 3)
+                self.box(layer, left, bottom, left + size, bottom + size)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def device(self, params, name, length, height):
+        proxy = self.layout.create_cell("pmosHV", "SG13_dev", params)
+        if proxy is None:
+            raise RuntimeError("no SG13_dev pmosHV PCell: set KLAYOUT_PATH to the kit's klayout folder")
+        cell = self.layout.cell(self.layout.convert_cell_to_static(proxy.cell_index()))
+        cell.name = name
+
+        # The straps are placed for this diffusion outline
+        active = cell.dbbox_per_layer(self.index["Activ"])
+        if abs(active.width() - length) > 1e-3 or abs(active.height() - height) > 1e-3 or active.left != 0 or active.bottom != 0:
+            raise RuntimeError(f"{name}: the PCell drew its diffusion as {active}, not {length} by {height} um")
+
+        # Magic would read the PCell's TEXT marks as labels
+        cell.shapes(self.index["TEXT"]).clear()
+        return cell
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def switching_order():
+    """Grid slot (row, column) of cells 1 .. 63, row 0 nearest the outputs.
+
+    Cells 2k-1 and 2k sit point-symmetric about the array center, so a linear gradient
+    cancels pair by pair. The pairs alternate between the inner and the outer rings
+    (center-outward interleaving), which keeps a quadratic gradient from building up
+    along the code. The last pair's second slot holds the 64th, dummy cell.
+    """
+    center = (GRID - 1) / 2
+    lower = [(row, column) for row in range(GRID // 2) for column in range(GRID)]
+    lower.sort(key=lambda p: (round((p[0] - center) ** 2 + (p[1] - center) ** 2, 6),
+                              math.atan2(p[0] - center, p[1] - center)))
+    pairs = []
+    while lower:
+        pairs.append(lower.pop(0))
+        if lower:
+            pairs.append(lower.pop())
+    order = []
+    for row, column in pairs:
+        order += [(row, column), (GRID - 1 - row, GRID - 1 - column)]
+    return order[:CELLS]
+
+
+def cell_slots():
+    """Cell number of each occupied slot (row, column), counting the ring of dummies."""
+    return {(row + 1, column + 1): number for number, (row, column) in enumerate(switching_order(), start=1)}
+
+
+def slot_origin(row, column):
+    return LEFT_CHANNEL + column * SLOT_WIDTH, row * ROW_PITCH
+
+
+def track_x(channel_left, track):
+    return channel_left + (track + 0.5) * TRACK_PITCH
+
+
+def channel_left(column):
+    """Left edge of the channel to the right of slot column; -1 is the array's left channel."""
+    if column < 0:
+        return 0.3
+    return LEFT_CHANNEL + column * SLOT_WIDTH + CHANNEL_X
+
+
+def output_track(row):
+    """Channel track of the cells of a slot row; tracks 0 and 1 are the vbp and vbc ties."""
+    return row + 1
+
+
+def bar_centers():
+    return [track_x(channel_left(column), 0) + BAR_WIDTH / 2 for column in range(-1, SLOTS)]
+
+
+def source_columns():
+    return [COLUMN_X + i * SOURCE_COLUMN_PITCH for i in range(FINGERS + 1)]
+
+
+def cascode_columns():
+    return [CASCODE_X + COLUMN_X + i * CASCODE_COLUMN_PITCH for i in range(5)]
+
+
+def via1(drawing, column_left, y):
+    """Via1 on a PCell's Metal1 column, widened for the via's enclosure."""
+    x = column_left + COLUMN_WIDTH / 2
+    drawing.square("Metal1", x, y, 0.29)
+    drawing.cuts("Via1", x, y, 0.19, 0.19)
+
+
+def gate_contact(drawing, x, y, upper):
+    """Poly bar to Metal2, and on to Metal4 where upper is set."""
+    drawing.cuts("Cont", x, y, 0.16, 0.16)
+    drawing.square("Metal1", x, y, 0.34)
+    drawing.cuts("Via1", x, y, 0.19, 0.19)
+    drawing.square("Metal2", x, y, 0.4)
+    if upper:
+        drawing.cuts("Via2", x, y, 0.19, 0.19)
+        drawing.square("Metal3", x, y, 0.4)
+        drawing.cuts("Via3", x, y, 0.19, 0.19)
+
+
+def gate_strap(drawing, x, y):
+    """Source gates of one cell to the vbp line."""
+    for offset in GATE_STACKS:
+        gate_contact(drawing, x + offset, y + SOURCE_GATE_Y, True)
+
+
+def draw_slot(drawing, source, cascode, x, y, active):
+    drawing.place(source, x, y + DEVICE_Y)
+    drawing.place(cascode, x + CASCODE_X, y + DEVICE_Y)
+
+    # gate bars across the fingers
+    drawing.box("GatPoly", x + POLY_START, y + SOURCE_GATE_Y - 0.2, x + SOURCE_LENGTH - POLY_START, y + SOURCE_GATE_Y + 0.2)
+    drawing.box("GatPoly", x + CASCODE_X + POLY_START, y + CASCODE_GATE_Y - 0.2,
+                x + CASCODE_X + CASCODE_LENGTH - POLY_START, y + CASCODE_GATE_Y + 0.2)
+
+    # source columns down to the row's well tie
+    columns = source_columns()
+    for column in columns[::2]:
+        drawing.box("Metal1", x + column, y + TIE[0], x + column + COLUMN_WIDTH, y + DEVICE_Y)
+
+    # vdd strap on the sources, up to Metal3
+    vdd_y = y + sum(VDD_STRAP) / 2
+    drawing.box("Metal2", x - 0.1, y + VDD_STRAP[0], x + SOURCE_LENGTH + 0.1, y + VDD_STRAP[1])
+    for column in columns[::2]:
+        via1(drawing, x + column, vdd_y)
+    for column in columns[:-1:2]:
+        drawing.cuts("Via2", x + column + VIA2_OFFSET, vdd_y, *VIA2_GROUP)
+
+    if not active:
+        # Dummy: every terminal on vdd, so it is off and LVS drops it as shorted
+        drawing.box("Metal2", x - 0.1, y + VDD_STRAP[0], x + CASCODE_X + CASCODE_LENGTH + 0.1, y + SOURCE_GATE_Y + 0.2)
+        drawing.box("Metal2", x + CASCODE_X - 0.1, y + VDD_STRAP[0], x + CASCODE_X + CASCODE_LENGTH + 0.1, y + CASCODE_GATE_Y + 0.2)
+        for column in columns[1::2]:
+            via1(drawing, x + column, y + sum(SOURCE_NODE) / 2)
+        for column in cascode_columns():
+            via1(drawing, x + column, y + sum(SOURCE_NODE) / 2)
+        for offset in GATE_STACKS:
+            gate_contact(drawing, x + offset, y + SOURCE_GATE_Y, False)
+        gate_contact(drawing, x + CASCODE_X + CASCODE_LENGTH / 2, y + CASCODE_GATE_Y, False)
+        return
+
+    # source drains to the cascode sources
+    node_y = y + sum(SOURCE_NODE) / 2
+    drawing.box("Metal2", x + columns[1] - 0.1, y + SOURCE_NODE[0], x + CASCODE_X + CASCODE_LENGTH + 0.1, y + SOURCE_NODE[1])
+    for column in columns[1::2]:
+        via1(drawing, x + column, node_y)
+    for column in cascode_columns()[::2]:
+        via1(drawing, x + column, node_y)
+
+    # cascode gate to the vbc line
+    gate_contact(drawing, x + CASCODE_X + CASCODE_LENGTH / 2, y + CASCODE_GATE_Y, True)
+
+
+def draw_output(drawing, x, y, track_center, bottom):
+    """Cascode drains along Metal2 to the slot's channel, then down its Metal5 track."""
+    output_y = y + sum(OUTPUT) / 2
+    drawing.box("Metal2", x + cascode_columns()[1] - 0.1, y + OUTPUT[0], track_center + 0.25, y + OUTPUT[1])
+    for column in cascode_columns()[1::2]:
+        via1(drawing, x + column, output_y)
+    drawing.cuts("Via2", track_center, output_y, 0.19, 0.19)
+    drawing.box("Metal3", track_center - 0.2, y + OUTPUT[0], track_center + 0.2, y + OUTPUT[1])
+    drawing.cuts("Via3", track_center, output_y, 0.19, 0.19)
+    drawing.box("Metal4", track_center - 0.2, y + OUTPUT[0], track_center + 0.2, y + OUTPUT[1])
+    drawing.cuts("Via4", track_center, output_y, 0.19, 0.19)
+    drawing.box("Metal5", track_center - TRACK_WIDTH / 2, bottom, track_center + TRACK_WIDTH / 2, y + OUTPUT[1])
+
+
+def draw_row_lines(drawing, y):
+    """Straps along one row: Metal3 vdd, Metal4 vbp and vbc, TopMetal2 vdd, and the stacks."""
+    drawing.box("Metal3", 0, y + VDD_METAL3[0], ARRAY_WIDTH, y + VDD_METAL3[1])
+    for line_y in (SOURCE_GATE_Y, CASCODE_GATE_Y):
+        drawing.box("Metal4", 0, y + line_y - GATE_LINE_WIDTH / 2, ARRAY_WIDTH, y + line_y + GATE_LINE_WIDTH / 2)
+    drawing.box("TopMetal2", 0, y + VDD_TOP[0], ARRAY_WIDTH, y + VDD_TOP[1])
+
+    for column in range(SLOTS):
+        x, _ = slot_origin(0, column)
+        for offset in VDD_STACKS:
+            center = x + offset
+            drawing.square("Metal4", center, y + STACK_Y, 1.46)
+            drawing.square("Metal5", center, y + STACK_Y, 1.46)
+            drawing.square("TopMetal1", center, y + STACK_Y, 2.2)
+            for layer, span in STACK:
+                drawing.cuts(layer, center, y + STACK_Y, span, span)
+
+    # ties to the vbp and vbc grid in every channel
+    for column in range(-1, SLOTS):
+        left = channel_left(column)
+        drawing.cuts("Via4", track_x(left, 0), y + SOURCE_GATE_Y, 0.19, 0.19)
+        drawing.cuts("Via4", track_x(left, 1), y + CASCODE_GATE_Y, 0.19, 0.19)
+
+
+def draw_ring(drawing, x1, y1, x2, y2, substrate):
+    """Tie ring of RING_WIDTH inside the box, contacted every CONTACT_STEP."""
+    sides = ((x1, y1, x2, y1 + RING_WIDTH), (x1, y2 - RING_WIDTH, x2, y2),
+             (x1, y1, x1 + RING_WIDTH, y2), (x2 - RING_WIDTH, y1, x2, y2))
+    for side in sides:
+        draw_tie(drawing, *side)
+        if substrate:
+            drawing.box("pSD", side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
+
+
+def draw_tie(drawing, x1, y1, x2, y2):
+    drawing.box("Activ", x1, y1, x2, y2)
+    drawing.box("Metal1", x1, y1, x2, y2)
+    horizontal = x2 - x1 > y2 - y1
+    length = (x2 - x1) if horizontal else (y2 - y1)
+
+    # Contacts keep 1 um from the ends, clear of a crossing tie's own
+    for k in range(int((length - 2.0) / CONTACT_STEP) + 1):
+        step = 1.0 + k * CONTACT_STEP
+        if horizontal:
+            drawing.cuts("Cont", x1 + step, (y1 + y2) / 2, 0.16, 0.16)
+        else:
+            drawing.cuts("Cont", (x1 + x2) / 2, y1 + step, 0.16, 0.16)
+
+
+def vdd_drop():
+    """Worst vdd drop from the pin to a source contact, solved on the drawn straps."""
+    sheet, via = kit_resistances()
+    nodes = {}
+    conductances = []
+
+    def node(name):
+        return nodes.setdefault(name, len(nodes))
+
+    def resistor(a, b, ohms):
+        conductances.append((node(a), node(b), 1.0 / ohms))
+
+    def strap(layer, width, points):
+        """Chain of nodes (name, position) along a straight strap of the given width."""
+        points = sorted(points, key=lambda p: p[1])
+        for (a, pa), (b, pb) in zip(points, points[1:]):
+            if pb - pa > 1e-9:
+                resistor(a, b, sheet[layer] * (pb - pa) / width)
+            else:
+                resistor(a, b, 1e-6)
+
+    bars = bar_centers()
+    bus_y = ARRAY_HEIGHT - ROW_PITCH + VDD_TOP[1] + BUS_GAP + BUS_WIDTH / 2
+    strap("TopMetal2", BUS_WIDTH, [("pin", ARRAY_WIDTH / 2)] + [(("bus", i), x) for i, x in enumerate(bars)])
+    for i, x in enumerate(bars):
+        points = [(("bus", i), bus_y)] + [(("row", r, "bar", i), r * ROW_PITCH + sum(VDD_TOP) / 2) for r in range(SLOTS)]
+        strap("TopMetal2", BAR_WIDTH, points)
+
+    stack_ohms = sum(via[layer] / cut_count(layer, span, span) for layer, span in STACK)
+    cells = cell_slots()
+
+    sinks = []
+    for r in range(SLOTS):
+        top_points = [(("row", r, "bar", i), x) for i, x in enumerate(bars)]
+        metal3_points = []
+        for column in range(SLOTS):
+            x, _ = slot_origin(r, column)
+            for k, offset in enumerate(VDD_STACKS):
+                top_points.append((("row", r, "stack", column, k), x + offset))
+                metal3_points.append((("m3", r, column, k), x + offset))
+                resistor(("row", r, "stack", column, k), ("m3", r, column, k), stack_ohms)
+            if (r, column) not in cells:
+                continue
+
+            # Metal2 strap of one cell: Via2 groups and Via1 on each source column
+            metal2_points = []
+            columns = source_columns()
+            for j, position in enumerate(columns[:-1:2]):
+                metal3_points.append((("m3v", r, column, j), x + position + VIA2_OFFSET))
+                metal2_points.append((("m2v", r, column, j), x + position + VIA2_OFFSET))
+                resistor(("m3v", r, column, j), ("m2v", r, column, j), via["Via2"] / cut_count("Via2", *VIA2_GROUP))
+            for j, position in enumerate(columns[::2]):
+                metal2_points.append((("m2s", r, column, j), x + position + COLUMN_WIDTH / 2))
+                resistor(("m2s", r, column, j), ("contact", r, column, j), via["Via1"])
+                fingers = 1 if j in (0, FINGERS // 2) else 2
+                sinks.append((("contact", r, column, j), fingers * CELL_CURRENT / FINGERS))
+            strap("Metal2", VDD_STRAP[1] - VDD_STRAP[0], metal2_points)
+        strap("TopMetal2", VDD_TOP[1] - VDD_TOP[0], top_points)
+        strap("Metal3", VDD_METAL3[1] - VDD_METAL3[0], metal3_points)
+
+    size = len(nodes)
+    matrix = numpy.zeros((size, size))
+    for a, b, g in conductances:
+        matrix[a, a] += g
+        matrix[b, b] += g
+        matrix[a, b] -= g
+        matrix[b, a] -= g
+    current = numpy.zeros(size)
+    for name, amps in sinks:
+        current[nodes[name]] -= amps
+
+    # pin held at 0 V
+    pin = nodes["pin"]
+    keep = [i for i in range(size) if i != pin]
+    voltage = numpy.zeros(size)
+    voltage[keep] = numpy.linalg.solve(matrix[numpy.ix_(keep, keep)], current[keep])
+    drops = [-voltage[nodes[name]] for name, _ in sinks]
+    return max(drops), min(drops)
+
+
+def kit_resistances():
+    """Sheet resistance (ohm/sq) and via resistance (ohm/cut) from the kit's typical ITF."""
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
+    sheet, via = {}, {}
+    with open(path) as itf:
+        for line in itf:
+            conductor = re.match(r"\s*CONDUCTOR\s+(\w+)\s*\{.*RPSQ=([\d.]+)", line)
+            cut = re.match(r"\s*VIA\s+(\w+)\s*\{.*RPV=([\d.]+)", line)
+            if conductor:
+                sheet[conductor.group(1)] = float(conductor.group(2))
+            if cut:
+                via[cut.group(1)] = float(cut.group(2))
+    for name in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"):
+        if name not in sheet:
+            raise RuntimeError(f"no sheet resistance for {name} in {path}")
+    for name in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+        if name not in via:
+            raise RuntimeError(f"no via resistance for {name} in {path}")
+    return sheet, via
+
+
+def vbp_resistance():
+    """Upper bound of the resistance from the vbp pin to the farthest gate strap."""
+    sheet, via = kit_resistances()
+    tie = sheet["Metal5"] * ARRAY_HEIGHT / TRACK_WIDTH
+    line = sheet["Metal4"] * SLOT_WIDTH / 2 / GATE_LINE_WIDTH
+    return tie + via["Via4"] + line + via["Via3"] + via["Via2"] + via["Via1"]
+
+
+def main():
+    output = globals().get("output") or "build/layout/isa_unary_array.gds"
+    drawing = Drawing()
+    source = drawing.device(SOURCE, "isa_unary_source", SOURCE_LENGTH, SOURCE_HEIGHT)
+    cascode = drawing.device(CASCODE, "isa_unary_cascode", CASCODE_LENGTH, CASCODE_HEIGHT)
+
+    cells = cell_slots()
+
+    # well, thick oxide and the well tie ring with a tie under every row
+    well = (-1.0 - WELL_MARGIN, TIE[0] - WELL_MARGIN, ARRAY_WIDTH + 1.0 + WELL_MARGIN, ARRAY_HEIGHT + TIE[1] + WELL_MARGIN)
+    drawing.box("NWell", *well)
+    drawing.box("ThickGateOx", *well)
+    draw_ring(drawing, -1.0, TIE[0], ARRAY_WIDTH + 1.0, ARRAY_HEIGHT + TIE[1], False)
+    for row in range(1, SLOTS):
+        draw_tie(drawing, -1.0, row * ROW_PITCH + TIE[0], ARRAY_WIDTH + 1.0, row * ROW_PITCH + TIE[1])
+
+    # substrate tie ring on vss
+    outer = SUBSTRATE_GAP + RING_WIDTH
+    ring = (well[0] - outer, well[1] - outer, well[2] + outer, well[3] + outer)
+    draw_ring(drawing, *ring, True)
+    drawing.pin("Metal1", "vss", ring[0], ring[1], ring[0] + RING_WIDTH, ring[1] + RING_WIDTH)
+    bottom = ring[1] - 1.0
+
+    # cells and dummies
+    for row in range(SLOTS):
+        x, y = slot_origin(row, 0)
+        draw_row_lines(drawing, y)
+        for column in range(SLOTS):
+            x, y = slot_origin(row, column)
+            number = cells.get((row, column))
+            draw_slot(drawing, source, cascode, x, y, number is not None)
+            if number is None:
+                continue
+            gate_strap(drawing, x, y)
+            center = track_x(channel_left(column), output_track(row))
+            draw_output(drawing, x, y, center, bottom)
+            drawing.pin("Metal5", f"u{number}", center - TRACK_WIDTH / 2, bottom, center + TRACK_WIDTH / 2, bottom + 0.6)
+
+    # vbp and vbc grid: a Metal5 tie of each in every channel
+    for column in range(-1, SLOTS):
+        left = channel_left(column)
+        for track in (0, 1):
+            center = track_x(left, track)
+            drawing.box("Metal5", center - TRACK_WIDTH / 2, bottom if column < 0 else 0, center + TRACK_WIDTH / 2, ARRAY_HEIGHT)
+    for track, name in ((0, "vbp"), (1, "vbc")):
+        center = track_x(channel_left(-1), track)
+        drawing.pin("Metal5", name, center - TRACK_WIDTH / 2, bottom, center + TRACK_WIDTH / 2, bottom + 0.6)
+
+    # vdd bars over the channels and the bus with the pin
+    bus_bottom = ARRAY_HEIGHT - ROW_PITCH + VDD_TOP[1] + BUS_GAP
+    for center in bar_centers():
+        drawing.box("TopMetal2", center - BAR_WIDTH / 2, VDD_TOP[0], center + BAR_WIDTH / 2, bus_bottom)
+    drawing.box("TopMetal2", 0, bus_bottom, ARRAY_WIDTH, bus_bottom + BUS_WIDTH)
+    center = ARRAY_WIDTH / 2
+    drawing.pin("TopMetal2", "vdd", center - 5, bus_bottom + 5, center + 5, bus_bottom + BUS_WIDTH - 5)
+
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    drawing.layout.write(output)
+
+    worst, best = vdd_drop()
+    print(f"cells {CELLS} in a {GRID} by {GRID} grid with a ring of dummies, {ARRAY_WIDTH:.1f} by {ARRAY_HEIGHT:.1f} um")
+    print(f"vdd drop from the pin to a source contact: worst {worst * 1e3:.4f} mV, least {best * 1e3:.4f} mV")
+    print(f"vbp drop: 0 mV, the gates draw no DC current (at most {vbp_resistance():.0f} ohm from the pin to a gate strap)")
+    print(f"wrote {output}")
+    if worst > 0.2e-3:
+        raise RuntimeError("vdd drop above 0.2 mV")
+
+
+main()

@@ -53,7 +53,7 @@ Figures from `bash .ci/run` (make test) in a clean clone at commit 7d4bc00, whic
 
 The project needs the `signoff` command, which judges every row of the specification on the project's own benches at the typical, slow and fast corners. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures, each of which stands with its reason in signoff/pending, and that list is printed at the end of every test run. The configuration is signoff/isacarry.toml, which includes the specification's limits in signoff/isacarry.limits.toml unchanged.
 
-The other tools are ngspice 45 with XSPICE d_cosim, Verilator, the IHP SG13G2 kit under PDK_ROOT, GNU make, Python 3 with NumPy and pytest.
+The other tools are ngspice 45 with XSPICE d_cosim, Verilator, KLayout, Magic and Netgen (through signoff), the IHP SG13G2 kit under PDK_ROOT, GNU make, and Python 3 with NumPy, pytest and the klayout package.
 
 ## Commands
 
@@ -63,9 +63,15 @@ The other tools are ngspice 45 with XSPICE d_cosim, Verilator, the IHP SG13G2 ki
 | `make carry` | Runs the 511-to-512 transient and back at the slow corner |
 | `make agreement` | Compares the func bench's currents with static operating points at the same codes, typical corner |
 | `make times` | Measures each CI bench's CPU and wall time at the slow corner |
-| `make test` | Builds the logic library, runs the unit tests and the whole sign-off, then prints signoff/pending |
+| `make glitch` | Runs the carry and func benches at the three corners on the extracted array and records the glitch area and the largest spike |
+| `make crossings` | Runs the blocks' shortest benches at the crossings of the supply, temperature and process ranges that no corner holds |
+| `make gds` | Draws the unary array with the kit's PCells in KLayout into build/layout/ |
+| `make layout` | Draws the array, checks it with layout/rules.py and signs it off alone through signoff/array.toml |
+| `make merged` | Extracts the drawn array and merges each device's fingers into the netlist that the benches simulate |
+| `make picture` | Redraws doc/isa_unary_array.png from the GDS |
+| `make test` | Builds the logic library and the extracted array, runs the unit tests, the rule script, the array's sign-off and the whole sign-off, then prints signoff/pending |
 
-`make test` is the test command, and CI runs it through .ci/run. make typ, make agreement and make times write their records to runs/, each naming the command and commit that made it, and doc/results.py turns the records into the generated parts of this README and of doc/.
+`make typ` and `make test` install the Python packages they need first, so a machine with the kit and the tools needs nothing else. `make test` is the test command, and CI runs it through .ci/run. make typ, make agreement, make times, make glitch and make crossings write their records to runs/, each naming the command and commit that made it, and doc/results.py turns the records into the generated parts of this README and of doc/.
 
 ## Documents
 
@@ -78,8 +84,9 @@ doc/design_review.rst holds the design review table, with the test or run that a
 | cells/ | One analog block a file, and cells/isa_dac.sp, the top level that only wires them |
 | rtl/ | The register and decoder, and their d_cosim wrapper |
 | benches/ | The ngspice decks and their post scripts |
-| isacarry/ | The measurement code (INL, DNL, settling, glitch area, slot settling) |
-| signoff/ | The sign-off configuration, the specification's limits and the list of open items |
-| tests/ | Unit tests of the measurement code, with their inputs in tests/cases/ |
+| layout/ | The array's layout script, the finger merge for its extracted netlist, the rule script and the picture script |
+| isacarry/ | The measurement code (INL, DNL, settling, glitch area, spikes, step response) |
+| signoff/ | The sign-off configurations of the DAC, the array and the crossings, the specification's limits and the list of open items |
+| tests/ | Unit tests of the measurement code and the rule script, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | The design review table, the bench table and the design failures |
 | runs/ | Results of the long make targets, each naming the command and commit that made it |

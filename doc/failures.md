@@ -29,3 +29,11 @@ vlnggen lost `--top-module`, because ngspice takes it as an option of its own, a
 ## Threshold replica in the carry bench
 
 The carry bench's |Vtp| replica failed to measure, because its nodes were not saved in the operating point. They are now saved.
+
+## Finger-by-finger array netlist too slow
+
+Magic extracts one device for each gate finger, 1,260 in the array against 126 in the schematic, plus 740 dummy fingers. One dnl run at the slow corner on that netlist had spent over 6 CPU minutes, three and a half times the schematic's whole run, and was still in gmin stepping when it was stopped. layout/merge_fingers.py now merges each device's fingers back into one instance with the summed junctions, keeps every extracted capacitor, and drops the dummies, whose terminals all sit on vdd. signoff's extracted key then takes that netlist, and the dnl run takes about the schematic's time.
+
+## Array bench with a ground the array does not have
+
+The array's matching bench passed a ground to isa_unary_array, whose only body is vdd, and every run stopped on too many subcircuit parameters. The extra node was dropped.
