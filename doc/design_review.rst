@@ -117,6 +117,18 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - layout/merge_fingers.py merges each device's fingers into one instance and keeps every extracted capacitor, and signoff's extracted key takes that netlist after matching it to the schematic. The dnl budget was planned again at 2 min a run.
      - One extracted dnl run at the slow corner, timed before the array's key went in, and each bench's CPU time and the whole CI time in doc/benches.md.
      - On Magic's own netlist the dnl run was still in gmin stepping after 6 CPU minutes when it was stopped, and on the merged netlist it took 110 s, both in scratch runs that are not recorded. The bench times with the merged netlist are in doc/benches.md.
+   * - R17
+     - With vddd at 0 and vdd ramping over 1 ms, an asymmetric latch decides in weak inversion near 0.4 V, where its mismatch outweighs the asymmetry, so some drivers would power up with a 16 LSB cell on.
+     - Serious
+     - isa_bias drives hold to vdd while vddd is missing, and each isa_driver holds swb low while hold is high, so every latch settles on the dump side and stays symmetric in normal operation.
+     - The powerup bench ramps vdd from 0 with vddd at 0 over 1 us, 100 us and 1 ms, then brings vddd up at code 0, and runs the other order too, with 3 fixed-seed mismatch samples at each corner of the row powerup_peak_lsb.
+     - The worst peak above the settled code-0 current is |worst powerup_peak_lsb| LSB over every ramp, order, sample and corner of the sign-off run, and every latch ends on the dump side. The run logs show the largest peaks on the 1 us ramps, where the out-side switch gates rise with vdd and couple into iout, and peaks two orders smaller on the slower ramps.
+   * - R18
+     - No locked corner pairs vddd at 1.08 V with vdd at 3.6 V at -40 C, the latch's hardest flip.
+     - Serious
+     - The power-up hold of R17 keeps the latch loads equal. signoff/isacarry.toml adds the corner latch at sf, and the func bench runs there as the row latch_flip.
+     - The row latch_flip, and the zero, compliance and carry benches at each of the crossings in runs/crossings.txt.
+     - latch_flip is |worst latch_flip| LSB in the sign-off run. Every latch held at |crossings held| of |crossings count| crossings, with the 511 to 512 step between |crossings lowest step_lsb| and |crossings highest step_lsb| LSB, c_excursion_v at most |crossings highest c_excursion_v| V and both_off_ns at most |crossings highest both_off_ns|, from |crossings run|.
    * - R19
      - With capacitance-only extraction and no spatial mismatch term the array's row cannot see the placement, and the array holds no N+ area outside a well for LU.b.
      - Serious

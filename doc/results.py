@@ -87,7 +87,8 @@ def status(row, value, netlist):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def results_table(run):
+def recorded_values():
+    """Each row's values and netlists in the sign-off run."""
     recorded = {}
     netlists = {}
     for name in ("values.csv", "array_values.csv"):
@@ -95,6 +96,15 @@ def results_table(run):
             for record in csv.DictReader(handle):
                 recorded.setdefault(record["row"], []).append(float(record["value"]))
                 netlists.setdefault(record["row"], set()).add(record["netlist"])
+    return recorded, netlists
+
+
+def worst(row, values):
+    return (max(values) if "max" in row else min(values)) if values else None
+
+
+def results_table(run):
+    recorded, netlists = recorded_values()
 
     lines = [f"Figures from {run}, as recorded in runs/signoff/. A status on the extracted array means "
              "that the run simulated the drawn unary array's extracted netlist with the other blocks as "
@@ -102,7 +112,7 @@ def results_table(run):
              "| Row | Limit | Worst | Unit | Runs | Status |", "|---|---|---|---|---|---|"]
     for row in spec_rows():
         values = recorded.get(row["name"], [])
-        value = (max(values) if "max" in row else min(values)) if values else None
+        value = worst(row, values)
         limit = " and ".join(f"{'at most' if key == 'max' else 'at least'} {row[key]:g}"
                              for key in ("max", "min") if key in row)
         shown = f"{value:.4g}" if value is not None else ""
@@ -155,6 +165,30 @@ def substitutions(run):
             lines.append(f".. |reset {label} {match.group(1)}| replace:: {float(match.group(2)):.3g}")
     for record in csv.DictReader(record_lines(RUNS / "bench_times.csv")):
         lines.append(f".. |times {record['bench']} cpu_s| replace:: {record['cpu_s']}")
+
+    # worst of each row over the sign-off run
+    recorded, _ = recorded_values()
+    for row in spec_rows():
+        value = worst(row, recorded.get(row["name"], []))
+        if value is not None:
+            lines.append(f".. |worst {row['name']}| replace:: {value:.3g}")
+
+    # crossings, the worst of each figure and the latch verdicts
+    path = RUNS / "crossings.txt"
+    table = [line.split() for line in record_lines(path)]
+    table = [cells for cells in table if cells and cells[0] != "command"]
+    header = table[0]
+    crossings = [cells for cells in table[1:] if len(cells) > len(header) and not cells[0].endswith(":")]
+    lines.append(f".. |crossings run| replace:: {comment(path)}")
+    lines.append(f".. |crossings count| replace:: {len(crossings)}")
+    lines.append(f".. |crossings held| replace:: {sum(cells[header.index('latch')] == 'held' for cells in crossings)}")
+    for figure in ("step_lsb", "both_off_ns", "c_excursion_v", "settle_ns", "fs_shift_lsb", "iout_lsb"):
+        column = header.index(figure)
+        values = [float(cells[column]) for cells in crossings if cells[column] != "none"]
+        if len(values) != len(crossings):
+            raise SystemExit(f"{path.name} lacks {figure} at some crossing")
+        lines.append(f".. |crossings lowest {figure}| replace:: {min(values):.4g}")
+        lines.append(f".. |crossings highest {figure}| replace:: {max(values):.4g}")
     return "\n".join(lines) + "\n"
 
 

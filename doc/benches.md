@@ -14,6 +14,12 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | zero | Analog core at code 0, 1 us transient from a settled start | iout_lsb, idd_ma | 3 |
 | tc | Analog core at code 1023, operating points from -40 to 95 C | gain_tc_ppm | 3 |
 | compliance | Analog core at code 1023, output forced to 0.5 and 1.8 V | fs_shift_lsb | 1 |
+| bias_step | Analog core at code 1023, reference current up 10 % at 1 us and back at 6 us | vbp_overshoot_pct, vbp_ringing_pct | 2 |
+| bias_start | Analog core at code 1023, reference current from zero at 1 us | start_us | 2 |
+| powerup | Analog core at code 0, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held | powerup_peak_lsb | 9 |
+| array | Bias and the extracted unary array alone, every cell's drain held at 1.0 V (signoff/array.toml) | cell_departure_lsb | 10 |
+
+The func bench runs a fourth time at the corner latch, which signoff/isacarry.toml adds for the latch's hardest flip, and so do the rows that name no corner. With the drawn array in signoff/isacarry.toml, every bench simulates its extracted netlist, merged to one device a finger group by layout/merge_fingers.py.
 
 ## Run times
 
@@ -36,7 +42,7 @@ Measured by make times at commit 7d4bc00, 8 benches at once on 8 cores.
 | compliance | 1 min | 3 s | 3 s |
 <!-- times end -->
 
-The dnl bench is more than 1.25 times its budget. Every code step flips driver latches, and each flip costs the solver many Newton iterations. It stays open in signoff/pending until a faster static method is found.
+The dnl bench was planned at 30 s a run and took about 106 s on the schematic, because every code step flips driver latches and each flip costs the solver many Newton iterations. Its budget was planned again at 2 min a run once the extracted array was timed (R16 in the design review), since no static method found so far avoids the flips.
 
 ## Records outside CI
 
@@ -46,3 +52,9 @@ The dnl bench is more than 1.25 times its budget. Every code step flips driver l
 | make agreement (benches func and static) | The func bench's currents against static operating points of the analog core at the same codes, typical corner | runs/agreement.txt |
 | make times | Each CI bench at the slow corner, CPU and wall time | runs/bench_times.csv |
 | make carry | The carry bench at the slow corner | printed only |
+| make glitch (benches carry and func) | Glitch area of the 511 to 512 carry and the largest spike of the func run at typ, slow and fast, extracted array | runs/glitch.txt |
+| make crossings (benches zero, compliance and carry) | The crossings of the specification's ranges in signoff/crossings.toml, each at its own temperature, schematic netlists | runs/crossings.txt |
+| make gds | The unary array's GDS under build/, with the worst vdd drop printed | printed only |
+| make layout | make gds, the rule script and signoff/array.toml | printed only |
+| make picture | A PNG of the array's layout | doc/isa_unary_array.png |
+| make merged | The array's extraction with each device's fingers merged, for the DAC's benches | build/ only |

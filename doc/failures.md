@@ -37,3 +37,15 @@ Magic extracts one device for each gate finger, 1,260 in the array against 126 i
 ## Array bench with a ground the array does not have
 
 The array's matching bench passed a ground to isa_unary_array, whose only body is vdd, and every run stopped on too many subcircuit parameters. The extra node was dropped.
+
+## Missing-vddd detector too slow on a fast ramp
+
+On a 1 us vdd ramp with vddd at 0, the detector's pull-up to vdd was too weak to follow, and hold stayed low until vdd reached about 1.2 V. The latches had by then taken random states, and the peak output before the first valid code was three times the settled code-0 current. isa_bias now has follow and settle capacitors on the detector, so hold rises with vdd from the start of the ramp.
+
+## Latch node pulled up on a fast ramp
+
+With hold high, one latch node of each driver sat near a fifth of vdd and jumped to vdd within about 60 ns on the 1 us ramp, which put about 0.9 uA into iout for that time. The node had nothing tying it to vdd as vdd rose. isa_driver now has tracking capacitors (cap_cmim, 4 um by 4 um) from vdd to both latch nodes, which hold the two sides together until hold has taken over.
+
+## Power-up run stalled at the slow corner
+
+A power-up run at the slow corner with one mismatch sample stopped on a timestep too small at iref. The bench reference was full from the start of the ramp, so the bias loop tried to start at a vdd too low for its cascodes. The bench reference now comes up with vdd between about 2.6 and 2.8 V, as a reference block on vdd would, and the run completes.
