@@ -52,6 +52,20 @@ def collect(folder, run, log, timing):
         raise SystemExit(f"no array sign-off at {array}")
     logs += sorted(array.glob("*/*/*.log"))
     shutil.copy(array / "values.csv", target / "array_values.csv")
+
+    # signoff calls a run with any schematic block a schematic run, so the array's netlist is
+    # read from the cells that each bench's runs simulated
+    arrays = []
+    for bench in sorted(path for path in (folder / "spec").iterdir() if path.is_dir()):
+        kinds = {"extracted" if "* isa_unary_array, extracted" in cells.read_text() else "schematic"
+                 for cells in bench.glob("*/cells.spice")}
+        if len(kinds) != 1:
+            raise SystemExit(f"{bench.name}: runs disagree on the array's netlist or have no cells.spice")
+        arrays.append((bench.name, kinds.pop()))
+    with open(target / "array_netlists.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["bench", "array"])
+        writer.writerows(arrays)
     for log in logs:
         for line in log.read_text().splitlines():
             match = FIGURE.fullmatch(line.strip())
@@ -89,13 +103,19 @@ def status(row, value, netlist):
 
 def recorded_values():
     """Each row's values and netlists in the sign-off run."""
+    with open(RUNS / "signoff" / "array_netlists.csv", newline="") as handle:
+        arrays = {record["bench"]: record["array"] for record in csv.DictReader(handle)}
+    benches = {row["name"]: row["figure"].split(".")[0] for row in spec_rows()}
     recorded = {}
     netlists = {}
     for name in ("values.csv", "array_values.csv"):
         with open(RUNS / "signoff" / name, newline="") as handle:
             for record in csv.DictReader(handle):
+                netlist = record["netlist"]
+                if netlist == "schematic" and arrays.get(benches.get(record["row"])) == "extracted":
+                    netlist = "layout"
                 recorded.setdefault(record["row"], []).append(float(record["value"]))
-                netlists.setdefault(record["row"], set()).add(record["netlist"])
+                netlists.setdefault(record["row"], set()).add(netlist)
     return recorded, netlists
 
 
@@ -127,7 +147,7 @@ def results_table(run):
 def times_table():
     path = RUNS / "bench_times.csv"
     budget = {"func": "8 min", "power": "3 min", "carry": "5 min", "walk": "none in the plan",
-              "dnl": "2 min, planned again", "zero": "1 min", "tc": "1 min", "compliance": "1 min",
+              "dnl": "4 min, planned again", "zero": "1 min", "tc": "1 min", "compliance": "1 min",
               "bias_step": "none in the plan", "bias_start": "none in the plan", "powerup": "none in the plan"}
     spent = dict(line.split() for line in (RUNS / "signoff" / "time.txt").read_text().splitlines())
     lines = [f"The whole CI run, {(RUNS / 'signoff' / 'run.txt').read_text().strip()}, took {spent['wall']} "
@@ -165,6 +185,8 @@ def substitutions(run):
             lines.append(f".. |reset {label} {match.group(1)}| replace:: {float(match.group(2)):.3g}")
     for record in csv.DictReader(record_lines(RUNS / "bench_times.csv")):
         lines.append(f".. |times {record['bench']} cpu_s| replace:: {record['cpu_s']}")
+    spent = dict(line.split() for line in (RUNS / "signoff" / "time.txt").read_text().splitlines())
+    lines.append(f".. |ci wall| replace:: {spent['wall']}")
 
     # worst of each row over the sign-off run
     recorded, _ = recorded_values()

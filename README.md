@@ -20,20 +20,20 @@ Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL 
 ## Results
 
 <!-- results begin -->
-Figures from `bash .ci/run` (make test) in a clean clone at commit 7d4bc00, which ended SIGNOFF OPEN, as recorded in runs/signoff/.
+Figures from `bash .ci/run` (make test) in a clean clone at commit a6daa0c, which ended SIGNOFF OPEN, as recorded in runs/signoff/. A status on the extracted array means that the run simulated the drawn unary array's extracted netlist with the other blocks as schematics.
 
 | Row | Limit | Worst | Unit | Runs | Status |
 |---|---|---|---|---|---|
-| boundary_dnl | at most 0.5 | 0.1685 | LSB | 30 | met on the schematic |
+| boundary_dnl | at most 0.5 | 0.1503 | LSB | 30 | met on the extracted array |
 | model_inl | at least 0.95 |  |  | 0 | not measured, pending |
 | model_monotonic | at least 1 |  |  | 0 | not measured, pending |
-| zero_code | at most 0.1 | 0.004462 | LSB | 3 | met on the schematic |
-| gain_tc | at most 30 | 0.1635 | ppm/C | 3 | met on the schematic |
-| compliance | at most 0.5 | 0.004751 | LSB | 1 | met on the schematic |
-| settling | at most 20 | 4.886 | ns | 1 | met on the schematic |
-| power | at most 8 | 4.78 | mW | 1 | met on the schematic |
-| function_typ | at most 0.5 | 0.01561 | LSB | 1 | met on the schematic |
-| function | at most 0.5 | 0.01561 | LSB | 3 | met on the schematic |
+| zero_code | at most 0.1 | 0.004462 | LSB | 4 | met on the extracted array |
+| gain_tc | at most 30 | 0.1635 | ppm/C | 4 | met on the extracted array |
+| compliance | at most 0.5 | 0.004751 | LSB | 1 | met on the extracted array |
+| settling | at most 20 | 8.645 | ns | 1 | met on the extracted array |
+| power | at most 8 | 6.091 | mW | 1 | met on the extracted array |
+| function_typ | at most 0.5 | 0.0793 | LSB | 1 | met on the extracted array |
+| function | at most 0.5 | 0.099 | LSB | 4 | met on the extracted array |
 | model_agreement | at most 0.1 |  | LSB | 0 | not measured, pending |
 | logic_bench | at most 0 |  |  | 0 | not measured, pending |
 | logic_reset | at most 0 |  |  | 0 | not measured, pending |
@@ -43,10 +43,16 @@ Figures from `bash .ci/run` (make test) in a clean clone at commit 7d4bc00, whic
 | hold_slack | at least 0 |  | ns | 0 | not measured, pending |
 | route_violations | at most 0 |  |  | 0 | not measured, pending |
 | model_inl_stretch | at least 0.95 |  |  | 0 | not measured, pending |
-| gain_tc_stretch | at most 15 | 0.1635 | ppm/C | 3 | met on the schematic (stretch) |
-| code_walk | at most 0 | 0 |  | 1 | met on the schematic |
-| switch_overlap | at most 0.3 | 0 | ns | 1 | met on the schematic |
-| cascode_excursion | at most 0.3 | 0.1125 | V | 1 | met on the schematic |
+| gain_tc_stretch | at most 15 | 0.1635 | ppm/C | 4 | met on the extracted array (stretch) |
+| code_walk | at most 0 | 0 |  | 1 | met on the extracted array |
+| switch_overlap | at most 0.3 | 0 | ns | 1 | met on the extracted array |
+| cascode_excursion | at most 0.3 | 0.05371 | V | 1 | met on the extracted array |
+| bias_overshoot | at most 10 | 0.01567 | % | 2 | met on the extracted array |
+| bias_ringing | at most 2 | 0.0005702 | % | 2 | met on the extracted array |
+| bias_start | at most 10 | 4.705 | us | 2 | met on the extracted array |
+| powerup_peak_lsb | at most 1 | 0.9545 | LSB | 12 | met on the extracted array |
+| latch_flip | at most 0.5 | 0.099 | LSB | 1 | met on the extracted array |
+| unary_matching | at most 0.25 | 0.1363 | LSB | 10 | met on the extracted array |
 <!-- results end -->
 
 ## Sign-off

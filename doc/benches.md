@@ -6,43 +6,46 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 
 | Bench | What it runs | Figures | Runs in CI |
 |---|---|---|---|
-| func | Whole DAC with logic, code 0 from reset, then 14 slots of 40 ns from the top down and codes 3, 2, 1 at 200 ns | code_error_lsb, code_0_lsb, code_1_lsb | 3 |
+| func | Whole DAC with logic, code 0 from reset, then 14 slots of 40 ns from the top down and codes 3, 2, 1 at 200 ns | code_error_lsb, code_0_lsb, code_1_lsb | 4 |
 | power | Whole DAC with logic, code alternating 0 and 1023 every clock for 8 cycles after full scale | power_mw, static_power_mw | 1 |
 | carry | Whole DAC with logic, 511 to 512 and back, 200 ns each | settle_ns, settle_back_ns, glitch_fc, both_off_ns, c_excursion_v, clock_to_driver_ns | 1 |
 | walk | Whole DAC with logic, codes 1, 2, 4 to 512 and 1023, every driver input checked | walk_errors | 1 |
 | dnl | Analog core, one operating point for each of the 128 codes that the boundary row needs | boundary_dnl_lsb, inl_boundary_lsb, unit_vov_v | 30 |
-| zero | Analog core at code 0, 1 us transient from a settled start | iout_lsb, idd_ma | 3 |
-| tc | Analog core at code 1023, operating points from -40 to 95 C | gain_tc_ppm | 3 |
+| zero | Analog core at code 0, 1 us transient from a settled start | iout_lsb, idd_ma | 4 |
+| tc | Analog core at code 1023, operating points from -40 to 95 C | gain_tc_ppm | 4 |
 | compliance | Analog core at code 1023, output forced to 0.5 and 1.8 V | fs_shift_lsb | 1 |
 | bias_step | Analog core at code 1023, reference current up 10 % at 1 us and back at 6 us | vbp_overshoot_pct, vbp_ringing_pct | 2 |
 | bias_start | Analog core at code 1023, reference current from zero at 1 us | start_us | 2 |
-| powerup | Analog core at code 0, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held | powerup_peak_lsb | 9 |
+| powerup | Analog core at code 0, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held | powerup_peak_lsb | 12 |
 | array | Bias and the extracted unary array alone, every cell's drain held at 1.0 V (signoff/array.toml) | cell_departure_lsb | 10 |
 
-The func bench runs a fourth time at the corner latch, which signoff/isacarry.toml adds for the latch's hardest flip, and so do the rows that name no corner. With the drawn array in signoff/isacarry.toml, every bench simulates its extracted netlist, merged to one device a finger group by layout/merge_fingers.py.
+The corner latch, which signoff/isacarry.toml adds for the latch's hardest flip, runs the func and powerup benches for their rows there, and the zero and tc benches for rows that name no corner. With the drawn array in signoff/isacarry.toml, every bench simulates its extracted netlist, with each device's fingers merged into one instance by layout/merge_fingers.py.
 
 ## Run times
 
-`make times` runs every bench above at the slow corner at once, one ngspice thread each, and records each run's CPU and wall time in runs/bench_times.csv. The table and the CI time below are generated from the records by doc/results.py.
+`make times` runs every bench above but array at the slow corner at once, one ngspice thread each, and records each run's CPU and wall time in runs/bench_times.csv. The table and the CI time below are generated from the records by doc/results.py.
 
 <!-- times begin -->
-The whole CI run, `bash .ci/run` (make test) in a clean clone at commit 7d4bc00, which ended SIGNOFF OPEN, took 8m10.782s of wall time and 58m53.502s of user CPU time on 8 cores.
+The whole CI run, `bash .ci/run` (make test) in a clean clone at commit a6daa0c, which ended SIGNOFF OPEN, took 19m46.721s of wall time and 132m39.911s of user CPU time on 8 cores.
 
-Measured by make times at commit 7d4bc00, 8 benches at once on 8 cores.
+Measured by make times at commit 839e96e, 11 benches at once on 8 cores.
 
 | Bench | Budget a run | CPU a run | Wall a run |
 |---|---|---|---|
-| func | 8 min | 84 s | 84 s |
-| power | 3 min | 83 s | 83 s |
-| carry | 5 min | 52 s | 52 s |
-| walk | none in the plan | 80 s | 80 s |
-| dnl | 0.5 min | 106 s | 106 s |
-| zero | 1 min | 12 s | 12 s |
-| tc | 1 min | 32 s | 32 s |
-| compliance | 1 min | 3 s | 3 s |
+| func | 8 min | 144 s | 153 s |
+| power | 3 min | 145 s | 153 s |
+| carry | 5 min | 86 s | 93 s |
+| walk | none in the plan | 133 s | 141 s |
+| dnl | 4 min, planned again | 223 s | 230 s |
+| zero | 1 min | 25 s | 39 s |
+| tc | 1 min | 50 s | 57 s |
+| compliance | 1 min | 30 s | 44 s |
+| bias_step | none in the plan | 23 s | 28 s |
+| bias_start | none in the plan | 24 s | 30 s |
+| powerup | none in the plan | 109 s | 120 s |
 <!-- times end -->
 
-The dnl bench was planned at 30 s a run and took about 106 s on the schematic, because every code step flips driver latches and each flip costs the solver many Newton iterations. Its budget was planned again at 2 min a run once the extracted array was timed (R16 in the design review), since no static method found so far avoids the flips.
+The dnl bench was planned at 30 s a run and took about 106 s on the schematic in the first record, because every code step flips driver latches and each flip sends the solver to gmin stepping. Its budget was planned again at 2 min once the extracted array was timed (R16 in the design review), and now at 4 min, since the whole CI run with it stays well under 30 minutes on 8 cores. Part of the rise in this record is the machine's. The first record's deck at commit 7d4bc00 took 186 s on the same machine in a scratch run that is not recorded.
 
 ## Records outside CI
 
