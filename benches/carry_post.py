@@ -4,11 +4,17 @@
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from isacarry import bench, data, report, schedule, settling  # noqa: E402
 from isacarry.errors import MeasurementError  # noqa: E402
 from isacarry.linearity import NOMINAL_LSB  # noqa: E402
+
+TRACE_BEFORE = 5e-9
+TRACE_AFTER = 40e-9
+TRACE_STEP = 0.1e-9
 
 
 def main():
@@ -39,6 +45,12 @@ def main():
         report.figure("settle_back_ns", settle_back * 1e9)
     report.figure("glitch_fc", glitch * 1e15)
     report.figure("spike_lsb", abs(spike) / NOMINAL_LSB)
+
+    # sampled trace of the carry for the datasheet, in LSB above code 511
+    times = numpy.arange(-TRACE_BEFORE, TRACE_AFTER + TRACE_STEP / 2, TRACE_STEP)
+    lsb = (numpy.interp(up.t_edge + times, t, i) - low_level) / NOMINAL_LSB
+    rows = [f"{moment * 1e9:.2f},{value:.4f}" for moment, value in zip(times, lsb)]
+    (bench.run_folder() / "carry_trace.csv").write_text("time_ns,iout_lsb\n" + "\n".join(rows) + "\n")
 
 
 if __name__ == "__main__":

@@ -159,6 +159,72 @@ def times_table():
     return "\n".join(lines)
 
 
+# Datasheet tables
+
+CHARACTERISTICS = [
+    ("boundary_dnl", "Worst segment-boundary DNL, 10 fixed-seed mismatch samples a corner"),
+    ("function", "Worst endpoint INL over the func bench's codes, whole DAC with its logic"),
+    ("zero_code", "Output current at code 0 and 95 C"),
+    ("gain_tc", "Full-scale gain TC from -40 to 95 C, against the bench reference"),
+    ("compliance", "Full-scale shift with the output forced from 0.5 to 1.8 V"),
+    ("settling", "Settling of the 511 to 512 step to 0.5 LSB into the load"),
+    ("power", "Power of vdd and vddd, code alternating 0 and 1023 at 50 MHz"),
+    ("powerup_peak_lsb", "Peak output above the settled code-0 current while the supplies come up"),
+    ("bias_start", "Bias start-up from a reference current of zero"),
+]
+CORNERS = ("typ", "slow", "fast", "latch")
+
+
+def characteristics_table(run):
+    rows = {row["name"]: row for row in spec_rows()}
+    with open(RUNS / "signoff" / "array_netlists.csv", newline="") as handle:
+        arrays = {record["bench"]: record["array"] for record in csv.DictReader(handle)}
+    values = {}
+    with open(RUNS / "signoff" / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault((record["row"], record["where"].split()[0]), []).append(float(record["value"]))
+    lines = [f"Worst figure at each corner in {run}. Corners typ, slow and fast are the specification's, "
+             "and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). "
+             "A dash marks a corner where the row does not run.", "",
+             "| Parameter | Row | " + " | ".join(CORNERS) + " | Limit | Unit | Netlist |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    for name, parameter in CHARACTERISTICS:
+        row = rows[name]
+        cells = []
+        for corner in CORNERS:
+            found = values.get((name, corner))
+            cells.append(f"{worst(row, found):.4g}" if found else "-")
+        limit = " and ".join(f"{'at most' if key == 'max' else 'at least'} {row[key]:g}"
+                             for key in ("max", "min") if key in row)
+        array = arrays.get(row["figure"].split(".")[0])
+        netlist = "transistors, extracted array" if array == "extracted" else "transistors, schematic"
+        lines.append(f"| {parameter} | {name} | " + " | ".join(cells) + f" | {limit} | {row.get('unit', '')} | {netlist} |")
+    return "\n".join(lines)
+
+
+def glitch_table():
+    path = RUNS / "glitch.txt"
+    figures = {}
+    for line in record_lines(path):
+        bench, _, rest = line.partition(" ")
+        corner, _, pairs = rest.partition(": ")
+        if bench in ("carry", "func") and corner in ("typ", "slow", "fast") and pairs:
+            figures[(bench, corner)] = dict(pair.split("=") for pair in pairs.split(", "))
+    lines = [f"From {comment(path)} (runs/glitch.txt), transistors with the extracted array.", "",
+             "| Figure | typ | slow | fast | Unit |", "|---|---|---|---|---|"]
+    for label, bench, name, unit in (("Glitch area of the 511 to 512 carry", "carry", "glitch_fc", "fC"),
+                                     ("Largest spike of the 511 to 512 carry", "carry", "spike_lsb", "LSB"),
+                                     ("Largest spike of the func run, at 0 to 1023", "func", "spike_lsb", "LSB")):
+        cells = []
+        for corner in ("typ", "slow", "fast"):
+            value = figures.get((bench, corner), {}).get(name)
+            if value is None:
+                raise SystemExit(f"runs/glitch.txt lacks {bench} {corner} {name}")
+            cells.append(f"{float(value):.3g}")
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+    return "\n".join(lines)
+
+
 # Substitutions for the review table
 
 def substitutions(run):
@@ -231,6 +297,10 @@ def main():
     replace_between(ROOT / "README.md", "<!-- results begin -->", "<!-- results end -->", results_table(run))
     replace_between(ROOT / "doc" / "benches.md", "<!-- times begin -->", "<!-- times end -->", times_table())
     (ROOT / "doc" / "figures.rst").write_text(substitutions(run))
+    datasheet = ROOT / "doc" / "datasheet.md"
+    replace_between(datasheet, "<!-- characteristics begin -->", "<!-- characteristics end -->",
+                    characteristics_table(run))
+    replace_between(datasheet, "<!-- glitch begin -->", "<!-- glitch end -->", glitch_table())
 
 
 if __name__ == "__main__":

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's plots from the records under runs/."""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "runs"
+DOC = ROOT / "doc"
+CORNERS = ("typ", "slow", "fast")
+
+
+def records(name):
+    """The record's rows as dictionaries, less its comment lines, and its first comment."""
+    path = RUNS / name
+    if not path.is_file():
+        sys.exit(f"no record {path}: run its make target first")
+    lines = path.read_text().splitlines()
+    rows = list(csv.DictReader(line for line in lines if line.strip() and not line.startswith("#")))
+    if not rows:
+        sys.exit(f"{path} has no rows")
+    return rows, lines[0].lstrip("# ").strip()
+
+
+def figure(width=5.0, height=3.0):
+    fig, axes = plt.subplots(figsize=(width, height), dpi=110)
+    axes.grid(True, linewidth=0.4, alpha=0.6)
+    return fig, axes
+
+
+def save(fig, name, source):
+    fig.text(0.01, 0.01, f"From {source}", fontsize=5, color="0.4")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(DOC / name)
+    plt.close(fig)
+    print(f"wrote doc/{name}")
+
+
+def fullscale(record, column, label, name):
+    rows, source = records(record)
+    fig, axes = figure()
+    for corner in CORNERS:
+        picked = [row for row in rows if row["corner"] == corner]
+        if not picked:
+            sys.exit(f"{record} has no {corner} rows")
+        axes.plot([float(row[column]) for row in picked], [float(row["current_ua"]) for row in picked],
+                  label=corner, linewidth=1.2)
+    axes.set_xlabel(label)
+    axes.set_ylabel("Full-scale current (uA)")
+    axes.ticklabel_format(axis="y", useOffset=False)
+    axes.legend(fontsize=7)
+    save(fig, name, source)
+
+
+def carry():
+    rows, source = records("carry_trace.csv")
+    fig, axes = figure()
+    axes.plot([float(row["time_ns"]) for row in rows], [float(row["iout_lsb"]) for row in rows], linewidth=1.2)
+    axes.set_xlabel("Time from the clock edge that loads code 512 (ns)")
+    axes.set_ylabel("Output above code 511 (LSB)")
+    save(fig, "carry.png", source)
+
+
+def linearity():
+    rows, source = records("mc_codes.csv")
+    codes = [int(row["code"]) for row in rows]
+    fig, (inl_axes, dnl_axes) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=110, sharex=True)
+    for axes, quantity in ((inl_axes, "inl"), (dnl_axes, "dnl")):
+        low = [float(row[f"{quantity}_low_lsb"]) for row in rows]
+        high = [float(row[f"{quantity}_high_lsb"]) for row in rows]
+        axes.fill_between(codes, low, high, step="mid", linewidth=0, alpha=0.5, label="range over the seeds")
+        axes.grid(True, linewidth=0.4, alpha=0.6)
+        axes.set_ylabel(f"{quantity.upper()} (LSB)")
+    inl_axes.legend(fontsize=7)
+    dnl_axes.set_xlabel("Code")
+    save(fig, "linearity.png", source)
+
+
+def main():
+    fullscale("fullscale_temp.csv", "temperature_c", "Temperature (C)", "fullscale_temperature.png")
+    fullscale("fullscale_vout.csv", "output_v", "Output voltage (V)", "fullscale_output.png")
+    carry()
+    linearity()
+
+
+if __name__ == "__main__":
+    main()

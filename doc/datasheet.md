@@ -1,0 +1,111 @@
+# Isacarry datasheet
+
+Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL driver. It sources 0 to 0.999 mA into the driver's NMOS mirror input, from a 3.0 to 3.6 V supply and at -40 to 95 C, and is built from IHP SG13G2 sg13_hv devices with its register and decoder in SystemVerilog.
+
+The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermometer decoder, and the four LSBs drive binary cells of 1, 2, 4 and 8 unit cells. A segment boundary (code 16k-1 to 16k) then sets one unary cell against the binary cells alone, so the major carry of a binary DAC never occurs and the unit area is sized for that one step. Every cell is a cascoded PMOS source whose current is steered by a PMOS switch pair either to iout or to the dump at vss, so the supply current does not depend on the code. All errors are untrimmed.
+
+## Block diagram
+
+```
+ code[9:0], clk, rst_n (1.2 V)
+        |
+   isa_logic            input register, 6-to-63 thermometer decoder, output register
+        |  therm[62:0], bin[3:0] through kit buffers at vddd
+   isa_driver x67       level-shifting latch, 0 to vdd gate drive, falling edge first
+        |  sw, swb
+   isa_switch x67       PMOS pair, out side to iout, dump side to vss
+        |  cascode drains
+   isa_unary_array      63 cells of 16 units       isa_binary  1, 2, 4, 8 units
+        |  vbp, vbc (decoupled to vdd)
+   isa_bias             <- iref, 15.625 uA sunk by the reference
+        iout --> next stage, a diode-connected NMOS mirror input
+```
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | Current cells, bias, drivers and switches |
+| vddd | supply | 1.08 to 1.32 V | Logic, kit buffers and the drivers' input stage |
+| vss | ground | | Common ground and the dump of the steered current |
+| iref | input | vdd | Reference current of 15.625 uA, sunk from the pin by a cascoded reference |
+| iout | output | vdd | DAC current into the next stage, 0.5 to 1.8 V |
+| code[9:0] | input | vddd | Code, sampled on the rising edge of clk |
+| clk | input | vddd | Clock, at most 50 MHz |
+| rst_n | input | vddd | Asynchronous reset, active low, clears both registers to code 0 |
+
+## Operation
+
+The code is sampled by the input register, decoded, and presented by the output register, so a new code reaches the drivers two clock edges after it is applied. Each driver is a cross-coupled hv latch set and reset from the 1.2 V domain. It swings its switch gates between 0 and vdd, and its falling edge leads the rising one, so one switch of a pair conducts before the other lets go and the cascode drain does not fly up at a crossing.
+
+The output current is
+
+I(iout) = code x 0.9766 uA
+
+with the bench reference at 15.625 uA. The gain follows the reference current, and the figures below are relative to it.
+
+## Electrical characteristics
+
+The figures come from the sign-off run recorded in runs/signoff/. Each says whether it comes from the transistors with the drawn unary array extracted, from the schematic or from the model. The bias, binary cells, drivers and switches are simulated from their schematics with estimated wire loads in every case.
+
+<!-- characteristics begin -->
+Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit a6daa0c, which ended SIGNOFF OPEN. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
+
+| Parameter | Row | typ | slow | fast | latch | Limit | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Worst segment-boundary DNL, 10 fixed-seed mismatch samples a corner | boundary_dnl | 0.1347 | 0.1503 | 0.1219 | - | at most 0.5 | LSB | transistors, extracted array |
+| Worst endpoint INL over the func bench's codes, whole DAC with its logic | function | 0.0793 | 0.08251 | 0.07569 | 0.099 | at most 0.5 | LSB | transistors, extracted array |
+| Output current at code 0 and 95 C | zero_code | 0.0006777 | 0.0002333 | 0.004462 | 0.001951 | at most 0.1 | LSB | transistors, extracted array |
+| Full-scale gain TC from -40 to 95 C, against the bench reference | gain_tc | 0.1462 | 0.1367 | 0.1635 | 0.153 | at most 30 | ppm/C | transistors, extracted array |
+| Full-scale shift with the output forced from 0.5 to 1.8 V | compliance | - | 0.004751 | - | - | at most 0.5 | LSB | transistors, extracted array |
+| Settling of the 511 to 512 step to 0.5 LSB into the load | settling | - | 8.645 | - | - | at most 20 | ns | transistors, extracted array |
+| Power of vdd and vddd, code alternating 0 and 1023 at 50 MHz | power | 6.091 | - | - | - | at most 8 | mW | transistors, extracted array |
+| Peak output above the settled code-0 current while the supplies come up | powerup_peak_lsb | 0.785 | 0.7961 | 0.7594 | 0.9545 | at most 1 | LSB | transistors, extracted array |
+| Bias start-up from a reference current of zero | bias_start | - | 3.795 | 4.705 | - | at most 10 | us | transistors, extracted array |
+<!-- characteristics end -->
+
+The stretch row of gain TC, 15 ppm/C, is met as well. The rows of the model's INL over 200 draws and of the model's agreement with the transistors are not measured yet and stand in signoff/pending.
+
+## Full scale against temperature and output voltage
+
+![Full scale against temperature](fullscale_temperature.png)
+
+![Full scale against output voltage](fullscale_output.png)
+
+The curves come from make curves (runs/fullscale_temp.csv and runs/fullscale_vout.csv), code 1023 at the three corners with the extracted array. The current against temperature flows into the next stage, and the current against output voltage is taken with the output forced.
+
+## Dynamic behaviour
+
+![Carry at the slow corner](carry.png)
+
+The 511 to 512 carry at the slow corner is shown above, from runs/carry_trace.csv. The switch gates swing 0 to vdd, and their gate-drain capacitance couples each edge into iout, which gives a short dip and an overshoot before the output settles. The glitch area and spikes at each corner are given below.
+
+<!-- glitch begin -->
+From make glitch at commit 349f391 (runs/glitch.txt), transistors with the extracted array.
+
+| Figure | typ | slow | fast | Unit |
+|---|---|---|---|---|
+| Glitch area of the 511 to 512 carry | 6.07 | 3.46 | 7.86 | fC |
+| Largest spike of the 511 to 512 carry | 11.2 | 10.1 | 11.9 | LSB |
+| Largest spike of the func run, at 0 to 1023 | 238 | 129 | 368 | LSB |
+<!-- glitch end -->
+
+A full-scale step (code 0 to 1023) gives the largest spike, because all 67 switch pairs change at once. Both spikes are measured in the current into the next stage. A reduced gate swing would shrink them and is left for a later mode.
+
+## Power
+
+The power row counts vdd and vddd of the transistor circuit with the code alternating between 0 and 1023 on every clock at 50 MHz. The logic runs in d_cosim and draws nothing there, so its power is taken from the OpenROAD flow's report and added here once the flow runs in CI. It is not measured yet.
+
+## Power-up
+
+isa_bias detects a missing vddd and drives hold to vdd until vddd is valid, and each driver holds swb low while hold is high. Every latch therefore settles on the dump side, whatever the order of the supplies, and the output stays near the code-0 current until the logic's reset has loaded code 0. The powerup bench ramps vdd and vddd in both orders over 1 us, 100 us and 1 ms with three fixed-seed mismatch samples at every corner, and the peak in the table above is the largest. The peak comes on the 1 us ramps, from the switch gates rising with vdd. A latch keeps its last state if vddd drops while vdd stays up.
+
+## Device stress
+
+Every node of the analog core lies between vss and vdd, so no hv device sees more than vdd, 3.6 V at the top of the supply range, across any pair of its terminals. The switch gates swing the full 0 to vdd. The lv devices of the driver's input inverter and the kit buffers sit on vddd alone. This follows from the circuit and is not measured by a bench. The bias lines carry about 2.4 pF of MIM decoupling each to vdd.
+
+## Layout
+
+![Unary array](isa_unary_array.png)
+
+The unary array is drawn by layout/isa_unary_array.py with the kit's PCells, as an 8 by 8 grid of cell slots in a ring of dummies, with the 63 cells placed on a common-centroid switching sequence. It passes DRC and LVS in the array's own sign-off, whose matching row is in the README. The vdd straps hold the worst drop from the pin to any cell at 0.085 mV, as make gds prints. The binary cells, bias, drivers and switches are not drawn yet.
