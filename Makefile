@@ -74,10 +74,12 @@ glitch: setup logic merged
 	      grep -h "spike\|step" $(GLITCH_OUT)/spec/$$bench/$$corner/post.log 2>/dev/null | sed "s/^/$$bench $$corner /"; \
 	    done; \
 	  done; } > runs/glitch.txt; \
+	{ echo "# make glitch at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells rtl benches isacarry layout || echo ', with uncommitted changes'), the slow corner's carry from 5 ns before the clock edge that loads code 512, in LSB above code 511"; \
+	  cat $(GLITCH_OUT)/spec/carry/slow/carry_trace.csv; } > runs/carry_trace.csv || status=1; \
 	cat runs/glitch.txt; exit $$status
 
 # Unit tests, the array's layout and sign-off, the whole sign-off, then what is still open
-test: setup logic merged
+test: setup logic merged model-compile
 	$(PYTHON) -m pytest tests
 	$(PYTHON) layout/rules.py $(ARRAY_GDS) --cell isa_unary_array
 	$(SIGNOFF) run signoff/array.toml
@@ -114,10 +116,124 @@ merged: gds
 
 # Shortest benches of each block at the crossings of the specification's ranges, outside CI,
 # four crossings at once. runs/crossings.txt gives the command behind each line and the commit.
-.PHONY: crossings
+.PHONY: crossings curves
 
 crossings: logic
 	$(PYTHON) benches/crossings.py
+
+# Full scale against temperature and against output voltage, three corners, extracted array
+curves: merged
+	@mkdir -p runs
+	$(PYTHON) benches/curves.py
+
+# Datasheet plots from the records under runs/, with the one package that only they need
+.PHONY: plots
+
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	$(PYTHON) doc/plots.py
+
+# Fixed-seed mismatch on the transistors with the extracted array, all 1024 codes at the slow
+# corner on each seed, and beside it the model's INL over the yield bench's own draws at the same
+# corner. runs/mc.txt names the command and the commit on its first line.
+MC_SAMPLES ?= 16
+MC_JOBS ?= 8
+MC_OUT := build/mc
+MC_COMMAND = $(SIGNOFF) sim $(CONFIG) mc --corner slow --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC_OUT)
+MC_YIELD_SAMPLES := 200
+MC_YIELD_OUT := build/mc_yield
+MC_YIELD_COMMAND = $(SIGNOFF) sim $(CONFIG) yield --corner slow --samples $(MC_YIELD_SAMPLES) -j $(MC_JOBS) --out $(MC_YIELD_OUT)
+
+.PHONY: mc
+
+mc: setup merged model-compile
+	@mkdir -p build runs
+	@# transistors, one static sweep a seed
+	$(MC_COMMAND) > $(MC_OUT).log 2>&1; echo $$? > $(MC_OUT).status; \
+	{ echo "# make mc at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches isacarry layout || echo ', with uncommitted changes'): $(MC_COMMAND)"; \
+	  grep "^Not a sign-off" $(MC_OUT).log; \
+	  $(PYTHON) benches/mc_post.py --transistors $(MC_OUT)/spec/mc --corner slow --samples $(MC_SAMPLES) \
+	    || echo 1 > $(MC_OUT).status; } > runs/mc.txt
+	@# model, the yield bench's draws at the same corner
+	$(MC_YIELD_COMMAND) > $(MC_YIELD_OUT).log 2>&1; echo $$? > $(MC_YIELD_OUT).status; \
+	{ echo; echo "# $(MC_YIELD_COMMAND)"; \
+	  $(PYTHON) benches/mc_post.py --model $(MC_YIELD_OUT)/spec/yield --corner slow --samples $(MC_YIELD_SAMPLES) \
+	    || echo 1 > $(MC_YIELD_OUT).status; } >> runs/mc.txt
+	@cat runs/mc.txt
+	@test "$$(cat $(MC_OUT).status $(MC_YIELD_OUT).status | tr -d '\n')" = 00
+
+# Verilog-A cell model for the model and yield benches. OpenVAF compiles for the build host's own
+# CPU unless told otherwise, so the target CPU is set to generic.
+MODEL_SOURCE := model/isa_cell.va
+MODEL_LIBRARY := build/model/isa_cell.osdi
+
+.PHONY: model-compile model
+
+model-compile: $(MODEL_LIBRARY)
+
+$(MODEL_LIBRARY): $(MODEL_SOURCE)
+	@mkdir -p $(dir $@)
+	openvaf --target_cpu generic $< -o $@
+
+# Model against the transistor core at every corner, three fixed-seed draws each. The record in
+# runs/model.txt names the command and the commit that made it.
+MODEL_OUT := build/model/agreement
+MODEL_JOBS ?= 3
+
+model: setup model-compile merged
+	@mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) model --corner typ,slow,fast --samples 3 -j $(MODEL_JOBS) --out $(MODEL_OUT) > $(MODEL_OUT).log 2>&1; status=$$?; \
+	{ echo "# make model at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git --no-optional-locks status --porcelain -- cells benches isacarry model layout)" || echo ', with uncommitted changes')"; \
+	  echo "# $(SIGNOFF) sim $(CONFIG) model --corner typ,slow,fast --samples 3 -j $(MODEL_JOBS) --out $(MODEL_OUT)"; \
+	  cat $(MODEL_OUT).log; \
+	  for run in $(MODEL_OUT)/spec/model/*/; do \
+	    grep -h "^# " $$run/command.log 2>/dev/null | sed "s|^# |$$(basename $$run) |"; \
+	  done; } > runs/model.txt; \
+	cat runs/model.txt; exit $$status
+
+# Logic bench, built afresh from the RTL at every run: the Verilator bench against its reference
+# model, then the Icarus reset test. A run under signoff builds in its own run folder.
+LOGIC_BENCH_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)/logic_bench
+
+.PHONY: logic-bench flow sta
+
+logic-bench:
+	@rm -rf $(LOGIC_BENCH_DIR)
+	@mkdir -p $(LOGIC_BENCH_DIR)
+	@status=0; \
+	if verilator --cc --exe --build -j 2 --x-initial unique --top-module isa_logic \
+	    --Mdir $(LOGIC_BENCH_DIR)/verilator -o isa_logic_bench \
+	    rtl/isa_logic.sv tests/logic/isa_logic_bench.cpp > $(LOGIC_BENCH_DIR)/verilator.log 2>&1; then \
+	  $(LOGIC_BENCH_DIR)/verilator/isa_logic_bench || status=1; \
+	else \
+	  echo "Verilator build failed, see $(LOGIC_BENCH_DIR)/verilator.log" >&2; status=1; \
+	fi; \
+	if iverilog -g2012 -o $(LOGIC_BENCH_DIR)/isa_logic_reset.vvp \
+	    rtl/isa_logic.sv tests/logic/isa_logic_reset.sv > $(LOGIC_BENCH_DIR)/iverilog.log 2>&1; then \
+	  vvp -n $(LOGIC_BENCH_DIR)/isa_logic_reset.vvp || status=1; \
+	else \
+	  echo "Icarus build failed, see $(LOGIC_BENCH_DIR)/iverilog.log" >&2; status=1; \
+	fi; \
+	exit $$status
+
+# Stock OpenROAD flow of isa_logic, worked in build/flow, and its figures
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/isa_logic/base
+
+flow:
+	$(PYTHON) flow/run.py
+
+$(FLOW_RESULTS)/6_final.spef: rtl/isa_logic.sv flow/isa_logic.mk flow/isa_logic.sdc
+	$(PYTHON) flow/run.py
+
+# Decoder timing at the slow and fast corners on the routed design. The record in runs/sta.txt
+# names the command and the commit that made it.
+sta: $(FLOW_RESULTS)/6_final.spef
+	@mkdir -p runs
+	sta -no_init -no_splash -exit flow/sta.tcl > build/sta.log 2>&1; status=$$?; \
+	{ echo "# make sta (sta -no_init -no_splash -exit flow/sta.tcl) at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- rtl flow)" || echo ', with uncommitted changes')"; \
+	  cat build/sta.log; } > runs/sta.txt; \
+	cat runs/sta.txt; exit $$status
 
 clean:
 	rm -rf build

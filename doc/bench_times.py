@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Measures each CI bench's CPU and wall time at the slow corner into runs/bench_times.csv."""
+"""Measures each CI bench's CPU and wall time at the slow corner, or once where it has no corner, into runs/bench_times.csv."""
 
 import os
 import subprocess
@@ -8,7 +8,11 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("func", "power", "carry", "walk", "dnl", "zero", "tc", "compliance", "bias_step", "bias_start", "powerup")
+BENCHES = ("func", "power", "carry", "walk", "dnl", "zero", "tc", "compliance", "bias_step", "bias_start", "powerup",
+           "model", "yield", "logic", "flow")
+
+# benches that run once, at no corner
+ONCE = ("logic", "flow")
 
 
 def commit():
@@ -23,8 +27,9 @@ def main():
     # Start every bench at once, one ngspice thread each, and take each one's own rusage
     started = {}
     for bench in BENCHES:
-        command = ["signoff", "sim", "signoff/isacarry.toml", bench, "--corner", "slow", "--samples", "0",
-                   "--out", f"build/times/{bench}"]
+        command = ["signoff", "sim", "signoff/isacarry.toml", bench, "--out", f"build/times/{bench}"]
+        if bench not in ONCE:
+            command += ["--corner", "slow", "--samples", "0"]
         log = open(ROOT / "build" / f"times_{bench}.log", "w")
         process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         started[process.pid] = (bench, time.monotonic())

@@ -59,7 +59,7 @@ Figures from `bash .ci/run` (make test) in a clean clone at commit a6daa0c, whic
 
 The project needs the `signoff` command, which judges every row of the specification on the project's own benches at the typical, slow and fast corners. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures, each of which stands with its reason in signoff/pending, and that list is printed at the end of every test run. The configuration is signoff/isacarry.toml, which includes the specification's limits in signoff/isacarry.limits.toml unchanged.
 
-The other tools are ngspice 45 with XSPICE d_cosim, Verilator, KLayout, Magic and Netgen (through signoff), the IHP SG13G2 kit under PDK_ROOT, GNU make, and Python 3 with NumPy, pytest and the klayout package.
+The other tools are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, OpenVAF, KLayout, Magic and Netgen (through signoff), Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, GNU make, and Python 3 with NumPy, pytest and the klayout package.
 
 ## Commands
 
@@ -75,13 +75,20 @@ The other tools are ngspice 45 with XSPICE d_cosim, Verilator, KLayout, Magic an
 | `make layout` | Draws the array, checks it with layout/rules.py and signs it off alone through signoff/array.toml |
 | `make merged` | Extracts the drawn array and merges each device's fingers into the netlist that the benches simulate |
 | `make picture` | Redraws doc/isa_unary_array.png from the GDS |
+| `make curves` | Runs full scale against temperature and against output voltage at the three corners and records both curves |
+| `make plots` | Redraws the datasheet's plots from the records under runs/ |
+| `make model` | Compares the Verilog-A cell model with the transistors at 32 codes on one draw at each corner and records the table |
+| `make mc` | Sweeps all 1024 codes on the transistors with the extracted array for 16 fixed seeds at the slow corner, and records each seed's DNL, INL and monotonicity beside the model's INL over its own draws |
+| `make logic-bench` | Builds and runs the Verilator bench of the register and decoder against its reference model, and the Icarus reset test |
+| `make flow` | Runs the stock OpenROAD flow of isa_logic on sg13g2_stdcell and prints its timing, routing and power figures |
+| `make sta` | Times the decoder at the slow and fast corners on the routed logic and records the report |
 | `make test` | Builds the logic library and the extracted array, runs the unit tests, the rule script, the array's sign-off and the whole sign-off, then prints signoff/pending |
 
-`make typ` and `make test` install the Python packages they need first, so a machine with the kit and the tools needs nothing else. `make test` is the test command, and CI runs it through .ci/run. make typ, make agreement, make times, make glitch and make crossings write their records to runs/, each naming the command and commit that made it, and doc/results.py turns the records into the generated parts of this README and of doc/.
+`make typ` and `make test` install the Python packages they need first, so a machine with the kit and the tools needs nothing else. `make plots` installs matplotlib, which only the plots need. `make test` is the test command, and CI runs it through .ci/run. make typ, make agreement, make times, make glitch, make crossings, make curves, make model, make mc and make sta write their records to runs/, each naming the command and commit that made it, and doc/results.py turns the records into the generated parts of this README and of doc/.
 
 ## Documents
 
-doc/design_review.rst holds the design review table, with the test or run that answers each finding and what it gave. doc/benches.md lists the benches with their measured CPU times, and doc/failures.md the design failures met so far, with their causes and fixes.
+doc/datasheet.md describes the DAC for its users, with its pins, its electrical characteristics at each corner, its power-up behaviour and its main curves. doc/design_review.rst holds the design review table, with the test or run that answers each finding and what it gave. doc/benches.md lists the benches with their measured CPU times, and doc/failures.md the design failures met so far, with their causes and fixes.
 
 ## Layout of the repository
 
@@ -94,5 +101,5 @@ doc/design_review.rst holds the design review table, with the test or run that a
 | isacarry/ | The measurement code (INL, DNL, settling, glitch area, spikes, step response) |
 | signoff/ | The sign-off configurations of the DAC, the array and the crossings, the specification's limits and the list of open items |
 | tests/ | Unit tests of the measurement code and the rule script, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | The design review table, the bench table and the design failures |
+| doc/ | The datasheet with its plots and their script, the design review table, the bench table and the design failures |
 | runs/ | Results of the long make targets, each naming the command and commit that made it |

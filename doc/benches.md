@@ -17,6 +17,10 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | bias_step | Analog core at code 1023, reference current up 10 % at 1 us and back at 6 us | vbp_overshoot_pct, vbp_ringing_pct | 2 |
 | bias_start | Analog core at code 1023, reference current from zero at 1 us | start_us | 2 |
 | powerup | Analog core at code 0, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held | powerup_peak_lsb | 12 |
+| model (command) | One deck on one draw: the cells' currents and conductances read inside the core at code 1023, the core at 32 codes (0, 33 to 1023) and the Verilog-A model at the same codes into its own copy of the load | inl_error_lsb, fs_check | 9 |
+| yield (command) | The cell data of the run's draw from a deck of the bias, the extracted array and the binary cells, then the compiled model over all 1024 codes | inl_lsb, inl_pass, inl_half_pass, monotonic | 600 |
+| logic (command) | The Verilator bench of the register and decoder against a reference model in C++ over all 1024 codes in both orders with resets mid-stream, then the Icarus reset test | failures, unknown_outputs | 1 |
+| flow (command) | The stock OpenROAD flow of isa_logic on sg13g2_stdcell at 20 ns with 5 % derate, routed, timed at the kit's slow and fast libraries | period_ns, derate_pct, setup_slack_ns, hold_slack_ns, route_violations, logic_power_mw | 1 |
 | array | Bias and the extracted unary array alone, every cell's drain held at 1.0 V (signoff/array.toml) | cell_departure_lsb | 10 |
 
 The corner latch, which signoff/isacarry.toml adds for the latch's hardest flip, runs the func and powerup benches for their rows there, and the zero and tc benches for rows that name no corner. With the drawn array in signoff/isacarry.toml, every bench simulates its extracted netlist, with each device's fingers merged into one instance by layout/merge_fingers.py.
