@@ -37,14 +37,14 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - The model's current had the wrong sign.
      - Serious
      - I(out) <+ -on x (I0 - G0 x (V(out) - V0)) with I0 and G0 positive.
-     - The model alone at code 1023 into the load.
-     - Not run yet. The Verilog-A model comes with the model work.
+     - tests/test_model.py runs the compiled model/isa_cell.va alone with every cell on into the load and checks the sign and size of its current, and fails on a model compiled with the sign or G0 reversed.
+     - Passes in pytest. The model's INL agrees with the transistors' within |worst model_agreement| LSB at 32 codes in the sign-off run (row model_agreement).
    * - R5
      - Two decks at one seed do not draw the same devices.
      - Serious
      - The model bench takes cell data and transistor INL from one run of one deck.
-     - fs_check of the model bench.
-     - Not run yet. The model bench comes with the model work.
+     - fs_check of the model bench, which reads each cell's current and conductance from the core's own devices in the same deck and run.
+     - fs_check is |model slow_sample_1 fs_check| at the slow corner and |model fast_sample_1 fs_check| at the fast corner, first mismatch sample of the sign-off run, against 1e-4.
    * - R6
      - Low codes reached from code 0 cannot settle in a short slot.
      - Serious
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - Circuit faults go into blocks that stay schematic and the layout fault patches the layout script.
      - Each planted fault run by signoff.
-     - The vbc sink left at the kit's minimum length (tests/faults/vbc_sink_length.patch) failed compliance at 0.70 LSB at the slow corner in signoff's faults check of a scratch run, and the gate strap fault failed LVS in the array's sign-off of |signoff run|. The binary-swap and decoder faults come with the model and logic work and are listed in signoff/pending.
+     - The vbc sink left at the kit's minimum length (tests/faults/vbc_sink_length.patch) failed compliance at 0.70 LSB at the slow corner in signoff's faults check of a scratch run, and the gate strap fault failed LVS in the array's sign-off of |signoff run|. The binary-swap fault (tests/faults/binary_swap.patch) and the decoder fault (tests/faults/decoder_late.patch) are caught by model_monotonic and logic_bench in signoff's faults check of the sign-off run.
    * - R8
      - With gates swinging 0 to vdd, a crossing at vdd/2 leaves both switches off and c flies up.
      - Serious
@@ -68,7 +68,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Minor
      - The row takes vdd and vddd of the transistor circuit, and the flow's logic power is added in the datasheet.
      - The power bench with the code alternating 0 and 1023 every clock.
-     - power_mw |power typ power_mw| at typical in the sign-off run. The flow's figure comes with the flow work.
+     - power_mw |power typ power_mw| at typical in the sign-off run, and the flow reports |flow typ logic_power_mw| mW for the logic at its worse corner.
    * - R10
      - Bridge defaults of 1 ns would eat the settling budget.
      - Minor
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Minor
      - The CI estimate counts them, the datasheet states the stress and the shunt is 100 MOhm.
      - The whole CI run's time and the benches' times in doc/benches.md.
-     - The shunt is 100 MOhm in every bench. The datasheet is not written yet.
+     - The shunt is 100 MOhm in every bench. doc/datasheet.md states the device stress at 3.6 V, from the circuit and not from a bench. The whole CI run took |ci wall| on 8 cores.
    * - R13
      - The CI time had no margin on a two-core machine.
      - Serious
@@ -98,7 +98,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - Vov is pinned at 0.40 V at the slow corner with 6.5 um^2 a unit.
      - The dnl bench prints unit_vov_v at each corner.
-     - |dnl slow_sample_1 unit_vov_v| V slow, |dnl typ_sample_1 unit_vov_v| V typical and |dnl fast_sample_1 unit_vov_v| V fast, first mismatch sample of the sign-off run. The yield bench comes with the model work.
+     - |dnl slow_sample_1 unit_vov_v| V slow, |dnl typ_sample_1 unit_vov_v| V typical and |dnl fast_sample_1 unit_vov_v| V fast, first mismatch sample of the sign-off run. Over 200 draws a corner the yield bench finds a share of |worst model_inl_stretch| within 0.5 LSB (stretch row model_inl_stretch) at the worst corner.
    * - R15
      - A 0.05 LSB movement test accepts a slow exponential tail, and a code 0 read too early carries 0.67 LSB.
      - Serious

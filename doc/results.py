@@ -84,7 +84,10 @@ def collect(folder, run, log, timing):
 # README results table
 
 # signoff's name for a netlist with the drawn array, in the table's words
-NETLISTS = {"layout": "extracted array", "schematic": "schematic"}
+NETLISTS = {"layout": "extracted array", "schematic": "schematic", "model": "model"}
+
+# benches whose rows judge the Verilog-A model, with cell data from the transistors
+MODEL_BENCHES = ("model", "yield")
 
 def spec_rows():
     found = []
@@ -97,7 +100,8 @@ def status(row, value, netlist):
     if value is None:
         return "not measured, pending"
     met = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
-    text = ("met" if met else "not met") + f" on the {netlist}"
+    where = "by the model" if netlist == "model" else f"on the {netlist}"
+    text = ("met" if met else "not met") + f" {where}"
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
@@ -112,7 +116,10 @@ def recorded_values():
         with open(RUNS / "signoff" / name, newline="") as handle:
             for record in csv.DictReader(handle):
                 netlist = record["netlist"]
-                if netlist == "schematic" and arrays.get(benches.get(record["row"])) == "extracted":
+                bench = benches.get(record["row"])
+                if bench in MODEL_BENCHES:
+                    netlist = "model"
+                elif netlist == "schematic" and arrays.get(bench) == "extracted":
                     netlist = "layout"
                 recorded.setdefault(record["row"], []).append(float(record["value"]))
                 netlists.setdefault(record["row"], set()).add(netlist)
@@ -172,6 +179,10 @@ CHARACTERISTICS = [
     ("power", "Power of vdd and vddd, code alternating 0 and 1023 at 50 MHz"),
     ("powerup_peak_lsb", "Peak output above the settled code-0 current while the supplies come up"),
     ("bias_start", "Bias start-up from a reference current of zero"),
+    ("model_inl", "Share of 200 draws with endpoint INL within 1.0 LSB over all 1024 codes"),
+    ("model_inl_stretch", "Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes"),
+    ("model_monotonic", "Every one of 200 draws monotonic over all 1024 codes (1 if so)"),
+    ("model_agreement", "Model INL against the transistors' at 32 codes on one draw"),
 ]
 CORNERS = ("typ", "slow", "fast", "latch")
 
@@ -183,7 +194,8 @@ def characteristics_table(run):
     values = {}
     with open(RUNS / "signoff" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
-            values.setdefault((record["row"], record["where"].split()[0]), []).append(float(record["value"]))
+            corner = record["where"].split()[0].rstrip(",")
+            values.setdefault((record["row"], corner), []).append(float(record["value"]))
     lines = [f"Worst figure at each corner in {run}. Corners typ, slow and fast are the specification's, "
              "and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). "
              "A dash marks a corner where the row does not run.", "",
@@ -197,8 +209,13 @@ def characteristics_table(run):
             cells.append(f"{worst(row, found):.4g}" if found else "-")
         limit = " and ".join(f"{'at most' if key == 'max' else 'at least'} {row[key]:g}"
                              for key in ("max", "min") if key in row)
-        array = arrays.get(row["figure"].split(".")[0])
-        netlist = "transistors, extracted array" if array == "extracted" else "transistors, schematic"
+        bench = row["figure"].split(".")[0]
+        if bench in MODEL_BENCHES:
+            netlist = "model, cell data from the transistors with the extracted array"
+        elif arrays.get(bench) == "extracted":
+            netlist = "transistors, extracted array"
+        else:
+            netlist = "transistors, schematic"
         lines.append(f"| {parameter} | {name} | " + " | ".join(cells) + f" | {limit} | {row.get('unit', '')} | {netlist} |")
     return "\n".join(lines)
 
@@ -224,6 +241,26 @@ def glitch_table():
             cells.append(f"{float(value):.3g}")
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
     return "\n".join(lines)
+
+
+def power_table(run):
+    figures = {}
+    with open(RUNS / "signoff" / "figures.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            figures[(record["bench"], record["name"])] = float(record["value"])
+    needed = [("power", "power_mw"), ("power", "static_power_mw"), ("flow", "logic_power_mw")]
+    missing = [f"{bench}.{name}" for bench, name in needed if (bench, name) not in figures]
+    if missing:
+        raise SystemExit(f"runs/signoff/figures.csv lacks {', '.join(missing)}")
+    core = figures[("power", "power_mw")]
+    logic = figures[("flow", "logic_power_mw")]
+    return "\n".join([
+        f"From {run}.", "",
+        "| Part | Power | Source |", "|---|---|---|",
+        f"| Transistor circuit, code alternating 0 and 1023 at 50 MHz, typical, 3.3 V | {core:.3g} mW | power bench |",
+        f"| Transistor circuit, static at code 1023 | {figures[('power', 'static_power_mw')]:.3g} mW | power bench |",
+        f"| Logic, worse of the slow and fast corners | {logic:.3g} mW | flow report |",
+        f"| Total, switching | {core + logic:.3g} mW | sum |"])
 
 
 # Substitutions for the review table
@@ -302,6 +339,7 @@ def main():
     replace_between(datasheet, "<!-- characteristics begin -->", "<!-- characteristics end -->",
                     characteristics_table(run))
     replace_between(datasheet, "<!-- glitch begin -->", "<!-- glitch end -->", glitch_table())
+    replace_between(datasheet, "<!-- power begin -->", "<!-- power end -->", power_table(run))
 
 
 if __name__ == "__main__":

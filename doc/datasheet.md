@@ -64,7 +64,7 @@ Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at co
 | Bias start-up from a reference current of zero | bias_start | - | 3.795 | 4.705 | - | at most 10 | us | transistors, extracted array |
 <!-- characteristics end -->
 
-The stretch row of gain TC, 15 ppm/C, is met as well. The rows of the model's INL over 200 draws and of the model's agreement with the transistors are not measured yet and stand in signoff/pending.
+The stretch row of gain TC, 15 ppm/C, is met as well. The INL rows over 200 draws come from the Verilog-A cell model (model/isa_cell.va), whose cells take their currents and output conductances from the transistors of the run's own draw, and the model's agreement with the transistors is the last row.
 
 ## Full scale against temperature and output voltage
 
@@ -94,7 +94,10 @@ A full-scale step (code 0 to 1023) gives the largest spike, because all 67 switc
 
 ## Power
 
-The power row counts vdd and vddd of the transistor circuit with the code alternating between 0 and 1023 on every clock at 50 MHz. The logic runs in d_cosim and draws nothing there, so its power is taken from the OpenROAD flow's report and added here once the flow runs in CI. It is not measured yet.
+The power row counts vdd and vddd of the transistor circuit with the code alternating between 0 and 1023 on every clock at 50 MHz. The logic runs in d_cosim and draws nothing there, so its power is taken from the OpenROAD flow's report at the flow's default switching activity.
+
+<!-- power begin -->
+<!-- power end -->
 
 ## Power-up
 
