@@ -154,6 +154,7 @@ mc: setup merged model-compile
 	{ echo "# make mc at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches isacarry layout || echo ', with uncommitted changes'): $(MC_COMMAND)"; \
 	  grep "^Not a sign-off" $(MC_OUT).log; \
 	  $(PYTHON) benches/mc_post.py --transistors $(MC_OUT)/spec/mc --corner slow --samples $(MC_SAMPLES) \
+	    --codes runs/mc_codes.csv --source "make mc at commit $$(git rev-parse --short HEAD)" \
 	    || echo 1 > $(MC_OUT).status; } > runs/mc.txt
 	@# model, the yield bench's draws at the same corner
 	$(MC_YIELD_COMMAND) > $(MC_YIELD_OUT).log 2>&1; echo $$? > $(MC_YIELD_OUT).status; \

@@ -4,7 +4,9 @@ Isacarry static linearity at the segment boundaries
 
 * KLU halves the time of each operating point. At -40 C it needs the 1 TOhm shunt on every
 * node to converge, which moves iout by about 1 pA.
-.option klu rshunt=1e12
+* Each code's operating point goes straight to gmin stepping from zero (noopiter), because
+* Newton from the previous code's solution mostly ends in NaN where a driver latch flips.
+.option klu rshunt=1e12 noopiter
 
 * supplies
 vdd vdd 0 {vdd}
@@ -20,10 +22,8 @@ xdac vdd vddd 0 iref iout t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 * next stage
 .include load.sp
 
-* Step k visits codes 0, 15, 16, 31, 32 .. 1007, 1008, 1023.
-vstep step 0 0
-bindex index 0 v = floor(v(step)+0.5)
-bcode code 0 v = 16*floor((v(index)+1)/2+0.25) - (v(index) - 2*floor(v(index)/2+0.25))
+* code, set by the control loop below
+vcode code 0 0
 
 .include $ROOT/benches/stimulus/core_inputs.sp
 .include $ROOT/benches/stimulus/latch_check.sp
@@ -50,21 +50,39 @@ else
   echo unit replica current $&unit_current A is off nominal, no unit_vov_v
 end
 
-* the 128 codes
-dc vstep 0 127 1
-let points = length(code)
-let expected = 16*floor((v(index)+1)/2+0.25) - (v(index) - 2*floor(v(index)/2+0.25))
-let misplaced = vecmax(abs(v(code) - expected) gt 0.01)
+* the 128 codes 0, 15, 16, 31, 32 .. 1007, 1008, 1023, one operating point each
+setplot const
+let codes = vector(128)
+let codes = 16*floor((codes+1)/2+0.25) - (codes - 2*floor(codes/2+0.25))
+let currents = vector(128)
+let solved = 0
+let wrong = 0
+let misplaced = 0
+save i(vsense) v(code) v(faults)
+let index = 0
+while index lt 128
+  setplot const
+  let value = codes[index]
+  alter vcode dc = $&value
+  op
+  set result = $curplot
+  setplot const
+  let solved = solved + length({$result}.i(vsense))
+  let currents[index] = {$result}.i(vsense)
+  let wrong = wrong + {$result}.v(faults)
+  let misplaced = misplaced + (abs({$result}.v(code) - value) gt 0.01)
+  let index = index + 1
+end
 
-* each latch must hold the state that its input commands
-let wrong = vecmax(v(faults))
-
-if points = 128 & misplaced = 0 & wrong = 0
-  let iout = i(vsense)
+* each code solved where it was set, and each latch on the side that its input commands
+if solved = 128 & misplaced = 0 & wrong = 0
+  setplot new
+  let code = const.codes
+  let iout = const.currents
   setscale code
   wrdata dnl.txt iout
 else
-  echo sweep has $&points of 128 codes, $&misplaced misplaced, $&wrong latch outputs wrong, no dnl.txt
+  echo $&solved of 128 codes solved, $&misplaced misplaced, $&wrong latch outputs wrong, no dnl.txt
 end
 .endc
 

@@ -49,3 +49,7 @@ With hold high, one latch node of each driver sat near a fifth of vdd and jumped
 ## Power-up run stalled at the slow corner
 
 A power-up run at the slow corner with one mismatch sample stopped on a timestep too small at iref. The bench reference was full from the start of the ramp, so the bias loop tried to start at a vdd too low for its cascodes. The bench reference now comes up with vdd between about 2.6 and 2.8 V, as a reference block on vdd would, and the run completes.
+
+## Newton from the previous code ran into NaN
+
+With the KLU and shunt fixes in, the dnl bench still fell back to gmin stepping at every code of its .dc sweep. Each point first spent 100 Newton iterations from the previous code's solution and 100 more in the operating point's own first attempt, and only then did dynamic gmin stepping solve it from zero. With the stepping turned off, Newton from the code-0 solution to code 16 ended with NaN on every node, which no further iteration recovers. Visiting the codes so that each step flips one latch let 48 of the 128 points converge from the previous one, but the other 80 still paid for the failed attempt. Starting spice3 gmin stepping from the previous solution failed into source stepping and ngspice's transient fallback, and source stepping alone did the same. The bench now solves one operating point per code with noopiter, which goes straight to gmin stepping from zero. At the slow corner on one core the 128 codes took 97 s of CPU against 238 s, with the same figures and currents within 3e-7 LSB.
