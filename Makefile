@@ -85,7 +85,7 @@ test: setup logic merged model-compile
 	$(SIGNOFF) run signoff/array.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # Unary array layout, written by the kit's PCells in KLayout, then its own sign-off
 ARRAY_GDS := build/layout/isa_unary_array.gds

@@ -92,7 +92,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - The dnl bench runs 128 codes, power has its own bench, func slots are 40 ns, and a bench past 1.25 times its budget is shortened.
      - Each bench's CPU time at the slow corner and the whole run's time in doc/benches.md.
-     - The dnl bench took |times dnl cpu_s| s of CPU a run (runs/bench_times.csv), past its first budget of 30 s, because every code step flips driver latches. Its budget was planned again at 4 min a run with the extracted array (R16).
+     - Every code step of the dnl bench flips driver latches, so its first budget of 30 s could not hold. Its budget was planned again at 2 min a run with the extracted array (R16), and with one operating point a code and gmin stepping from the start a run takes |times dnl cpu_s| s of CPU at the slow corner (runs/bench_times.csv). The whole CI run took |ci wall| on 8 cores.
    * - R14
      - The planned unit ran near Vov 0.33 V when cold, where the stretch INL row fails.
      - Serious
@@ -114,9 +114,9 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R16
      - Magic extracts one device for each gate finger, so the extracted array slows every bench that holds it past the CI budget.
      - Serious
-     - layout/merge_fingers.py merges each device's fingers into one instance and keeps every extracted capacitor, and signoff's extracted key takes that netlist after matching it to the schematic. The dnl budget was planned again at 2 min a run, and after the measured times at 4 min.
+     - layout/merge_fingers.py merges each device's fingers into one instance and keeps every extracted capacitor, and signoff's extracted key takes that netlist after matching it to the schematic. The dnl budget was planned again at 2 min a run, and the sweep was rebuilt as one operating point a code to stay within it.
      - One extracted dnl run at the slow corner, timed before the array's key went in, and each bench's CPU time and the whole CI time in doc/benches.md.
-     - On Magic's own netlist the dnl run was still in gmin stepping after 6 CPU minutes when it was stopped, and on the merged netlist it took 110 s, both in scratch runs that are not recorded. With the merged netlist make times measured |times dnl cpu_s| s for a dnl run at the slow corner, and the whole CI run took |ci wall| of wall time on 8 cores.
+     - On Magic's own netlist the dnl run was still in gmin stepping after 6 CPU minutes when it was stopped, and on the merged netlist it took 110 s, both in scratch runs that are not recorded. The bench times with the merged netlist and the whole CI run's time are in doc/benches.md.
    * - R17
      - With vddd at 0 and vdd ramping over 1 ms, an asymmetric latch decides in weak inversion near 0.4 V, where its mismatch outweighs the asymmetry, so some drivers would power up with a 16 LSB cell on.
      - Serious

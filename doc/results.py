@@ -154,7 +154,7 @@ def results_table(run):
 def times_table():
     path = RUNS / "bench_times.csv"
     budget = {"func": "8 min", "power": "3 min", "carry": "5 min", "walk": "none in the plan",
-              "dnl": "4 min, planned again", "zero": "1 min", "tc": "1 min", "compliance": "1 min",
+              "dnl": "2 min, planned again", "zero": "1 min", "tc": "1 min", "compliance": "1 min",
               "bias_step": "none in the plan", "bias_start": "none in the plan", "powerup": "none in the plan",
               "model": "2 min", "yield": "1 s", "logic": "1 min", "flow": "8 min"}
     spent = dict(line.split() for line in (RUNS / "signoff" / "time.txt").read_text().splitlines())
@@ -241,6 +241,24 @@ def glitch_table():
             cells.append(f"{float(value):.3g}")
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
     return "\n".join(lines)
+
+
+def linearity_summary():
+    path = RUNS / "mc.txt"
+    lines = path.read_text().splitlines()
+    sentences = [line for line in lines if line.startswith("Worst ") or line.endswith("seeds are monotonic.")]
+    header = [index for index, line in enumerate(lines) if line.startswith("draws ")]
+    if len(sentences) != 4 or len(header) != 1 or header[0] + 1 >= len(lines):
+        raise SystemExit(f"{path.name} lacks the transistor summary or the model's spread")
+    names = ["Draws", "Median abs INL (LSB)", "95th percentile (LSB)", "Largest (LSB)", "Within 1.0 LSB",
+             "Within 0.5 LSB", "Monotonic"]
+    values = lines[header[0] + 1].split()
+    values = values[:4] + [" ".join(values[4:6]), " ".join(values[6:8]), " ".join(values[8:])]
+    return "\n".join([f"From {comment(path)} (runs/mc.txt).", "",
+                      " ".join(sentences), "",
+                      "The model's INL over the yield bench's own 200 draws at the same corner:", "",
+                      "| " + " | ".join(names) + " |", "|" + "---|" * len(names),
+                      "| " + " | ".join(values) + " |"])
 
 
 def power_table(run):
@@ -340,6 +358,7 @@ def main():
                     characteristics_table(run))
     replace_between(datasheet, "<!-- glitch begin -->", "<!-- glitch end -->", glitch_table())
     replace_between(datasheet, "<!-- power begin -->", "<!-- power end -->", power_table(run))
+    replace_between(datasheet, "<!-- linearity begin -->", "<!-- linearity end -->", linearity_summary())
 
 
 if __name__ == "__main__":

@@ -138,3 +138,29 @@ def test_model_record(tmp_path):
 def test_model_record_fails_without_the_yield_runs(tmp_path):
     result = record("--model", tmp_path / "yield", "--samples", 200)
     assert result.returncode != 0 and "No figures" in result.stdout
+
+
+def test_code_envelope_spans_the_seeds(tmp_path):
+    first = fake_run(tmp_path, 1, mc_figures(0.5, 0.3, seed=1))
+    second = fake_run(tmp_path, 2, mc_figures(0.2, 0.1, seed=2))
+    write_sweep(first, range(1024), {512: 0.5})
+    write_sweep(second, range(1024)[::-1], {256: -0.2})
+    target = tmp_path / "codes.csv"
+    result = record("--transistors", tmp_path, "--samples", 2, "--codes", target, "--source", "a test")
+    assert result.returncode == 0, result.stdout
+    lines = target.read_text().splitlines()
+    assert lines[0] == "# a test, 2 seeds at the slow corner, DNL at code k is the step k - 1 to k"
+    rows = {int(line.split(",")[0]): [float(value) for value in line.split(",")[1:]] for line in lines[2:]}
+    assert len(rows) == 1024 and rows[0] == [0, 0, 0, 0]
+    # DNL at 512 is the first seed's half step, at 256 the second seed's fall, each against the other's 0
+    assert rows[512][2] == pytest.approx(0.0, abs=0.01) and rows[512][3] == pytest.approx(0.5, abs=0.01)
+    assert rows[256][2] == pytest.approx(-0.2, abs=0.01) and rows[256][3] == pytest.approx(0.0, abs=0.01)
+    # INL just below 512 is the first seed's dip, below the line by about a quarter step
+    assert rows[511][0] == pytest.approx(-0.5 * 511 / 1023, abs=0.01)
+
+
+def test_code_envelope_fails_on_a_missing_code(tmp_path):
+    run = fake_run(tmp_path, 1, mc_figures(0.1, 0.1, seed=1))
+    write_sweep(run, [code for code in range(1024) if code != 700], {})
+    result = record("--transistors", tmp_path, "--samples", 1, "--codes", tmp_path / "codes.csv")
+    assert result.returncode != 0 and not (tmp_path / "codes.csv").exists()

@@ -49,9 +49,11 @@ Measured by make times at commit 839e96e, 11 benches at once on 8 cores.
 | powerup | none in the plan | 109 s | 120 s |
 <!-- times end -->
 
-The dnl bench was planned at 30 s a run and took about 106 s on the schematic in the first record, because every code step flips driver latches and each flip sends the solver to gmin stepping. Its budget was planned again at 2 min once the extracted array was timed (R16 in the design review), and now at 4 min, since the whole CI run with it stays well under 30 minutes on 8 cores. Part of the rise in this record is the machine's. The first record's deck at commit 7d4bc00 took 186 s on the same machine in a scratch run that is not recorded.
+The dnl bench was planned at 30 s a run and took about 106 s on the schematic in the first record, because every code step flips driver latches. Its budget was planned again at 2 min once the extracted array was timed (R16 in the design review). The record at commit 839e96e then measured 223 s, past 1.25 times that budget, and the sweep was rebuilt as one operating point a code with gmin stepping from the start (doc/failures.md), which brought it back to the time above. The yield bench's time is that of one signoff sim call, whose set-up takes most of it; a run inside the sign-off takes about 1.5 s. The flow runs on two threads, so its CPU time passes its wall time.
 
 ## Records outside CI
+
+make mc at commit 9a9d33c took 27m27s of wall time and 209 minutes of user CPU time on 8 cores, against its budget of 45 minutes.
 
 | Bench or target | What it runs | Record |
 |---|---|---|
@@ -60,6 +62,11 @@ The dnl bench was planned at 30 s a run and took about 106 s on the schematic in
 | make times | Each CI bench at the slow corner, CPU and wall time | runs/bench_times.csv |
 | make carry | The carry bench at the slow corner | printed only |
 | make glitch (benches carry and func) | Glitch area of the 511 to 512 carry and the largest spike of the func run at typ, slow and fast, extracted array | runs/glitch.txt |
+| make model (bench model) | The model bench at the three corners with three fixed-seed samples each | runs/model.txt |
+| make mc (benches mc and yield) | All 1024 codes on the transistors with the extracted array for 16 seeds at the slow corner, and the model's INL over 200 draws of the yield bench at the same corner | runs/mc.txt, runs/mc_codes.csv |
+| make sta | OpenSTA on the routed logic at the slow and fast libraries, setup, hold, recovery and removal, and the decoder's paths | runs/sta.txt |
+| make curves (benches fullscale_temp and fullscale_vout) | Full scale against temperature into the load and against a forced output voltage, three corners | runs/fullscale_temp.csv, runs/fullscale_vout.csv |
+| make plots | The datasheet's plots from the records above | doc/*.png |
 | make crossings (benches zero, compliance and carry) | The crossings of the specification's ranges in signoff/crossings.toml, each at its own temperature, schematic netlists | runs/crossings.txt |
 | make gds | The unary array's GDS under build/, with the worst vdd drop printed | printed only |
 | make layout | make gds, the rule script and signoff/array.toml | printed only |

@@ -42,7 +42,7 @@ The output current is
 
 I(iout) = code x 0.9766 uA
 
-with the bench reference at 15.625 uA. The gain follows the reference current, and the figures below are relative to it.
+with the bench reference at 15.625 uA. The gain follows the reference current, and the figures below are relative to it. At code 1023 with the output forced to 1.0 V, make curves measured 1000.19 uA at the slow corner, 1000.43 uA at typical and 1000.68 uA at the fast corner (runs/fullscale_vout.csv), 0.12 to 0.17 % above the nominal 999.02 uA. The error is the mirror's and is not trimmed.
 
 ## Electrical characteristics
 
@@ -65,6 +65,15 @@ Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at co
 <!-- characteristics end -->
 
 The stretch row of gain TC, 15 ppm/C, is met as well. The INL rows over 200 draws come from the Verilog-A cell model (model/isa_cell.va), whose cells take their currents and output conductances from the transistors of the run's own draw, and the model's agreement with the transistors is the last row.
+
+## Linearity
+
+Static linearity over all 1024 codes is swept on the transistors with the extracted array for 16 fixed-seed mismatch draws at the slow corner by make mc, one operating point a code. INL is the endpoint INL. The plot shows the range of INL and DNL at each code over the draws, from runs/mc_codes.csv.
+
+![INL and DNL over the seeds](linearity.png)
+
+<!-- linearity begin -->
+<!-- linearity end -->
 
 ## Full scale against temperature and output voltage
 
