@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from isacarry import bench, data, linearity, report  # noqa: E402
+from isacarry import bench, data, linearity, mismatch, report  # noqa: E402
 
 # Codes 0 and 1023, and both sides of the 63 boundaries
 SWEEP_CODES = 128
@@ -14,6 +14,7 @@ SWEEP_CODES = 128
 
 def main():
     table = data.read_table(bench.run_folder() / "dnl.txt", ["code", "iout"], min_rows=SWEEP_CODES)
+    mismatch.check_static(bench.run_folder() / "run.log")
     codes = table["code"]
     currents = table["iout"]
 

@@ -28,7 +28,16 @@ def assert_failed_without_figures(result):
 
 # dnl
 
-def test_dnl_half_steps(run_post):
+SOLVED = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+@pytest.fixture
+def solved_log(tmp_path):
+    """The run log of a sweep whose every operating point gmin stepping solved."""
+    (tmp_path / "run.log").write_text(SOLVED * 128)
+
+
+def test_dnl_half_steps(run_post, solved_log):
     result = run_post("dnl_post.py", "dnl_half_steps.txt", "dnl.txt")
     assert result.returncode == 0, result.stderr
     assert set(result.figures) == {"boundary_dnl_lsb", "inl_boundary_lsb"}
@@ -42,14 +51,25 @@ def test_dnl_half_steps(run_post):
     pytest.param("dnl_larger_first.txt", "255 to 256", "+", id="larger_first"),
     pytest.param("dnl_larger_second.txt", "271 to 272", "-", id="larger_second"),
 ])
-def test_dnl_names_the_worst_boundary(run_post, case, boundary, sign):
+def test_dnl_names_the_worst_boundary(run_post, solved_log, case, boundary, sign):
     result = run_post("dnl_post.py", case, "dnl.txt")
     assert result.returncode == 0, result.stderr
     assert result.figures["boundary_dnl_lsb"] == pytest.approx(0.5, abs=0.01)
     assert f"worst boundary {boundary} with DNL {sign}0.49" in result.stdout
 
 
-def test_dnl_garbled(run_post):
+def test_dnl_fails_on_an_operating_point_from_the_transient_fallback(run_post, tmp_path):
+    (tmp_path / "run.log").write_text(SOLVED * 127 + "Transient op started\nTransient op finished successfully\n")
+    result = run_post("dnl_post.py", "dnl_half_steps.txt", "dnl.txt")
+    assert_failed_without_figures(result)
+    assert "transient fallback" in result.stderr
+
+
+def test_dnl_fails_without_its_run_log(run_post):
+    assert_failed_without_figures(run_post("dnl_post.py", "dnl_half_steps.txt", "dnl.txt"))
+
+
+def test_dnl_garbled(run_post, solved_log):
     result = run_post("dnl_post.py", "dnl_garbled.txt", "dnl.txt")
     assert_failed_without_figures(result)
     assert "line 41" in result.stderr
@@ -59,7 +79,7 @@ def test_dnl_missing(run_post):
     assert_failed_without_figures(run_post("dnl_post.py"))
 
 
-def test_dnl_missing_boundary_code(run_post, tmp_path):
+def test_dnl_missing_boundary_code(run_post, solved_log, tmp_path):
     lines = (CASES / "dnl_half_steps.txt").read_text().splitlines()
     kept = [line for line in lines if not line.startswith(" 5.12000000e+02")]
     assert len(kept) == len(lines) - 1
