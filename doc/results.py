@@ -84,7 +84,11 @@ def collect(folder, run, log, timing):
 # README results table
 
 # signoff's name for a netlist with the drawn array, in the table's words
-NETLISTS = {"layout": "extracted array", "schematic": "schematic", "model": "model"}
+NETLISTS = {"layout": "extracted array", "schematic": "schematic", "model": "model", "rtl": "RTL",
+            "routed": "routed logic"}
+
+# benches of the logic, which signoff runs on the configured sources
+LOGIC_BENCHES = {"logic": "rtl", "flow": "routed"}
 
 # benches whose rows judge the Verilog-A model, with cell data from the transistors
 MODEL_BENCHES = ("model", "yield")
@@ -119,6 +123,8 @@ def recorded_values():
                 bench = benches.get(record["row"])
                 if bench in MODEL_BENCHES:
                     netlist = "model"
+                elif bench in LOGIC_BENCHES:
+                    netlist = LOGIC_BENCHES[bench]
                 elif netlist == "schematic" and arrays.get(bench) == "extracted":
                     netlist = "layout"
                 recorded.setdefault(record["row"], []).append(float(record["value"]))

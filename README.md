@@ -20,13 +20,13 @@ Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL 
 ## Results
 
 <!-- results begin -->
-Figures from `bash .ci/run` (make test) in a clean clone at commit a6daa0c, which ended SIGNOFF OPEN, as recorded in runs/signoff/. A status on the extracted array means that the run simulated the drawn unary array's extracted netlist with the other blocks as schematics.
+Figures from `bash .ci/run` (make test) in a clean clone at commit 0406fc9, which ended SIGNOFF PASS, as recorded in runs/signoff/. A status on the extracted array means that the run simulated the drawn unary array's extracted netlist with the other blocks as schematics.
 
 | Row | Limit | Worst | Unit | Runs | Status |
 |---|---|---|---|---|---|
 | boundary_dnl | at most 0.5 | 0.1503 | LSB | 30 | met on the extracted array |
-| model_inl | at least 0.95 |  |  | 0 | not measured, pending |
-| model_monotonic | at least 1 |  |  | 0 | not measured, pending |
+| model_inl | at least 0.95 | 1 |  | 3 | met by the model |
+| model_monotonic | at least 1 | 1 |  | 600 | met by the model |
 | zero_code | at most 0.1 | 0.004462 | LSB | 4 | met on the extracted array |
 | gain_tc | at most 30 | 0.1635 | ppm/C | 4 | met on the extracted array |
 | compliance | at most 0.5 | 0.004751 | LSB | 1 | met on the extracted array |
@@ -34,15 +34,15 @@ Figures from `bash .ci/run` (make test) in a clean clone at commit a6daa0c, whic
 | power | at most 8 | 6.091 | mW | 1 | met on the extracted array |
 | function_typ | at most 0.5 | 0.0793 | LSB | 1 | met on the extracted array |
 | function | at most 0.5 | 0.099 | LSB | 4 | met on the extracted array |
-| model_agreement | at most 0.1 |  | LSB | 0 | not measured, pending |
-| logic_bench | at most 0 |  |  | 0 | not measured, pending |
-| logic_reset | at most 0 |  |  | 0 | not measured, pending |
-| clock_period | at most 20 |  | ns | 0 | not measured, pending |
-| timing_derate | at least 5 |  | % | 0 | not measured, pending |
-| setup_slack | at least 0 |  | ns | 0 | not measured, pending |
-| hold_slack | at least 0 |  | ns | 0 | not measured, pending |
-| route_violations | at most 0 |  |  | 0 | not measured, pending |
-| model_inl_stretch | at least 0.95 |  |  | 0 | not measured, pending |
+| model_agreement | at most 0.1 | 0.002132 | LSB | 9 | met by the model |
+| logic_bench | at most 0 | 0 |  | 1 | met on the RTL |
+| logic_reset | at most 0 | 0 |  | 1 | met on the RTL |
+| clock_period | at most 20 | 20 | ns | 1 | met on the routed logic |
+| timing_derate | at least 5 | 5 | % | 1 | met on the routed logic |
+| setup_slack | at least 0 | 0.9701 | ns | 1 | met on the routed logic |
+| hold_slack | at least 0 | 0.06083 | ns | 1 | met on the routed logic |
+| route_violations | at most 0 | 0 |  | 1 | met on the routed logic |
+| model_inl_stretch | at least 0.95 | 0.995 |  | 3 | met by the model (stretch) |
 | gain_tc_stretch | at most 15 | 0.1635 | ppm/C | 4 | met on the extracted array (stretch) |
 | code_walk | at most 0 | 0 |  | 1 | met on the extracted array |
 | switch_overlap | at most 0.3 | 0 | ns | 1 | met on the extracted array |

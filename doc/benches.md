@@ -30,26 +30,30 @@ The corner latch, which signoff/isacarry.toml adds for the latch's hardest flip,
 `make times` runs every bench above but array at the slow corner at once, one ngspice thread each, and records each run's CPU and wall time in runs/bench_times.csv. The table and the CI time below are generated from the records by doc/results.py.
 
 <!-- times begin -->
-The whole CI run, `bash .ci/run` (make test) in a clean clone at commit a6daa0c, which ended SIGNOFF OPEN, took 19m46.721s of wall time and 132m39.911s of user CPU time on 8 cores.
+The whole CI run, `bash .ci/run` (make test) in a clean clone at commit 0406fc9, which ended SIGNOFF PASS, took 22m6.061s of wall time and 120m36.728s of user CPU time on 8 cores.
 
-Measured by make times at commit 839e96e, 11 benches at once on 8 cores.
+Measured by make times at commit 9a9d33c, 15 benches at once on 8 cores.
 
 | Bench | Budget a run | CPU a run | Wall a run |
 |---|---|---|---|
-| func | 8 min | 144 s | 153 s |
-| power | 3 min | 145 s | 153 s |
-| carry | 5 min | 86 s | 93 s |
-| walk | none in the plan | 133 s | 141 s |
-| dnl | 4 min, planned again | 223 s | 230 s |
-| zero | 1 min | 25 s | 39 s |
-| tc | 1 min | 50 s | 57 s |
-| compliance | 1 min | 30 s | 44 s |
-| bias_step | none in the plan | 23 s | 28 s |
-| bias_start | none in the plan | 24 s | 30 s |
-| powerup | none in the plan | 109 s | 120 s |
+| func | 8 min | 156 s | 182 s |
+| power | 3 min | 153 s | 178 s |
+| carry | 5 min | 96 s | 122 s |
+| walk | none in the plan | 150 s | 176 s |
+| dnl | 2 min, planned again | 106 s | 131 s |
+| zero | 1 min | 25 s | 42 s |
+| tc | 1 min | 55 s | 84 s |
+| compliance | 1 min | 31 s | 51 s |
+| bias_step | none in the plan | 24 s | 43 s |
+| bias_start | none in the plan | 26 s | 45 s |
+| powerup | none in the plan | 133 s | 160 s |
+| model | 2 min | 66 s | 89 s |
+| yield | 1 s | 10 s | 18 s |
+| logic | 1 min | 13 s | 15 s |
+| flow | 8 min | 211 s | 174 s |
 <!-- times end -->
 
-The dnl bench was planned at 30 s a run and took about 106 s on the schematic in the first record, because every code step flips driver latches. Its budget was planned again at 2 min once the extracted array was timed (R16 in the design review). The record at commit 839e96e then measured 223 s, past 1.25 times that budget, and the sweep was rebuilt as one operating point a code with gmin stepping from the start (doc/failures.md), which brought it back to the time above. The yield bench's time is that of one signoff sim call, whose set-up takes most of it; a run inside the sign-off takes about 1.5 s. The flow runs on two threads, so its CPU time passes its wall time.
+The dnl bench was planned at 30 s a run and took about 106 s on the schematic in the first record, because every code step flips driver latches. Its budget was planned again at 2 min once the extracted array was timed (R16 in the design review). The record at commit 839e96e then measured 223 s, past 1.25 times that budget, and the sweep was rebuilt as one operating point a code with gmin stepping from the start (doc/failures.md), which brought it back to the time above. The yield bench's time is that of one signoff sim call, most of which is set-up. Inside a sweep of all 600 draws a yield run took about 1.4 s of CPU, in a scratch run that is not recorded. The flow runs on two threads, so its CPU time passes its wall time.
 
 ## Records outside CI
 

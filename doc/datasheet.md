@@ -49,7 +49,7 @@ with the bench reference at 15.625 uA. The gain follows the reference current, a
 The figures come from the sign-off run recorded in runs/signoff/. Each says whether it comes from the transistors with the drawn unary array extracted, from the schematic or from the model. The bias, binary cells, drivers and switches are simulated from their schematics with estimated wire loads in every case.
 
 <!-- characteristics begin -->
-Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit a6daa0c, which ended SIGNOFF OPEN. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
+Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit 0406fc9, which ended SIGNOFF PASS. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
 
 | Parameter | Row | typ | slow | fast | latch | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -62,6 +62,10 @@ Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at co
 | Power of vdd and vddd, code alternating 0 and 1023 at 50 MHz | power | 6.091 | - | - | - | at most 8 | mW | transistors, extracted array |
 | Peak output above the settled code-0 current while the supplies come up | powerup_peak_lsb | 0.785 | 0.7961 | 0.7594 | 0.9545 | at most 1 | LSB | transistors, extracted array |
 | Bias start-up from a reference current of zero | bias_start | - | 3.795 | 4.705 | - | at most 10 | us | transistors, extracted array |
+| Share of 200 draws with endpoint INL within 1.0 LSB over all 1024 codes | model_inl | 1 | 1 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
+| Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes | model_inl_stretch | 1 | 0.995 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
+| Every one of 200 draws monotonic over all 1024 codes (1 if so) | model_monotonic | 1 | 1 | 1 | - | at least 1 |  | model, cell data from the transistors with the extracted array |
+| Model INL against the transistors' at 32 codes on one draw | model_agreement | 3.684e-05 | 4.003e-06 | 0.002132 | - | at most 0.1 | LSB | model, cell data from the transistors with the extracted array |
 <!-- characteristics end -->
 
 The stretch row of gain TC, 15 ppm/C, is met as well. The INL rows over 200 draws come from the Verilog-A cell model (model/isa_cell.va), whose cells take their currents and output conductances from the transistors of the run's own draw, and the model's agreement with the transistors is the last row.
@@ -73,6 +77,15 @@ Static linearity over all 1024 codes is swept on the transistors with the extrac
 ![INL and DNL over the seeds](linearity.png)
 
 <!-- linearity begin -->
+From make mc at commit 9a9d33c: signoff sim signoff/isacarry.toml mc --corner slow --samples 16 -j 8 --out build/mc (runs/mc.txt).
+
+Worst DNL over 16 seeds is 0.1503 LSB, at seed 2. Worst boundary DNL over 16 seeds is 0.1503 LSB, at seed 2. Worst INL over 16 seeds is 0.3294 LSB, at seed 14. 16 of 16 seeds are monotonic.
+
+The model's INL over the yield bench's own 200 draws at the same corner:
+
+| Draws | Median abs INL (LSB) | 95th percentile (LSB) | Largest (LSB) | Within 1.0 LSB | Within 0.5 LSB | Monotonic |
+|---|---|---|---|---|---|---|
+| 200 | 0.2412 | 0.3900 | 0.5055 | 100.0 % | 99.5 % | 200 of 200 |
 <!-- linearity end -->
 
 ## Full scale against temperature and output voltage
@@ -90,7 +103,7 @@ The curves come from make curves (runs/fullscale_temp.csv and runs/fullscale_vou
 The 511 to 512 carry at the slow corner is shown above, from runs/carry_trace.csv. The switch gates swing 0 to vdd, and their gate-drain capacitance couples each edge into iout, which gives a short dip and an overshoot before the output settles. The glitch area and spikes at each corner are given below.
 
 <!-- glitch begin -->
-From make glitch at commit 349f391 (runs/glitch.txt), transistors with the extracted array.
+From make glitch at commit 2638506 (runs/glitch.txt), transistors with the extracted array.
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
@@ -106,6 +119,14 @@ A full-scale step (code 0 to 1023) gives the largest spike, because all 67 switc
 The power row counts vdd and vddd of the transistor circuit with the code alternating between 0 and 1023 on every clock at 50 MHz. The logic runs in d_cosim and draws nothing there, so its power is taken from the OpenROAD flow's report at the flow's default switching activity.
 
 <!-- power begin -->
+From `bash .ci/run` (make test) in a clean clone at commit 0406fc9, which ended SIGNOFF PASS.
+
+| Part | Power | Source |
+|---|---|---|
+| Transistor circuit, code alternating 0 and 1023 at 50 MHz, typical, 3.3 V | 6.09 mW | power bench |
+| Transistor circuit, static at code 1023 | 3.41 mW | power bench |
+| Logic, worse of the slow and fast corners | 0.354 mW | flow report |
+| Total, switching | 6.45 mW | sum |
 <!-- power end -->
 
 ## Power-up
