@@ -9,6 +9,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from isacarry.records import revision  # noqa: E402
+
 CONFIG = "signoff/crossings.toml"
 BENCHES = ["zero", "compliance", "carry"]
 
@@ -28,13 +32,6 @@ FIGURES = [
     ("carry", "c_excursion_v"),
     ("carry", "settle_ns"),
 ]
-
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                          check=True).stdout.strip()
-    clean = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells", "rtl", "benches", "signoff"]).returncode == 0
-    return head if clean else f"{head} with uncommitted changes"
 
 
 def simulate(corner, out):

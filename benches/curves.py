@@ -5,20 +5,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from isacarry.records import revision  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typ", "slow", "fast"]
 OUT = Path("build/curves")
 
 # bench, its table, the swept column's name in the record
 CURVES = [("fullscale_temp", "temperature_c"), ("fullscale_vout", "output_v")]
-
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True, check=True).stdout.strip()
-    clean = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells", "benches", "signoff", "layout"],
-                           cwd=ROOT).returncode == 0
-    return head if clean else f"{head}, with uncommitted changes"
 
 
 def main():

@@ -7,20 +7,16 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from isacarry.records import revision  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("func", "power", "carry", "walk", "dnl", "zero", "tc", "compliance", "bias_step", "bias_start", "powerup",
            "model", "yield", "logic", "flow")
 
 # benches that run once, at no corner
 ONCE = ("logic", "flow")
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells", "rtl", "benches", "isacarry", "layout"],
-                           cwd=ROOT).returncode != 0
-    return head + (", with uncommitted changes" if dirty else "")
 
 
 def main():
@@ -45,7 +41,7 @@ def main():
     if failed:
         sys.exit(f"bench_times: {', '.join(failed)} failed, see build/times_*.log")
 
-    lines = [f"# make times at commit {commit()}, {len(BENCHES)} benches at once on {os.cpu_count()} cores",
+    lines = [f"# make times at commit {revision()}, {len(BENCHES)} benches at once on {os.cpu_count()} cores",
              "bench,cpu_s,wall_s"]
     lines += [f"{bench},{measured[bench][0]:.0f},{measured[bench][1]:.0f}" for bench in BENCHES]
     (ROOT / "runs" / "bench_times.csv").write_text("\n".join(lines) + "\n")

@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - Circuit faults go into blocks that stay schematic and the layout fault patches the layout script.
      - Each planted fault run by signoff.
-     - The vbc sink left at the kit's minimum length (tests/faults/vbc_sink_length.patch) failed compliance at 0.70 LSB at the slow corner in signoff's faults check of a scratch run, and the gate strap fault failed LVS in the array's sign-off of |signoff run|. The binary-swap fault (tests/faults/binary_swap.patch) and the decoder fault (tests/faults/decoder_late.patch) are caught by model_monotonic and logic_bench in signoff's faults check of the sign-off run.
+     - The vbc sink left at the kit's minimum length (tests/faults/vbc_sink_length.patch) is caught by compliance at the slow corner in signoff's faults check of the sign-off run, and the gate strap fault fails LVS in the array's sign-off of the same run. The binary-swap fault (tests/faults/binary_swap.patch) and the decoder fault (tests/faults/decoder_late.patch) are caught by model_monotonic and logic_bench in signoff's faults check of the sign-off run.
    * - R8
      - With gates swinging 0 to vdd, a crossing at vdd/2 leaves both switches off and c flies up.
      - Serious
@@ -116,13 +116,13 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - layout/merge_fingers.py merges each device's fingers into one instance and keeps every extracted capacitor, and signoff's extracted key takes that netlist after matching it to the schematic. The dnl budget was planned again at 2 min a run, and the sweep was rebuilt as one operating point a code to stay within it.
      - One extracted dnl run at the slow corner, timed before the array's key went in, and each bench's CPU time and the whole CI time in doc/benches.md.
-     - On Magic's own netlist the dnl run was still in gmin stepping after 6 CPU minutes when it was stopped, and on the merged netlist it took 110 s, both in scratch runs that are not recorded. The bench times with the merged netlist and the whole CI run's time are in doc/benches.md.
+     - On Magic's own netlist a dnl run at the slow corner was still in gmin stepping, several times past the schematic's time, when it was stopped in a scratch run that is not recorded. The bench times with the merged netlist and the whole CI run's time are in doc/benches.md.
    * - R17
      - With vddd at 0 and vdd ramping over 1 ms, an asymmetric latch decides in weak inversion near 0.4 V, where its mismatch outweighs the asymmetry, so some drivers would power up with a 16 LSB cell on.
      - Serious
      - isa_bias drives hold to vdd while vddd is missing, and each isa_driver holds swb low while hold is high, so every latch settles on the dump side and stays symmetric in normal operation.
      - The powerup bench ramps vdd from 0 with vddd at 0 over 1 us, 100 us and 1 ms, then brings vddd up at code 0, and runs the other order too, with 3 fixed-seed mismatch samples at each corner of the row powerup_peak_lsb.
-     - The worst peak above the settled code-0 current is |worst powerup_peak_lsb| LSB over every ramp, order, sample and corner of the sign-off run, and every latch ends on the dump side. The run logs show the largest peaks on the 1 us ramps, where the out-side switch gates rise with vdd and couple into iout, and at most 0.02 LSB on the 100 us ramps and 0.002 LSB on the 1 ms ramps.
+     - The worst peak above the settled code-0 current is |worst powerup_peak_lsb| LSB over every ramp, order, sample and corner of the sign-off run, and every latch ends on the dump side. The run logs show the largest peaks on the 1 us ramps (|powerup ramp_1us peak_lsb| LSB), where the out-side switch gates rise with vdd and couple into iout, against |powerup ramp_100us peak_lsb| LSB on the 100 us ramps and |powerup ramp_1ms peak_lsb| LSB on the 1 ms ramps.
    * - R18
      - No locked corner pairs vddd at 1.08 V with vdd at 3.6 V at -40 C, the latch's hardest flip.
      - Serious
@@ -134,7 +134,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - The array's row is described as the extracted array's matching. Common-centroid order and vdd and vbp straps sized for a drop under 0.2 mV make the layout immune by construction, and layout/rules.py measures LU.b and the wide-metal spacing on the GDS.
      - The drop that make gds prints, tests/test_rules.py, and the rule script on the array in CI.
-     - make gds prints a worst vdd drop of 0.085 mV from the pin to a source contact, and vbp carries no DC current. The rule script finds each planted violation in pytest, and on the array it reports that no N+ area lies outside a well and that every wide-metal rule is met. unary_matching is in the README's results table.
+     - make gds printed a worst vdd drop of |gds array vdd_drop_mv| mV from the pin to a source contact in the sign-off run, and vbp carries no DC current. The rule script finds each planted violation in pytest, and on the array it reports that no N+ area lies outside a well and that every wide-metal rule is met. unary_matching is in the README's results table.
    * - R20
      - A layout fault whose build runs the array's sign-off fails inside the build and never counts as caught.
      - Serious

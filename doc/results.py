@@ -12,6 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "runs"
 FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)")
+DROP = re.compile(r"^vdd drop from the pin to a source contact: worst ([0-9.]+) mV")
+POWERUP_CASE = re.compile(r"^case \w+ ramp (\S+) s: peak ([-+0-9.eE]+) LSB")
+RAMPS = {"1e-6": "ramp_1us", "100e-6": "ramp_100us", "1e-3": "ramp_1ms"}
 
 
 def replace_between(path, begin, end, generated):
@@ -36,7 +39,8 @@ def comment(path):
 
 def collect(folder, run, log, timing):
     """Copy a sign-off run's values and every figure its decks and post scripts printed."""
-    verdicts = [line for line in log.read_text().splitlines() if line.startswith("SIGNOFF ")]
+    printed = log.read_text().splitlines()
+    verdicts = [line for line in printed if line.startswith("SIGNOFF ")]
     if not verdicts:
         raise SystemExit(f"{log} has no SIGNOFF line")
     times = dict(line.split() for line in timing.read_text().splitlines() if line.startswith(("real", "user")))
@@ -73,6 +77,23 @@ def collect(folder, run, log, timing):
                 rows.append((log.parent.parent.name, log.parent.name, match.group(1), match.group(2)))
     if not rows:
         raise SystemExit(f"no figures under {folder}")
+
+    # the worst vdd drop that make gds printed in the run
+    drops = [match for match in map(DROP.search, printed) if match]
+    if len(drops) != 1:
+        raise SystemExit(f"{len(drops)} vdd drop lines in the run's output, one expected")
+    rows.append(("gds", "array", "vdd_drop_mv", drops[0].group(1)))
+
+    # the power-up peak of each ramp, over orders, samples and corners
+    peaks = {}
+    for run_log in sorted((folder / "spec" / "powerup").glob("*/run.log")):
+        for match in map(POWERUP_CASE.match, run_log.read_text().splitlines()):
+            if match:
+                ramp = RAMPS[match.group(1)]
+                peaks[ramp] = max(peaks.get(ramp, float("-inf")), float(match.group(2)))
+    if sorted(peaks) != sorted(RAMPS.values()):
+        raise SystemExit(f"power-up peaks found for {sorted(peaks)} only")
+    rows += [("powerup", ramp, "peak_lsb", f"{peak:g}") for ramp, peak in peaks.items()]
     with open(target / "figures.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["bench", "run", "name", "value"])
@@ -170,6 +191,10 @@ def times_table():
              "| Bench | Budget a run | CPU a run | Wall a run |", "|---|---|---|---|"]
     for record in csv.DictReader(record_lines(path)):
         lines.append(f"| {record['bench']} | {budget[record['bench']]} | {record['cpu_s']} s | {record['wall_s']} s |")
+    mc = RUNS / "mc_time.txt"
+    mc_spent = dict(line.split() for line in record_lines(mc))
+    lines += ["", f"From {comment(mc)} (runs/mc_time.txt), make mc took {mc_spent['real']} of wall time and "
+              f"{mc_spent['user']} of user CPU time on {spent['cores']} cores, against its budget of 45 minutes."]
     return "\n".join(lines)
 
 
@@ -249,6 +274,14 @@ def glitch_table():
     return "\n".join(lines)
 
 
+def drop_figure():
+    with open(RUNS / "signoff" / "figures.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            if (record["bench"], record["name"]) == ("gds", "vdd_drop_mv"):
+                return f"{float(record['value']):.3g}"
+    raise SystemExit("runs/signoff/figures.csv has no vdd drop")
+
+
 def linearity_summary():
     path = RUNS / "mc.txt"
     lines = path.read_text().splitlines()
@@ -265,6 +298,20 @@ def linearity_summary():
                       "The model's INL over the yield bench's own 200 draws at the same corner:", "",
                       "| " + " | ".join(names) + " |", "|" + "---|" * len(names),
                       "| " + " | ".join(values) + " |"])
+
+
+def fullscale_sentence():
+    path = RUNS / "fullscale_vout.csv"
+    currents = {record["corner"]: float(record["current_ua"]) for record in csv.DictReader(record_lines(path))
+                if abs(float(record["output_v"]) - 1.0) < 1e-9}
+    if sorted(currents) != ["fast", "slow", "typ"]:
+        raise SystemExit(f"{path.name} lacks code 1023 at 1.0 V at some corner")
+    nominal = 1023 * 1000 / 1024
+    errors = [100 * (current / nominal - 1) for current in currents.values()]
+    return (f"At code 1023 with the output forced to 1.0 V, {comment(path).split(',')[0]} (runs/fullscale_vout.csv) measured "
+            f"{currents['slow']:.2f} uA at the slow corner, {currents['typ']:.2f} uA at typical and "
+            f"{currents['fast']:.2f} uA at the fast corner, {min(errors):.2f} to {max(errors):.2f} % from the "
+            f"nominal {nominal:.2f} uA.")
 
 
 def power_table(run):
@@ -365,6 +412,10 @@ def main():
     replace_between(datasheet, "<!-- glitch begin -->", "<!-- glitch end -->", glitch_table())
     replace_between(datasheet, "<!-- power begin -->", "<!-- power end -->", power_table(run))
     replace_between(datasheet, "<!-- linearity begin -->", "<!-- linearity end -->", linearity_summary())
+    replace_between(datasheet, "<!-- fullscale begin -->", "<!-- fullscale end -->", fullscale_sentence())
+    replace_between(datasheet, "<!-- drop begin -->", "<!-- drop end -->",
+                    f"In {run}, make gds printed a worst vdd drop of {drop_figure()} mV from the pin to a "
+                    "cell's source, under the 0.2 mV that the straps are sized for.")
 
 
 if __name__ == "__main__":

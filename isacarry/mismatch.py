@@ -87,13 +87,17 @@ def spread(magnitudes):
         within_half=float(np.mean(values <= 0.5)))
 
 
+def _read(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+
+
 def read_figures(path):
     """Figures printed as name = value in a log, each name at most once."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    text = _read(path)
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
         match = _FIGURE.match(line)
@@ -146,10 +150,6 @@ def deck_seed(run):
 def check_static(log):
     """Fail if ngspice took any operating point of a run from its transient fallback."""
     path = Path(log)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
-    count = text.count(_TRANSIENT_FALLBACK)
+    count = _read(path).count(_TRANSIENT_FALLBACK)
     if count:
         raise MeasurementError(f"{path}: {count} operating points came from ngspice's transient fallback")

@@ -51,13 +51,13 @@ Measured by make times at commit 9a9d33c, 15 benches at once on 8 cores.
 | yield | 1 s | 10 s | 18 s |
 | logic | 1 min | 13 s | 15 s |
 | flow | 8 min | 211 s | 174 s |
+
+From bash's time of `make -o merged -o gds mc` at commit 9a9d33c, copied from its output by grep (runs/mc_time.txt), make mc took 27m27.228s of wall time and 208m39.417s of user CPU time on 8 cores, against its budget of 45 minutes.
 <!-- times end -->
 
-The dnl bench was planned at 30 s a run and took about 106 s on the schematic in the first record, because every code step flips driver latches. Its budget was planned again at 2 min once the extracted array was timed (R16 in the design review). The record at commit 839e96e then measured 223 s, past 1.25 times that budget, and the sweep was rebuilt as one operating point a code with gmin stepping from the start (doc/failures.md), which brought it back to the time above. The yield bench's time is that of one signoff sim call, most of which is set-up. Inside a sweep of all 600 draws a yield run took about 1.4 s of CPU, in a scratch run that is not recorded. The flow runs on two threads, so its CPU time passes its wall time.
+The dnl bench was planned at 30 s a run and went past it in the first record, because every code step flips driver latches. Its budget was planned again at 2 min once the extracted array was timed (R16 in the design review). The record at commit 839e96e then went past 1.25 times that budget, and the sweep was rebuilt as one operating point a code with gmin stepping from the start (doc/failures.md), which brought it back within it. The yield bench's time is that of one signoff sim call, most of which is set-up, and a yield run inside the sign-off's sweep of 600 draws costs a small part of it. The flow runs on two threads, so its CPU time passes its wall time.
 
 ## Records outside CI
-
-make mc at commit 9a9d33c took 27m27s of wall time and 209 minutes of user CPU time on 8 cores, against its budget of 45 minutes.
 
 | Bench or target | What it runs | Record |
 |---|---|---|

@@ -42,7 +42,13 @@ The output current is
 
 I(iout) = code x 0.9766 uA
 
-with the bench reference at 15.625 uA. The gain follows the reference current, and the figures below are relative to it. At code 1023 with the output forced to 1.0 V, make curves measured 1000.19 uA at the slow corner, 1000.43 uA at typical and 1000.68 uA at the fast corner (runs/fullscale_vout.csv), 0.12 to 0.17 % above the nominal 999.02 uA. The error is the mirror's and is not trimmed.
+with the bench reference at 15.625 uA. The gain follows the reference current, and the figures below are relative to it.
+
+<!-- fullscale begin -->
+At code 1023 with the output forced to 1.0 V, make curves at commit 2638506 (runs/fullscale_vout.csv) measured 1000.19 uA at the slow corner, 1000.43 uA at typical and 1000.68 uA at the fast corner, 0.12 to 0.17 % from the nominal 999.02 uA.
+<!-- fullscale end -->
+
+The error is the mirror's and is not trimmed.
 
 ## Electrical characteristics
 
@@ -135,10 +141,16 @@ isa_bias detects a missing vddd and drives hold to vdd until vddd is valid, and 
 
 ## Device stress
 
-Every node of the analog core lies between vss and vdd, so no hv device sees more than vdd, 3.6 V at the top of the supply range, across any pair of its terminals. The switch gates swing the full 0 to vdd. The lv devices of the driver's input inverter and the kit buffers sit on vddd alone. This follows from the circuit and is not measured by a bench. The bias lines carry about 2.4 pF of MIM decoupling each to vdd.
+Every node of the analog core lies between vss and vdd, so no hv device sees more than vdd, 3.6 V at the top of the supply range, across any pair of its terminals. The switch gates swing the full 0 to vdd. The lv devices of the driver's input inverter and the kit buffers sit on vddd alone. This follows from the circuit and is not measured by a bench.
 
 ## Layout
 
 ![Unary array](isa_unary_array.png)
 
-The unary array is drawn by layout/isa_unary_array.py with the kit's PCells, as an 8 by 8 grid of cell slots in a ring of dummies, with the 63 cells placed on a common-centroid switching sequence. It passes DRC and LVS in the array's own sign-off, whose matching row is in the README. The vdd straps hold the worst drop from the pin to any cell at 0.085 mV, as make gds prints. The binary cells, bias, drivers and switches are not drawn yet.
+The unary array is drawn by layout/isa_unary_array.py with the kit's PCells, as an 8 by 8 grid of cell slots in a ring of dummies, with the 63 cells placed on a common-centroid switching sequence. It passes DRC and LVS in the array's own sign-off, whose matching row is in the README.
+
+<!-- drop begin -->
+In `bash .ci/run` (make test) in a clean clone at commit 0406fc9, which ended SIGNOFF PASS, make gds printed a worst vdd drop of 0.085 mV from the pin to a cell's source, under the 0.2 mV that the straps are sized for.
+<!-- drop end -->
+
+The binary cells, bias, drivers and switches are not drawn yet.

@@ -53,3 +53,7 @@ A power-up run at the slow corner with one mismatch sample stopped on a timestep
 ## Newton from the previous code ran into NaN
 
 With the KLU and shunt fixes in, the dnl bench still fell back to gmin stepping at every code of its .dc sweep. Each point first spent 100 Newton iterations from the previous code's solution and 100 more in the operating point's own first attempt, and only then did dynamic gmin stepping solve it from zero. With the stepping turned off, Newton from the code-0 solution to code 16 ended with NaN on every node, which no further iteration recovers. Visiting the codes so that each step flips one latch let 48 of the 128 points converge from the previous one, but the other 80 still paid for the failed attempt. Starting spice3 gmin stepping from the previous solution failed into source stepping and ngspice's transient fallback, and source stepping alone did the same. The bench now solves one operating point per code with noopiter, which goes straight to gmin stepping from zero. At the slow corner on one core the 128 codes took 97 s of CPU against 238 s, with the same figures and currents within 3e-7 LSB.
+
+## Logic outputs late at the slow corner
+
+The first routed run of isa_logic missed setup by 21 ps at the slow corner. Its outputs were held to 1 ns after the clock edge, while the clock tree alone takes about 0.45 ns of the path from the clock pin, and the 1 ns of the settling plan counts from the flip-flops. The output delay now allows 2 ns after the clock pin, so the second nanosecond covers the clock tree, and setup is met.
