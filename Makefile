@@ -6,6 +6,10 @@ PYTHON ?= python3
 
 .PHONY: all setup logic typ carry glitch agreement times test clean
 
+# Commit stamp of a record under runs/, marked where the sources differ from it, untracked files too
+RECORD_SOURCES := cells rtl benches isacarry layout model flow signoff
+RECORD_COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git --no-optional-locks status --porcelain -- $(RECORD_SOURCES))" || echo ', with uncommitted changes')
+
 all: logic
 
 # Python packages that the measurement code, its tests and the rule script import
@@ -35,7 +39,7 @@ $(LOGIC_LIBRARY): $(LOGIC_SOURCES)
 typ: setup logic merged
 	@mkdir -p build runs
 	$(SIGNOFF) sim $(CONFIG) typ --corner typ > build/typ.log 2>&1; status=$$?; \
-	{ echo "# make typ at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells rtl benches isacarry || echo ', with uncommitted changes')"; \
+	{ echo "# make typ at commit $(RECORD_COMMIT)"; \
 	  echo "# $(SIGNOFF) sim $(CONFIG) typ --corner typ"; \
 	  cat build/typ.log; \
 	  grep -v "^Note\|^Doing\|^$$" build/signoff/isacarry.sim.typ/spec/typ/typ/post.log 2>/dev/null; } > runs/typ.txt; \
@@ -46,7 +50,7 @@ agreement: logic merged
 	@mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) func --corner typ
 	$(SIGNOFF) sim $(CONFIG) static --corner typ
-	{ echo "# make agreement at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells rtl benches isacarry || echo ', with uncommitted changes')"; \
+	{ echo "# make agreement at commit $(RECORD_COMMIT)"; \
 	  $(PYTHON) benches/compare_static.py build/signoff/isacarry.sim.func/spec/func/typ \
 	    build/signoff/isacarry.sim.static/spec/static/typ --temperature 27; } > runs/agreement.txt
 	cat runs/agreement.txt
@@ -66,7 +70,7 @@ GLITCH_OUT := build/glitch
 glitch: setup logic merged
 	@mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) carry func --corner typ,slow,fast -j 3 --out $(GLITCH_OUT) > $(GLITCH_OUT).log 2>&1; status=$$?; \
-	{ echo "# make glitch at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells rtl benches isacarry layout || echo ', with uncommitted changes')"; \
+	{ echo "# make glitch at commit $(RECORD_COMMIT)"; \
 	  echo "# $(SIGNOFF) sim $(CONFIG) carry func --corner typ,slow,fast -j 3 --out $(GLITCH_OUT)"; \
 	  grep -E "^(carry|func) (typ|slow|fast)|^Not a sign-off" $(GLITCH_OUT).log; \
 	  for corner in typ slow fast; do \
@@ -74,7 +78,7 @@ glitch: setup logic merged
 	      grep -h "spike\|step" $(GLITCH_OUT)/spec/$$bench/$$corner/post.log 2>/dev/null | sed "s/^/$$bench $$corner /"; \
 	    done; \
 	  done; } > runs/glitch.txt; \
-	{ echo "# make glitch at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells rtl benches isacarry layout || echo ', with uncommitted changes'), the slow corner's carry from 5 ns before the clock edge that loads code 512, in LSB above code 511"; \
+	{ echo "# make glitch at commit $(RECORD_COMMIT), the slow corner's carry from 5 ns before the clock edge that loads code 512, in LSB above code 511"; \
 	  cat $(GLITCH_OUT)/spec/carry/slow/carry_trace.csv; } > runs/carry_trace.csv || status=1; \
 	cat runs/glitch.txt; exit $$status
 
@@ -151,7 +155,7 @@ mc: setup merged model-compile
 	@mkdir -p build runs
 	@# transistors, one static sweep a seed
 	$(MC_COMMAND) > $(MC_OUT).log 2>&1; echo $$? > $(MC_OUT).status; \
-	{ echo "# make mc at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches isacarry layout || echo ', with uncommitted changes'): $(MC_COMMAND)"; \
+	{ echo "# make mc at commit $(RECORD_COMMIT): $(MC_COMMAND)"; \
 	  grep "^Not a sign-off" $(MC_OUT).log; \
 	  $(PYTHON) benches/mc_post.py --transistors $(MC_OUT)/spec/mc --corner slow --samples $(MC_SAMPLES) \
 	    --codes runs/mc_codes.csv --source "make mc at commit $$(git rev-parse --short HEAD)" \
@@ -185,7 +189,7 @@ MODEL_JOBS ?= 3
 model: setup model-compile merged
 	@mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) model --corner typ,slow,fast --samples 3 -j $(MODEL_JOBS) --out $(MODEL_OUT) > $(MODEL_OUT).log 2>&1; status=$$?; \
-	{ echo "# make model at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git --no-optional-locks status --porcelain -- cells benches isacarry model layout)" || echo ', with uncommitted changes')"; \
+	{ echo "# make model at commit $(RECORD_COMMIT)"; \
 	  echo "# $(SIGNOFF) sim $(CONFIG) model --corner typ,slow,fast --samples 3 -j $(MODEL_JOBS) --out $(MODEL_OUT)"; \
 	  cat $(MODEL_OUT).log; \
 	  for run in $(MODEL_OUT)/spec/model/*/; do \
@@ -232,7 +236,7 @@ $(FLOW_RESULTS)/6_final.spef: rtl/isa_logic.sv flow/isa_logic.mk flow/isa_logic.
 sta: $(FLOW_RESULTS)/6_final.spef
 	@mkdir -p runs
 	sta -no_init -no_splash -exit flow/sta.tcl > build/sta.log 2>&1; status=$$?; \
-	{ echo "# make sta (sta -no_init -no_splash -exit flow/sta.tcl) at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- rtl flow)" || echo ', with uncommitted changes')"; \
+	{ echo "# make sta (sta -no_init -no_splash -exit flow/sta.tcl) at commit $(RECORD_COMMIT)"; \
 	  cat build/sta.log; } > runs/sta.txt; \
 	cat runs/sta.txt; exit $$status
 
