@@ -20,7 +20,7 @@ Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL 
 ## Results
 
 <!-- results begin -->
-Figures from `bash .ci/run` (make test) in a clean clone at commit 0406fc9, which ended SIGNOFF PASS, as recorded in runs/signoff/. A status on the extracted array means that the run simulated the drawn unary array's extracted netlist with the other blocks as schematics.
+Figures from `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SIGNOFF PASS, as recorded in runs/signoff/. A status on the extracted array means that the run simulated the drawn unary array's extracted netlist with the other blocks as schematics.
 
 | Row | Limit | Worst | Unit | Runs | Status |
 |---|---|---|---|---|---|

@@ -55,7 +55,7 @@ The error is the mirror's and is not trimmed.
 The figures come from the sign-off run recorded in runs/signoff/. Each says whether it comes from the transistors with the drawn unary array extracted, from the schematic or from the model. The bias, binary cells, drivers and switches are simulated from their schematics with estimated wire loads in every case.
 
 <!-- characteristics begin -->
-Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit 0406fc9, which ended SIGNOFF PASS. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
+Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SIGNOFF PASS. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
 
 | Parameter | Row | typ | slow | fast | latch | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ A full-scale step (code 0 to 1023) gives the largest spike, because all 67 switc
 The power row counts vdd and vddd of the transistor circuit with the code alternating between 0 and 1023 on every clock at 50 MHz. The logic runs in d_cosim and draws nothing there, so its power is taken from the OpenROAD flow's report at the flow's default switching activity.
 
 <!-- power begin -->
-From `bash .ci/run` (make test) in a clean clone at commit 0406fc9, which ended SIGNOFF PASS.
+From `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SIGNOFF PASS.
 
 | Part | Power | Source |
 |---|---|---|
@@ -150,7 +150,7 @@ Every node of the analog core lies between vss and vdd, so no hv device sees mor
 The unary array is drawn by layout/isa_unary_array.py with the kit's PCells, as an 8 by 8 grid of cell slots in a ring of dummies, with the 63 cells placed on a common-centroid switching sequence. It passes DRC and LVS in the array's own sign-off, whose matching row is in the README.
 
 <!-- drop begin -->
-In `bash .ci/run` (make test) in a clean clone at commit 0406fc9, which ended SIGNOFF PASS, make gds printed a worst vdd drop of 0.085 mV from the pin to a cell's source, under the 0.2 mV that the straps are sized for.
+In `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SIGNOFF PASS, make gds printed a worst vdd drop of 0.085 mV from the pin to a cell's source, under the 0.2 mV that the straps are sized for.
 <!-- drop end -->
 
 The binary cells, bias, drivers and switches are not drawn yet.
