@@ -3,6 +3,7 @@
 
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "runs"
 DOC = ROOT / "doc"
 CORNERS = ("typ", "slow", "fast")
+CAPTION_POINTS = 5
 
 
 def records(name):
@@ -35,11 +37,38 @@ def figure(width=5.0, height=3.0):
 
 
 def save(fig, name, source):
-    fig.text(0.01, 0.01, f"From {source}", fontsize=5, color="0.4")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    # Wrap the caption to the figure's width and keep room for all its lines below the axes
+    width, height = fig.get_size_inches()
+    caption = textwrap.wrap(f"From {source}", width=int(width * 72 / (CAPTION_POINTS * 0.62)))
+    caption_height = (len(caption) * 1.3 * CAPTION_POINTS / 72 + 0.08) / height
+    fig.text(0.01, 0.02 / height, "\n".join(caption), fontsize=CAPTION_POINTS, color="0.4", va="bottom",
+             linespacing=1.3)
+    fig.tight_layout(rect=(0, caption_height, 1, 1))
+    check_inside(fig, name)
     fig.savefig(DOC / name)
     plt.close(fig)
     print(f"wrote doc/{name}")
+
+
+def check_inside(fig, name):
+    """Stop on any caption, label or tick label that would be cut at the figure's edge."""
+    fig.canvas.draw()
+    renderer = fig.canvas.get_renderer()
+    edge = fig.bbox
+    texts = list(fig.texts)
+    for axes in fig.axes:
+        texts += [axes.xaxis.label, axes.yaxis.label, axes.title]
+        for axis in (axes.xaxis, axes.yaxis):
+            low, high = sorted(axis.get_view_interval())
+            texts += [tick.label1 for tick in axis.get_major_ticks() if low <= tick.get_loc() <= high]
+        if axes.get_legend():
+            texts += axes.get_legend().get_texts()
+    for text in texts:
+        if not text.get_visible() or not text.get_text():
+            continue
+        box = text.get_window_extent(renderer)
+        if box.x0 < edge.x0 - 0.5 or box.y0 < edge.y0 - 0.5 or box.x1 > edge.x1 + 0.5 or box.y1 > edge.y1 + 0.5:
+            sys.exit(f"doc/{name}: '{text.get_text()[:40]}' runs past the figure's edge")
 
 
 def fullscale(record, column, label, name):

@@ -32,7 +32,7 @@ The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermome
 | iout | output | vdd | DAC current into the next stage, 0.5 to 1.8 V |
 | code[9:0] | input | vddd | Code, sampled on the rising edge of clk |
 | clk | input | vddd | Clock, at most 50 MHz |
-| rst_n | input | vddd | Asynchronous reset, active low, clears both registers to code 0 |
+| rst_n | input | vddd | Asynchronous reset, active low, clears both registers to code 0. Hold it low while vddd comes up, since the registers' flip-flops power up in any state |
 
 ## Operation
 
@@ -137,7 +137,9 @@ From `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended 
 
 ## Power-up
 
-isa_bias detects a missing vddd and drives hold to vdd until vddd is valid, and each driver holds swb low while hold is high. Every latch therefore settles on the dump side, whatever the order of the supplies, and the output stays near the code-0 current until the logic's reset has loaded code 0. The powerup bench ramps vdd and vddd in both orders over 1 us, 100 us and 1 ms with three fixed-seed mismatch samples at every corner, and the peak in the table above is the largest. The peak comes on the 1 us ramps, from the switch gates rising with vdd. A latch keeps its last state if vddd drops while vdd stays up.
+isa_bias detects a missing vddd and drives hold to vdd until vddd is valid, and each driver holds swb low while hold is high. Every latch therefore settles on the dump side, whatever the order of the supplies. The flip-flops of the input and output registers power up in any state, so rst_n must be held low while vddd comes up. The output then stays near the code-0 current until the reset has loaded code 0 and the first valid code is clocked in. The powerup bench ramps vdd and vddd in both orders over 1 us, 100 us and 1 ms with three fixed-seed mismatch samples at every corner, and the peak in the table above is the largest. The peak comes on the 1 us ramps, from the switch gates rising with vdd.
+
+If vddd drops while vdd stays up, the detector raises hold again, the hold device of each driver pulls swb low, and every cell goes to the dump. A check run with the design review of the plan beyond the specification, not a project run and not recorded under runs/, started from code 1023 with vddd falling over 1 us and found the output under 0.005 LSB within 0.4 us of vddd passing 0.8 V at every corner. Slower falls and the brownout rows come with the standby mode, which is not built yet.
 
 ## Device stress
 
