@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading alone, and a second review of the plan added one case (S1). Each row below gives the failing case that the review showed, its severity, the fix that went into the plan or the design, the test or run that covers it, and what that run gave. A row whose part is not built yet says so and names the work that brings it. Figures name the run that made them and are filled in from the records under runs/ by doc/results.py, through doc/figures.rst. The sign-off run is |signoff run|, whose figures are recorded in runs/signoff/.
+The plan was reviewed before any circuit was designed, by reading alone, and a second review of the plan added one case (S1). The plan beyond the specification was reviewed by reading once every row was met, which added R21 to R24. Each row below gives the failing case that the review showed, its severity, the fix that went into the plan or the design, the test or run that covers it, and what that run gave. A row whose part is not built yet says so and names the work that brings it. Figures name the run that made them and are filled in from the records under runs/ by doc/results.py, through doc/figures.rst. The sign-off run is |signoff run|, whose figures are recorded in runs/signoff/.
 
 .. include:: figures.rst
 
@@ -54,7 +54,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R7
      - A fault planted in the array's schematic vanishes once the array is extracted.
      - Serious
-     - Circuit faults go into blocks that stay schematic and the layout fault patches the layout script.
+     - Circuit faults go into blocks that stay schematic and the layout fault patches the layout script. Once a block is drawn, its circuit fault patches its layout script too (R23).
      - Each planted fault run by signoff.
      - The vbc sink left at the kit's minimum length (tests/faults/vbc_sink_length.patch) is caught by compliance at the slow corner in signoff's faults check of the sign-off run, and the gate strap fault fails LVS in the array's sign-off of the same run. The binary-swap fault (tests/faults/binary_swap.patch) and the decoder fault (tests/faults/decoder_late.patch) are caught by model_monotonic and logic_bench in signoff's faults check of the sign-off run.
    * - R8
@@ -134,10 +134,34 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - The array's row is described as the extracted array's matching. Common-centroid order and vdd and vbp straps sized for a drop under 0.2 mV make the layout immune by construction, and layout/rules.py measures LU.b and the wide-metal spacing on the GDS.
      - The drop that make gds prints, tests/test_rules.py, and the rule script on the array in CI.
-     - make gds printed a worst vdd drop of |gds array vdd_drop_mv| mV from the pin to a source contact in the sign-off run, and vbp carries no DC current. The rule script finds each planted violation in pytest, and on the array it reports that no N+ area lies outside a well and that every wide-metal rule is met. unary_matching is in the README's results table.
+     - make gds printed a worst vdd drop of |gds array vdd_drop_mv| mV from the pin to a source contact in the sign-off run, and vbp carries no DC current. The rule script finds each planted violation in pytest, and on the array it reports that no N+ area lies outside a well and that every wide-metal rule is met. unary_matching is in the README's results table. What the switching order buys against gradients is recorded by make gradient in runs/gradient.txt, whose table is in the datasheet's layout section.
    * - R20
      - A layout fault whose build runs the array's sign-off fails inside the build and never counts as caught.
      - Serious
      - make gds only writes the GDS, and the fault in signoff/array.toml names fails = "lvs:isa_unary_array".
      - signoff's faults check on signoff/array.toml.
      - The gate strap fault was caught by LVS in the array's sign-off of |signoff run|.
+   * - R21
+     - A standby that lifts vbc to vdd turns off every cascode, the reference's own too, so the mirror's loop is open at enable. At ss, -40 C and 3.0 V from code 1023, vbp then overshoots by about 45 mV and the cells come back about 24 % high, near 250 LSB, for about 0.5 us.
+     - Serious
+     - Standby turns off the cells alone. A PMOS switch takes the strap's place and a pull-up lifts the cells' vbp line, while the reference, the half-current copy and the vbc branch keep running. On enable the switch's gate falls over microseconds, so the output rises to its code from below.
+     - en_peak_lsb after a 1 ms standby at codes 16 and 1023, at the slow and fast corners.
+     - Not built yet. The standby and laser-safe disable step brings the mode and its rows.
+   * - R22
+     - benches/model.py reads each cell's current from the switch device inside the core. Once isa_switch is drawn, signoff simulates its extraction, whose devices are named otherwise, so all 67 reads fail and model_agreement cannot be judged. A unit's Vov read from a device inside a drawn block fails the same way.
+     - Serious
+     - Each cell's current is taken as iout with that cell alone steered there, less iout with every cell on the dump, in the same deck and draw, and the run is timed before the blocks' layout keys go in. The unit's Vov comes from a replica in the bench, as in the dnl bench.
+     - model_agreement in the sign-off run with the switches drawn.
+     - Not built yet. The step that draws the bias, the drivers and the switches brings it.
+   * - R23
+     - A circuit fault patches a block's schematic. Once the block is drawn, signoff simulates its extraction and never the patched schematic, so the binary swap leaves codes 1 and 2 in order, the short vbc sink leaves compliance near 0.005 LSB, and both faults escape.
+     - Serious
+     - A circuit fault patches the schematic and the block's layout script together, so that LVS still matches and the extraction carries the slip, and its build redraws and re-extracts the block. The binary-swap fault patches the array's layout script and cells/isa_binary.sp together, with make gds merged as its build. The vbc sink fault stays on cells/isa_bias.sp, which is still simulated as a schematic, until the bias is drawn.
+     - signoff's faults check on signoff/isacarry.toml, in which the binary-swap fault must fail model_monotonic on the extracted array.
+     - Answered by signoff's faults check on signoff/isacarry.toml in the sign-off run with the binary cells drawn.
+   * - R24
+     - The detector's sense device outruns its pull-up only about 0.1 V above threshold, so at ff and 95 C hold rises near 0.70 V. With vddd falling over 100 us from code 1023, the output stays up for about 8 us after vddd passes 0.8 V, and for about 85 us on a 1 ms fall, while the logic below its rated supply may already have lost its code. The check recorded with the review used a 1 us fall alone.
+     - Serious
+     - The sense device is sized to outrun the pull-up about 0.25 V above threshold, so hold rises near 0.85 to 1.0 V over the corners and still below the 1.08 V that the logic is specified from. The trip and the release become rows at every corner, on falls of 1 us, 100 us and 1 ms.
+     - Rows brownout_trip_v (at least 0.8 V), hold_release_v (at most 1.0 V) and brownout_dark_us (at most 1 us) at every corner.
+     - Not built yet. The standby and laser-safe disable step brings the rows. The check recorded with the review, which is no project run, found the output under 0.005 LSB within 0.4 us of vddd passing 0.8 V at every corner on a 1 us fall from code 1023, as the datasheet's power-up section states.

@@ -6,6 +6,8 @@ import csv
 import os
 import re
 import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -35,6 +37,112 @@ def comment(path):
     return path.read_text().splitlines()[0].lstrip("# ").strip()
 
 
+# What the drawn array holds
+
+UNARY_OUTPUTS = {f"u{index}" for index in range(1, 64)}
+
+
+def simulated_cells(text):
+    """The parts of the array that a bench's cells.spice holds extracted, and the cells it simulates as schematics.
+
+    The parts are told by their wiring, since the extraction's net names follow the layout. A cascode
+    terminal that no source device shares and no gate uses is a cell's output: u1 to u63 for the
+    unary cells and four more once the binary cells are drawn. Only the replica's source has its
+    gate on a net other than vbp, vbc or vdd, the reference node that its own cascode drives.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    headers = [index for index, line in enumerate(lines) if re.match(r"\* isa_unary_array, extracted\b", line, re.I)]
+    ends = [index for index, line in enumerate(lines) if re.match(r"\.ends\s+isa_unary_array\b", line, re.I)]
+    section = range(0)
+    if headers:
+        after = [index for index in ends if index > headers[0]]
+        if len(headers) != 1 or not after:
+            raise SystemExit("a cells.spice holds the extracted array more than once or without its .ends")
+        section = range(headers[0], after[0] + 1)
+    schematics = sorted({match.group(1).lower() for index, line in enumerate(lines) if index not in section
+                         for match in [re.match(r"\.subckt\s+(\S+)", line, re.I)] if match})
+    if not headers:
+        return (), tuple(schematics)
+
+    # every transistor of the extracted array, as drain, gate, source
+    devices = []
+    for index in section:
+        fields = lines[index].split()
+        if len(fields) > 5 and fields[0][0] in "XxMm" and re.search(r"mos", fields[5], re.I):
+            devices.append([net.lower() for net in fields[1:4]])
+    if not devices:
+        raise SystemExit("the extracted array in a cells.spice holds no transistor")
+    gates = {gate for _, gate, _ in devices}
+    sources = {net for drain, gate, source in devices if gate != "vbc" for net in (drain, source)}
+    outputs = {net for drain, gate, source in devices if gate == "vbc" for net in (drain, source)}
+    outputs -= sources | gates | {"vdd"}
+    if not UNARY_OUTPUTS <= outputs or len(outputs) not in (63, 67):
+        raise SystemExit(f"the extracted array has {len(outputs)} cell outputs, not u1 to u63 alone or with "
+                         "four binary outputs")
+    parts = ["unary"] + (["binary"] if len(outputs) == 67 else []) + (["replica"] if gates - {"vbp", "vbc", "vdd"} else [])
+    return tuple(parts), tuple(schematics)
+
+
+def array_words(parts):
+    """What a run on the extracted array simulated, in the documents' words."""
+    parts = set(parts)
+    if parts == {"unary"}:
+        return ("the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as "
+                "schematics with estimated wire loads")
+    drawn = ["unary cells"] + (["binary cells"] if "binary" in parts else []) + \
+            (["the reference replica of isa_bias"] if "replica" in parts else [])
+    schematic = ["the bias's remaining devices" if "replica" in parts else "the bias"] + \
+        ([] if "binary" in parts else ["the binary cells"]) + ["the drivers", "the switches"]
+    return (f"the array with its {', '.join(drawn[:-1])} and {drawn[-1]} drawn and extracted, and "
+            f"{', '.join(schematic[:-1])} and {schematic[-1]} as schematics with estimated wire loads")
+
+
+def signoff_array_parts():
+    """What the sign-off run's extracted array held, the same in every bench that simulated it."""
+    with open(RUNS / "signoff" / "array_netlists.csv", newline="") as handle:
+        records = list(csv.DictReader(handle))
+
+    # collections made before the column existed all come from the unary array alone
+    found = {tuple(record.get("drawn", "unary").split()) for record in records if record["array"] == "extracted"}
+    if len(found) != 1:
+        raise SystemExit("runs/signoff/array_netlists.csv: the benches on the extracted array hold "
+                         f"{' and '.join(' '.join(parts) for parts in sorted(found)) or 'nothing'}, one kind expected")
+    return found.pop()
+
+
+# A record made outside the sign-off run names only its commit. UNARY_ONLY_UNTIL and every commit
+# before it drew the unary cells alone. CORE_DRAWN_FROM is the merge that brought the binary cells
+# and the replica into the array, and records made from it on are described with them.
+UNARY_ONLY_UNTIL = "4ba9723"
+CORE_DRAWN_FROM = None
+
+
+def is_ancestor(older, newer):
+    result = subprocess.run(["git", "-C", str(ROOT), "merge-base", "--is-ancestor", older, newer],
+                            capture_output=True, text=True)
+    if result.returncode not in (0, 1):
+        raise SystemExit(f"git cannot compare commits {older} and {newer}: {result.stderr.strip()}")
+    return result.returncode == 0
+
+
+def record_array_parts(path):
+    """What the extracted array held in a record made outside the sign-off run, from the record's commit."""
+    match = re.search(r"at commit ([0-9a-f]{7,40})", comment(path))
+    if not match:
+        raise SystemExit(f"{path.name} names no commit")
+    if is_ancestor(match.group(1), UNARY_ONLY_UNTIL):
+        return ("unary",)
+    if CORE_DRAWN_FROM and is_ancestor(CORE_DRAWN_FROM, match.group(1)):
+        return ("unary", "binary", "replica")
+    raise SystemExit(f"{path.name} was made at {match.group(1)}, after the unary array alone, and CORE_DRAWN_FROM "
+                     "in doc/results.py does not cover it")
+
+
 # Collection of a sign-off run
 
 def collect(folder, run, log, timing):
@@ -57,18 +165,18 @@ def collect(folder, run, log, timing):
     logs += sorted(array.glob("*/*/*.log"))
     shutil.copy(array / "values.csv", target / "array_values.csv")
 
-    # signoff calls a run with any schematic block a schematic run, so the array's netlist is
-    # read from the cells that each bench's runs simulated
+    # signoff calls a run with any schematic block a schematic run, so the array's netlist and
+    # what it holds are read from the cells that each bench's runs simulated
     arrays = []
     for bench in sorted(path for path in (folder / "spec").iterdir() if path.is_dir()):
-        kinds = {"extracted" if "* isa_unary_array, extracted" in cells.read_text() else "schematic"
-                 for cells in bench.glob("*/cells.spice")}
+        kinds = {simulated_cells(cells.read_text()) for cells in bench.glob("*/cells.spice")}
         if len(kinds) != 1:
             raise SystemExit(f"{bench.name}: runs disagree on the array's netlist or have no cells.spice")
-        arrays.append((bench.name, kinds.pop()))
+        parts, schematics = kinds.pop()
+        arrays.append((bench.name, "extracted" if parts else "schematic", " ".join(parts), " ".join(schematics)))
     with open(target / "array_netlists.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["bench", "array"])
+        writer.writerow(["bench", "array", "drawn", "schematics"])
         writer.writerows(arrays)
     for log in logs:
         for line in log.read_text().splitlines():
@@ -161,8 +269,7 @@ def results_table(run):
     recorded, netlists = recorded_values()
 
     lines = [f"Figures from {run}, as recorded in runs/signoff/. A status on the extracted array means "
-             "that the run simulated the drawn unary array's extracted netlist with the other blocks as "
-             "schematics.", "",
+             f"that the run simulated {array_words(signoff_array_parts())}.", "",
              "| Row | Limit | Worst | Unit | Runs | Status |", "|---|---|---|---|---|---|"]
     for row in spec_rows():
         values = recorded.get(row["name"], [])
@@ -227,7 +334,8 @@ def characteristics_table(run):
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0].rstrip(",")
             values.setdefault((record["row"], corner), []).append(float(record["value"]))
-    lines = [f"Worst figure at each corner in {run}. Corners typ, slow and fast are the specification's, "
+    lines = [f"Worst figure at each corner in {run}. A figure on the extracted array was simulated on "
+             f"{array_words(signoff_array_parts())}. Corners typ, slow and fast are the specification's, "
              "and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). "
              "A dash marks a corner where the row does not run.", "",
              "| Parameter | Row | " + " | ".join(CORNERS) + " | Limit | Unit | Netlist |",
@@ -259,7 +367,7 @@ def glitch_table():
         corner, _, pairs = rest.partition(": ")
         if bench in ("carry", "func") and corner in ("typ", "slow", "fast") and pairs:
             figures[(bench, corner)] = dict(pair.split("=") for pair in pairs.split(", "))
-    lines = [f"From {comment(path)} (runs/glitch.txt), transistors with the extracted array.", "",
+    lines = [f"From {comment(path)} (runs/glitch.txt), simulated on {array_words(record_array_parts(path))}.", "",
              "| Figure | typ | slow | fast | Unit |", "|---|---|---|---|---|"]
     for label, bench, name, unit in (("Glitch area of the 511 to 512 carry", "carry", "glitch_fc", "fC"),
                                      ("Largest spike of the 511 to 512 carry", "carry", "spike_lsb", "LSB"),
@@ -293,7 +401,7 @@ def linearity_summary():
              "Within 0.5 LSB", "Monotonic"]
     values = lines[header[0] + 1].split()
     values = values[:4] + [" ".join(values[4:6]), " ".join(values[6:8]), " ".join(values[8:])]
-    return "\n".join([f"From {comment(path)} (runs/mc.txt).", "",
+    return "\n".join([f"From {comment(path)} (runs/mc.txt), simulated on {array_words(record_array_parts(path))}.", "",
                       " ".join(sentences), "",
                       "The model's INL over the yield bench's own 200 draws at the same corner:", "",
                       "| " + " | ".join(names) + " |", "|" + "---|" * len(names),
@@ -312,6 +420,71 @@ def fullscale_sentence():
             f"{currents['slow']:.2f} uA at the slow corner, {currents['typ']:.2f} uA at typical and "
             f"{currents['fast']:.2f} uA at the fast corner, {min(errors):.2f} to {max(errors):.2f} % from the "
             f"nominal {nominal:.2f} uA.")
+
+
+def curves_sentence():
+    path = RUNS / "fullscale_temp.csv"
+    return (f"The curves come from {comment(path).split(',')[0]} (runs/fullscale_temp.csv and runs/fullscale_vout.csv), "
+            f"code 1023 at the three corners simulated on {array_words(record_array_parts(path))}.")
+
+
+# Gradient record
+
+GRADIENTS = {"none": "None", "x": "Linear in x, 2 mV/mm", "y": "Linear in y, 2 mV/mm",
+             "bowl": "Bowl, 2 mV at 1 mm from the centre"}
+ORDERS = {"drawn": "Drawn, common centroid", "raster": "Row by row", "baseline": "Either"}
+GRADIENT_HEADER = ["gradient", "order", "boundary_dnl_lsb", "inl_boundary_lsb"]
+
+
+def gradient_figures(path):
+    """The gradient record's figures by gradient and order, checked for every case the table shows."""
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# make gradient at commit "):
+        raise SystemExit(f"{path.name} does not open with the make gradient command and commit")
+    rows = [line.split() for line in record_lines(path)]
+    if not rows or rows[0] != GRADIENT_HEADER:
+        raise SystemExit(f"{path.name}: the table's header is not {' '.join(GRADIENT_HEADER)}")
+    figures = {}
+    for cells in rows[1:]:
+        if len(cells) != 4 or cells[0] not in GRADIENTS or cells[1] not in ORDERS:
+            raise SystemExit(f"{path.name}: cannot read the row {' '.join(cells)}")
+        if (cells[0], cells[1]) in figures:
+            raise SystemExit(f"{path.name}: two rows for {cells[0]} {cells[1]}")
+        try:
+            figures[(cells[0], cells[1])] = (float(cells[2]), float(cells[3]))
+        except ValueError:
+            raise SystemExit(f"{path.name}: the row {' '.join(cells)} holds no number") from None
+    missing = [f"{gradient} {order}" for gradient in ("x", "y", "bowl") for order in ("drawn", "raster")
+               if (gradient, order) not in figures]
+    if missing or not [key for key in figures if key[0] == "none"]:
+        raise SystemExit(f"{path.name} lacks {', '.join(missing) or 'a row without gradient'}")
+    return figures
+
+
+def gradient_table():
+    path = RUNS / "gradient.txt"
+    if not path.is_file():
+        print("doc/results.py: runs/gradient.txt is missing, so the datasheet says so", file=sys.stderr)
+        return "The gradient record, runs/gradient.txt, is not made yet. make gradient writes it."
+    figures = gradient_figures(path)
+    lines = [f"From {comment(path)} (runs/gradient.txt), at the typical corner without mismatch.", "",
+             "| Gradient | Switching order | Boundary DNL (LSB) | INL at the boundaries (LSB) |", "|---|---|---|---|"]
+    for gradient, order in sorted(figures, key=lambda key: (list(GRADIENTS).index(key[0]), list(ORDERS).index(key[1]))):
+        dnl, inl = figures[(gradient, order)]
+        lines.append(f"| {GRADIENTS[gradient]} | {ORDERS[order]} | {dnl:.3g} | {inl:.3g} |")
+
+    # what the bowl costs the drawn order, against the row without gradient
+    plain = [key for key in figures if key[0] == "none"]
+    plain = ("none", "drawn") if ("none", "drawn") in plain else plain[0] if len(plain) == 1 else None
+    if plain is None:
+        raise SystemExit(f"{path.name} has rows without gradient for several orders but none for the drawn one")
+    dnl_cost = abs(figures[("bowl", "drawn")][0] - figures[plain][0])
+    inl_cost = abs(figures[("bowl", "drawn")][1] - figures[plain][1])
+    verdict = "within" if dnl_cost <= 0.1 and inl_cost <= 0.25 else "past"
+    lines += ["", f"The bowl moves the drawn order's boundary DNL by {dnl_cost:.3g} LSB and its INL by {inl_cost:.3g} LSB "
+              f"against the run without gradient, {verdict} the 0.1 and 0.25 LSB beyond which the binary slot's "
+              "fingers are to be folded into rows."]
+    return "\n".join(lines)
 
 
 def power_table(run):
@@ -413,6 +586,8 @@ def main():
     replace_between(datasheet, "<!-- power begin -->", "<!-- power end -->", power_table(run))
     replace_between(datasheet, "<!-- linearity begin -->", "<!-- linearity end -->", linearity_summary())
     replace_between(datasheet, "<!-- fullscale begin -->", "<!-- fullscale end -->", fullscale_sentence())
+    replace_between(datasheet, "<!-- curves begin -->", "<!-- curves end -->", curves_sentence())
+    replace_between(datasheet, "<!-- gradient begin -->", "<!-- gradient end -->", gradient_table())
     replace_between(datasheet, "<!-- drop begin -->", "<!-- drop end -->",
                     f"In {run}, make gds printed a worst vdd drop of {drop_figure()} mV from the pin to a "
                     "cell's source, under the 0.2 mV that the straps are sized for.")

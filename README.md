@@ -11,7 +11,8 @@ Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL 
         |  sw, swb
    isa_switch x67       PMOS pair, out side to iout, dump side to vss
         |  cascode drains
-   isa_unary_array      63 cells of 16 units       isa_binary  1, 2, 4, 8 units
+   isa_unary_array      63 unary cells of 16 units, binary cells of 1, 2, 4 and 8 units,
+        |               and the reference replica of isa_bias, drawn as one array
         |  vbp, vbc (decoupled to vdd)
    isa_bias             <- iref, 15.625 uA sunk by the bench reference
         iout --> diode-connected sg13_hv_nmos and 1 pF (the next stage)
@@ -20,7 +21,7 @@ Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL 
 ## Results
 
 <!-- results begin -->
-Figures from `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SIGNOFF PASS, as recorded in runs/signoff/. A status on the extracted array means that the run simulated the drawn unary array's extracted netlist with the other blocks as schematics.
+Figures from `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SIGNOFF PASS, as recorded in runs/signoff/. A status on the extracted array means that the run simulated the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Runs | Status |
 |---|---|---|---|---|---|
@@ -71,10 +72,11 @@ The other tools are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, O
 | `make times` | Measures each CI bench's CPU and wall time at the slow corner |
 | `make glitch` | Runs the carry and func benches at the three corners on the extracted array and records the glitch area and the largest spike |
 | `make crossings` | Runs the blocks' shortest benches at the crossings of the supply, temperature and process ranges that no corner holds |
-| `make gds` | Draws the unary array with the kit's PCells in KLayout into build/layout/ |
+| `make gds` | Draws the array of unary cells, binary cells and reference replica with the kit's PCells in KLayout into build/layout/ |
 | `make layout` | Draws the array, checks it with layout/rules.py and signs it off alone through signoff/array.toml |
 | `make merged` | Extracts the drawn array and merges each device's fingers into the netlist that the benches simulate |
 | `make picture` | Redraws doc/isa_unary_array.png from the GDS |
+| `make gradient` | Runs the dnl bench's boundary sweep at the typical corner on the extracted array under linear and bowl gradients of threshold, with the drawn order and a row-by-row order, and records boundary DNL and INL |
 | `make curves` | Runs full scale against temperature and against output voltage at the three corners and records both curves |
 | `make plots` | Redraws the datasheet's plots from the records under runs/ |
 | `make model` | Compares the Verilog-A cell model with the transistors at 32 codes on one draw at each corner and records the table |
@@ -84,7 +86,7 @@ The other tools are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, O
 | `make sta` | Times the decoder at the slow and fast corners on the routed logic and records the report |
 | `make test` | Builds the logic library and the extracted array, runs the unit tests, the rule script, the array's sign-off and the whole sign-off, then prints signoff/pending |
 
-`make typ` and `make test` install the Python packages they need first, so a machine with the kit and the tools needs nothing else. `make plots` installs matplotlib, which only the plots need. `make test` is the test command, and CI runs it through .ci/run. make typ, make agreement, make times, make glitch, make crossings, make curves, make model, make mc and make sta write their records to runs/, each naming the command and commit that made it, and doc/results.py turns the records into the generated parts of this README and of doc/.
+`make typ` and `make test` install the Python packages they need first, so a machine with the kit and the tools needs nothing else. `make plots` installs matplotlib, which only the plots need. `make test` is the test command, and CI runs it through .ci/run. make typ, make agreement, make times, make glitch, make crossings, make curves, make model, make mc, make sta and make gradient write their records to runs/, each naming the command and commit that made it, and doc/results.py turns the records into the generated parts of this README and of doc/.
 
 ## Documents
 
@@ -97,7 +99,7 @@ doc/datasheet.md describes the DAC for its users, with its pins, its electrical 
 | cells/ | One analog block a file, and cells/isa_dac.sp, the top level that only wires them |
 | rtl/ | The register and decoder, and their d_cosim wrapper |
 | benches/ | The ngspice decks and their post scripts |
-| layout/ | The array's layout script, the finger merge for its extracted netlist, the rule script and the picture script |
+| layout/ | The array's layout script, the finger merge for its extracted netlist, the gradient record's script, the rule script and the picture script |
 | isacarry/ | The measurement code (INL, DNL, settling, glitch area, spikes, step response) |
 | signoff/ | The sign-off configurations of the DAC, the array and the crossings, the specification's limits and the list of open items |
 | tests/ | Unit tests of the measurement code and the rule script, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

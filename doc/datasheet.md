@@ -15,7 +15,8 @@ The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermome
         |  sw, swb
    isa_switch x67       PMOS pair, out side to iout, dump side to vss
         |  cascode drains
-   isa_unary_array      63 cells of 16 units       isa_binary  1, 2, 4, 8 units
+   isa_unary_array      63 unary cells of 16 units, binary cells of 1, 2, 4 and 8 units,
+        |               and the reference replica of isa_bias, drawn as one array
         |  vbp, vbc (decoupled to vdd)
    isa_bias             <- iref, 15.625 uA sunk by the reference
         iout --> next stage, a diode-connected NMOS mirror input
@@ -52,10 +53,10 @@ The error is the mirror's and is not trimmed.
 
 ## Electrical characteristics
 
-The figures come from the sign-off run recorded in runs/signoff/. Each says whether it comes from the transistors with the drawn unary array extracted, from the schematic or from the model. The bias, binary cells, drivers and switches are simulated from their schematics with estimated wire loads in every case.
+The figures come from the sign-off run recorded in runs/signoff/. Each says whether it comes from the transistors with the array extracted, from the schematic or from the model, and the table's opening sentence says which parts of the array that run had drawn.
 
 <!-- characteristics begin -->
-Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SIGNOFF PASS. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
+Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SIGNOFF PASS. A figure on the extracted array was simulated on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
 
 | Parameter | Row | typ | slow | fast | latch | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -78,12 +79,12 @@ The stretch row of gain TC, 15 ppm/C, is met as well. The INL rows over 200 draw
 
 ## Linearity
 
-Static linearity over all 1024 codes is swept on the transistors with the extracted array for 16 fixed-seed mismatch draws at the slow corner by make mc, one operating point a code. INL is the endpoint INL. The plot shows the range of INL and DNL at each code over the draws, from runs/mc_codes.csv.
+Static linearity over all 1024 codes is swept on the transistors for 16 fixed-seed mismatch draws at the slow corner by make mc, one operating point a code. INL is the endpoint INL. The plot shows the range of INL and DNL at each code over the draws, from runs/mc_codes.csv.
 
 ![INL and DNL over the seeds](linearity.png)
 
 <!-- linearity begin -->
-From make mc at commit 9a9d33c: signoff sim signoff/isacarry.toml mc --corner slow --samples 16 -j 8 --out build/mc (runs/mc.txt).
+From make mc at commit 9a9d33c: signoff sim signoff/isacarry.toml mc --corner slow --samples 16 -j 8 --out build/mc (runs/mc.txt), simulated on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
 
 Worst DNL over 16 seeds is 0.1503 LSB, at seed 2. Worst boundary DNL over 16 seeds is 0.1503 LSB, at seed 2. Worst INL over 16 seeds is 0.3294 LSB, at seed 14. 16 of 16 seeds are monotonic.
 
@@ -100,7 +101,11 @@ The model's INL over the yield bench's own 200 draws at the same corner:
 
 ![Full scale against output voltage](fullscale_output.png)
 
-The curves come from make curves (runs/fullscale_temp.csv and runs/fullscale_vout.csv), code 1023 at the three corners with the extracted array. The current against temperature flows into the next stage, and the current against output voltage is taken with the output forced.
+<!-- curves begin -->
+The curves come from make curves at commit 2638506 (runs/fullscale_temp.csv and runs/fullscale_vout.csv), code 1023 at the three corners simulated on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
+<!-- curves end -->
+
+The current against temperature flows into the next stage, and the current against output voltage is taken with the output forced.
 
 ## Dynamic behaviour
 
@@ -109,7 +114,7 @@ The curves come from make curves (runs/fullscale_temp.csv and runs/fullscale_vou
 The 511 to 512 carry at the slow corner is shown above, from runs/carry_trace.csv. The switch gates swing 0 to vdd, and their gate-drain capacitance couples each edge into iout, which gives a short dip and an overshoot before the output settles. The glitch area and spikes at each corner are given below.
 
 <!-- glitch begin -->
-From make glitch at commit 2638506 (runs/glitch.txt), transistors with the extracted array.
+From make glitch at commit 2638506 (runs/glitch.txt), simulated on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
@@ -147,12 +152,18 @@ Every node of the analog core lies between vss and vdd, so no hv device sees mor
 
 ## Layout
 
-![Unary array](isa_unary_array.png)
+![Current source array](isa_unary_array.png)
 
-The unary array is drawn by layout/isa_unary_array.py with the kit's PCells, as an 8 by 8 grid of cell slots in a ring of dummies, with the 63 cells placed on a common-centroid switching sequence. It passes DRC and LVS in the array's own sign-off, whose matching row is in the README.
+The current sources are drawn as one array by layout/isa_unary_array.py with the kit's PCells, an 8 by 8 grid of cell slots in a ring of dummies. The 63 unary cells take 63 slots on a common-centroid switching sequence whose pairs are point-symmetric about the centre. The slot next to the centre holds the binary cells, 15 unit fingers and one dummy finger, with their cascodes in that slot's cascode row, so that a linear gradient moves the binary sum least against any unary cell. The reference replica of isa_bias, 16 unit fingers and a cascode carrying iref, takes two slots of the dummy ring with 8 fingers each, point-symmetric about the centre, so that a linear gradient leaves the mirror ratio as drawn. The array passes DRC and LVS in its own sign-off, whose matching rows are in the README.
 
 <!-- drop begin -->
 In `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SIGNOFF PASS, make gds printed a worst vdd drop of 0.085 mV from the pin to a cell's source, under the 0.2 mV that the straps are sized for.
 <!-- drop end -->
 
-The binary cells, bias, drivers and switches are not drawn yet.
+The extraction holds capacitance only and the kit's mismatch has no spatial term, so no bench sees a gradient across the array. make gradient therefore reads each cell's centroid from the GDS, the binary slot and the replica's two slots included, and puts a source-gate offset on every cell of the merged extracted netlist. The dnl bench's static boundary sweep then runs at the typical corner without mismatch under a linear gradient of 2 mV/mm in x, one of 2 mV/mm in y (about 1 C/mm of thermal gradient) and a bowl rising to 2 mV at 1 mm from the centre, each with the drawn switching order and with a row-by-row order of the same slots. The table gives the worst boundary DNL and the worst INL at the boundary codes for each case.
+
+<!-- gradient begin -->
+The gradient record, runs/gradient.txt, is not made yet. make gradient writes it.
+<!-- gradient end -->
+
+The bias's remaining devices, the drivers and the switches are not drawn yet. They are drawn in a later step.
