@@ -118,6 +118,19 @@ merged: gds
 	$(SIGNOFF) extract signoff/array.toml isa_unary_array
 	$(PYTHON) layout/merge_fingers.py build/extracted/isa_unary_array.spice cells/isa_unary_array.sp $(MERGED_ARRAY)
 
+# Boundary DNL and INL of the dnl bench at typical without mismatch, under threshold gradients
+# across the drawn array, with the drawn order and a row-by-row order. The record in
+# runs/gradient.txt names the commands and the commit that made it.
+GRADIENT_OUT := build/gradient
+GRADIENT_JOBS ?= 3
+
+.PHONY: gradient
+
+gradient: setup merged
+	@mkdir -p runs
+	$(PYTHON) layout/gradient.py $(ARRAY_GDS) $(MERGED_ARRAY) --out $(GRADIENT_OUT) --jobs $(GRADIENT_JOBS) \
+	  --commit "$(RECORD_COMMIT)"
+
 # Shortest benches of each block at the crossings of the specification's ranges, outside CI,
 # four crossings at once. runs/crossings.txt gives the command behind each line and the commit.
 .PHONY: crossings curves
