@@ -2,9 +2,7 @@
 
 .subckt isa_bias vdd vddd vss iref vbp vbc hold
 
-* reference branch, a replica of one unary cell
-xsource nsource iref vdd vdd sg13_hv_pmos w=22.4u l=4.65u ng=16   ; same 16 fingers as a unary source
-xcascode iref vbc nsource vdd sg13_hv_pmos w=20u l=1u ng=4         ; same as a unary cascode
+* The reference branch, a replica of one unary cell, sits in the array's ring on iref.
 
 * The strap joins the reference drain to vbp, which carries about 38 pF of array gates.
 * Keep it near 75 Ohm, so the pole it makes with that load stays well above the mirror's

@@ -14,9 +14,15 @@ SLOTS = GRID + 2
 CELL_CURRENT = 1e-3 / 64
 FINGERS = 16
 
-# Devices, sized as in cells/isa_unary_array.sp
+# GDS user property of each live device's instance: the merged netlist's device of each finger
+FINGER_PROPERTY = 1
+
+# Devices, sized as in cells/isa_unary_array.sp and cells/isa_binary.sp
 SOURCE = {"w": "22.4u", "l": "4.65u", "ng": str(FINGERS)}
 CASCODE = {"w": "20u", "l": "1u", "ng": "4"}
+REPLICA_CASCODE = {"w": "10u", "l": "1u", "ng": "2"}
+BINARY_CASCODES = [{"w": "1.25u", "l": "1u", "ng": "1"}, {"w": "2.5u", "l": "1u", "ng": "1"},
+                   {"w": "5u", "l": "1u", "ng": "1"}, {"w": "10u", "l": "1u", "ng": "2"}]
 SOURCE_COLUMN_PITCH = 5.03
 CASCODE_COLUMN_PITCH = 1.38
 COLUMN_X = 0.07
@@ -34,7 +40,10 @@ CASCODE_X = 82.0
 CHANNEL_X = 88.6
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
-SLOT_WIDTH = CHANNEL_X + (GRID + 2) * TRACK_PITCH + 0.4
+# Tracks of a channel: the vbp and vbc ties, one for each grid row, and three more that carry
+# the binary outputs and the upper replica half's iref to the bottom edge
+TRACKS = 2 + GRID + 3
+SLOT_WIDTH = CHANNEL_X + TRACKS * TRACK_PITCH + 0.4
 LEFT_CHANNEL = 2 * TRACK_PITCH + 0.6
 ARRAY_WIDTH = LEFT_CHANNEL + SLOTS * SLOT_WIDTH
 ARRAY_HEIGHT = SLOTS * ROW_PITCH
@@ -55,6 +64,38 @@ VIA2_OFFSET = 1.0
 VIA2_GROUP = (1.0, 0.29)
 GATE_STACKS = (2.5, 78.0)
 
+# Binary slot: one unary source's diffusion with drains on the even columns. Each drain column
+# serves the two fingers beside it, the end columns one finger each. Fingers by drain column,
+# centroid-symmetric about the slot's centre for b1, b2 and b3; b0 and the dummy take the ends.
+BINARY_DRAINS = {0: 0, 2: 3, 4: 2, 6: 3, 8: 1, 10: 3, 12: 2, 14: 3, 16: None}
+BINARY_GATE_STACKS = (2.5, 73.0)
+
+# The binary cascodes have no room in a unary cell's cascode place, so they stand in a line from
+# there into the slot's channel, below its tracks: b3, b2, b1, b0, tops level with the unary
+# cascodes so that one poly bar takes their gates.
+BINARY_CASCODE_X = (90.22, 87.94, 85.66, 82.0)
+BINARY_CASCODE_LENGTHS = (1.68, 1.68, 1.68, 3.06)
+
+# Metal2 rows above the binary source, um in the slot: a source strap to each binary cascode
+# (b3 lowest), and the row of each cascode's drain pad, which Metal3 takes on to its track.
+# A strap crosses the drains of the cascodes left of its own, so those drains take other rows.
+BINARY_ROW_BOTTOM = 3.82
+BINARY_ROW_PITCH = 0.49
+BINARY_ROW_WIDTH = 0.27
+BINARY_SOURCE_ROW = {3: 0, 2: 1, 1: 2, 0: 3}
+BINARY_DRAIN_ROW = {3: 4, 2: 1, 1: 2, 0: 3}
+BINARY_TRACKS = {3: None, 2: GRID + 2, 1: GRID + 3, 0: GRID + 4}
+
+# Replica halves in the ring, point-symmetric about the centre: slot (row, column), the fingers
+# that carry iref (the other eight are dummies), and where the live and the dummy gates are
+# contacted. The lower half drops iref to the bottom edge inside its slot, and the upper half
+# takes a track of the channel beside it.
+REPLICA_SLOTS = {1: (0, 5), 2: (SLOTS - 1, 4)}
+REPLICA_FINGERS = {1: range(0, 8), 2: range(8, 16)}
+REPLICA_GATES = {1: (7, 12), 2: (15, 2)}
+REPLICA_DROP_X = 45.0
+REPLICA_TRACK = GRID + 2
+
 # vdd mesh on TopMetal2
 BUS_WIDTH = 20.0
 BUS_GAP = 6.0
@@ -73,7 +114,7 @@ LAYERS = {
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "TEXT": (63, 0),
     "Metal1.pin": (8, 2), "Metal5.pin": (67, 2), "TopMetal2.pin": (134, 2),
-    "Metal1.text": (8, 25), "Metal5.text": (67, 25), "TopMetal2.text": (134, 25),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal5.text": (67, 25), "TopMetal2.text": (134, 25),
 }
 
 # Cut size and spacing. Arrays of 3 by 3 thin vias or more take the wider spacing.
@@ -131,6 +172,9 @@ class Drawing:
                 left, bottom = round(x0 + i * (size + space), 3), round(y0 + j * (size + space), 3)
                 self.box(layer, left, bottom, left + size, bottom + size)
 
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer + ".text"]).insert(pya.DText(text, x, y))
+
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
@@ -150,36 +194,56 @@ class Drawing:
         cell.shapes(self.index["TEXT"]).clear()
         return cell
 
-    def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    def place(self, cell, x, y, fingers=None):
+        """Instance of a device; fingers names the merged netlist's device of each finger, by increasing x."""
+        instance = self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+        if fingers is not None:
+            instance.set_property(FINGER_PROPERTY, " ".join(fingers))
 
 
 def switching_order():
-    """Grid slot (row, column) of cells 1 .. 63, row 0 nearest the outputs.
+    """Grid slot (row, column) of cells 1 .. 63 and then of the binary cells, row 0 nearest the outputs.
 
     Cells 2k-1 and 2k sit point-symmetric about the array center, so a linear gradient
     cancels pair by pair. The pairs alternate between the inner and the outer rings
     (center-outward interleaving), which keeps a quadratic gradient from building up
-    along the code. The last pair's second slot holds the 64th, dummy cell.
+    along the code. Cell 63 and the binary slot make the 32nd pair, the innermost, so the
+    binary cells sit next to the centre, where a linear gradient moves them least against
+    any unary cell.
     """
     center = (GRID - 1) / 2
     lower = [(row, column) for row in range(GRID // 2) for column in range(GRID)]
     lower.sort(key=lambda p: (round((p[0] - center) ** 2 + (p[1] - center) ** 2, 6),
                               math.atan2(p[0] - center, p[1] - center)))
+    innermost = lower.pop(0)
     pairs = []
     while lower:
         pairs.append(lower.pop(0))
         if lower:
             pairs.append(lower.pop())
+    pairs.append(innermost)
     order = []
     for row, column in pairs:
         order += [(row, column), (GRID - 1 - row, GRID - 1 - column)]
-    return order[:CELLS]
+    return order
 
 
 def cell_slots():
-    """Cell number of each occupied slot (row, column), counting the ring of dummies."""
-    return {(row + 1, column + 1): number for number, (row, column) in enumerate(switching_order(), start=1)}
+    """Cell number of each unary slot (row, column), counting the ring of dummies."""
+    return {(row + 1, column + 1): number for number, (row, column) in enumerate(switching_order()[:CELLS], start=1)}
+
+
+def binary_slot():
+    row, column = switching_order()[CELLS]
+    return row + 1, column + 1
+
+
+def slot_kinds():
+    """Kind of each slot that carries current: "unary", "binary", or the replica half 1 or 2."""
+    kinds = {slot: "unary" for slot in cell_slots()}
+    kinds[binary_slot()] = "binary"
+    kinds.update({slot: half for half, slot in REPLICA_SLOTS.items()})
+    return kinds
 
 
 def slot_origin(row, column):
@@ -210,8 +274,36 @@ def source_columns():
     return [COLUMN_X + i * SOURCE_COLUMN_PITCH for i in range(FINGERS + 1)]
 
 
-def cascode_columns():
-    return [CASCODE_X + COLUMN_X + i * CASCODE_COLUMN_PITCH for i in range(5)]
+def cascode_columns(fingers=4, x=CASCODE_X):
+    return [x + COLUMN_X + i * CASCODE_COLUMN_PITCH for i in range(fingers + 1)]
+
+
+def poly_left(finger):
+    return POLY_START + finger * SOURCE_COLUMN_PITCH
+
+
+def poly_right(finger):
+    return poly_left(finger) + SOURCE_COLUMN_PITCH - 0.38
+
+
+def poly_middle(finger):
+    return (poly_left(finger) + poly_right(finger)) / 2
+
+
+def binary_fingers():
+    """Bit of each finger of the binary slot, None for the dummy."""
+    return [BINARY_DRAINS[finger if finger % 2 == 0 else finger + 1] for finger in range(FINGERS)]
+
+
+def vdd_sinks(kind):
+    """Source columns on vdd and the live fingers that each one feeds, for a slot of the given kind."""
+    if kind == "binary":
+        live = [bit is not None for bit in binary_fingers()]
+        columns = range(1, FINGERS + 1, 2)
+    else:
+        live = [kind == "unary" or finger in REPLICA_FINGERS[kind] for finger in range(FINGERS)]
+        columns = range(0, FINGERS + 1, 2)
+    return [(column, sum(live[finger] for finger in (column - 1, column) if 0 <= finger < FINGERS)) for column in columns]
 
 
 def via1(drawing, column_left, y):
@@ -239,9 +331,11 @@ def gate_strap(drawing, x, y):
         gate_contact(drawing, x + offset, y + SOURCE_GATE_Y, True)
 
 
-def draw_slot(drawing, source, cascode, x, y, active):
-    drawing.place(source, x, y + DEVICE_Y)
-    drawing.place(cascode, x + CASCODE_X, y + DEVICE_Y)
+def draw_slot(drawing, source, cascode, x, y, number):
+    """Unary cell number, or a dummy where number is None."""
+    active = number is not None
+    drawing.place(source, x, y + DEVICE_Y, [f"xsource{number}"] * FINGERS if active else None)
+    drawing.place(cascode, x + CASCODE_X, y + DEVICE_Y, [f"xcascode{number}"] * 4 if active else None)
 
     # gate bars across the fingers
     drawing.box("GatPoly", x + POLY_START, y + SOURCE_GATE_Y - 0.2, x + SOURCE_LENGTH - POLY_START, y + SOURCE_GATE_Y + 0.2)
@@ -284,6 +378,167 @@ def draw_slot(drawing, source, cascode, x, y, active):
 
     # cascode gate to the vbc line
     gate_contact(drawing, x + CASCODE_X + CASCODE_LENGTH / 2, y + CASCODE_GATE_Y, True)
+
+
+def draw_source_vdd(drawing, x, y, columns):
+    """Source columns of one diffusion down to the row's well tie, and the vdd strap on them up to Metal3."""
+    vdd_y = y + sum(VDD_STRAP) / 2
+    drawing.box("Metal2", x - 0.1, y + VDD_STRAP[0], x + SOURCE_LENGTH + 0.1, y + VDD_STRAP[1])
+    for column in columns:
+        left = x + source_columns()[column]
+        drawing.box("Metal1", left, y + TIE[0], left + COLUMN_WIDTH, y + DEVICE_Y)
+        via1(drawing, left, vdd_y)
+    for column in via2_columns(columns):
+        drawing.cuts("Via2", x + source_columns()[column] + VIA2_OFFSET, vdd_y, *VIA2_GROUP)
+
+
+def via2_columns(columns):
+    """The source columns whose Via2 group, right of the column, lies over the diffusion."""
+    return [column for column in columns if source_columns()[column] + VIA2_OFFSET + VIA2_GROUP[0] / 2 < SOURCE_LENGTH]
+
+
+def gate_to_vdd(drawing, x, y, slot_y):
+    """A dummy's gate piece to the row's Metal3 vdd strap."""
+    gate_contact(drawing, x, y, False)
+    drawing.cuts("Via2", x, y, 0.19, 0.19)
+    drawing.box("Metal3", x - 0.2, slot_y + VDD_METAL3[1] - 0.2, x + 0.2, y + 0.2)
+
+
+def output_stack(drawing, x, y):
+    """Metal2 or Metal3 at (x, y) up to a Metal5 track."""
+    drawing.cuts("Via2", x, y, 0.19, 0.19)
+    drawing.square("Metal3", x, y, 0.4)
+    drawing.cuts("Via3", x, y, 0.19, 0.19)
+    drawing.square("Metal4", x, y, 0.4)
+    drawing.cuts("Via4", x, y, 0.19, 0.19)
+
+
+def binary_row(index):
+    """Bottom and top of a Metal2 row above the binary source, um in the slot."""
+    bottom = round(BINARY_ROW_BOTTOM + index * BINARY_ROW_PITCH, 3)
+    return bottom, round(bottom + BINARY_ROW_WIDTH, 3)
+
+
+def draw_binary_slot(drawing, source, cascodes, x, y, tracks, bottom):
+    """Binary cells in one unary source's diffusion, cascodes beside it, outputs down the given tracks."""
+    bits = binary_fingers()
+    drawing.place(source, x, y + DEVICE_Y, ["dummy" if bit is None else f"xbinary_xsource{bit}" for bit in bits])
+    columns = source_columns()
+    draw_source_vdd(drawing, x, y, range(1, FINGERS + 1, 2))
+
+    # Dummy finger at the right end: drain, source and gate on vdd, so that LVS and
+    # merge_fingers drop it. Its gate is a poly piece of its own.
+    dummy = bits.index(None)
+    gate_y = y + SOURCE_GATE_Y
+    via1(drawing, x + columns[FINGERS], y + sum(VDD_STRAP) / 2)
+    drawing.box("GatPoly", x + POLY_START, gate_y - 0.2, x + poly_right(dummy - 1), gate_y + 0.2)
+    drawing.box("GatPoly", x + poly_left(dummy), gate_y - 0.2, x + poly_right(dummy), gate_y + 0.2)
+    gate_to_vdd(drawing, x + poly_middle(dummy), gate_y, y)
+    for offset in BINARY_GATE_STACKS:
+        gate_contact(drawing, x + offset, gate_y, True)
+
+    # drains up to their source straps
+    for column, bit in BINARY_DRAINS.items():
+        if bit is None:
+            continue
+        low, high = binary_row(BINARY_SOURCE_ROW[bit])
+        left = x + columns[column]
+        drawing.box("Metal1", left, y + DEVICE_Y + SOURCE_HEIGHT, left + COLUMN_WIDTH, y + (low + high) / 2)
+        via1(drawing, left, y + (low + high) / 2)
+
+    # cascodes, tops level with a unary cascode's
+    top = y + DEVICE_Y + CASCODE_HEIGHT
+    for bit, cell in enumerate(cascodes):
+        fingers = int(BINARY_CASCODES[bit]["ng"])
+        height = float(BINARY_CASCODES[bit]["w"].rstrip("u")) / fingers
+        left = x + BINARY_CASCODE_X[bit]
+        drawing.place(cell, left, top - height, [f"xbinary_xcascode{bit}"] * fingers)
+        cascode = cascode_columns(fingers, left)
+        sources, drains = (cascode[1:2], cascode[0::2]) if fingers == 2 else (cascode[0:1], cascode[1:2])
+
+        # source strap from the leftmost drain column of the bit
+        low, high = binary_row(BINARY_SOURCE_ROW[bit])
+        start = x + columns[min(column for column, owner in BINARY_DRAINS.items() if owner == bit)]
+        drawing.box("Metal2", start + COLUMN_WIDTH / 2 - 0.145, y + low, sources[-1] + COLUMN_WIDTH / 2 + 0.145, y + high)
+        for column in sources:
+            via1(drawing, column, y + (low + high) / 2)
+
+        # drain pads, Metal3 to the track, and down it
+        low, high = binary_row(BINARY_DRAIN_ROW[bit])
+        middle = y + (low + high) / 2
+        for column in drains:
+            center = column + COLUMN_WIDTH / 2
+            via1(drawing, column, middle)
+            drawing.box("Metal2", center - 0.3, y + low, center + 0.3, y + high)
+            drawing.cuts("Via2", center, middle, 0.19, 0.19)
+        track = tracks[bit]
+        drawing.box("Metal3", drains[0] + COLUMN_WIDTH / 2 - 0.145, y + low, track + 0.145, y + high)
+        drawing.cuts("Via3", track, middle, 0.19, 0.19)
+        drawing.square("Metal4", track, middle, 0.4)
+        drawing.cuts("Via4", track, middle, 0.19, 0.19)
+        drawing.box("Metal5", track - TRACK_WIDTH / 2, bottom, track + TRACK_WIDTH / 2, middle + 0.2)
+        drawing.pin("Metal5", f"b{bit}", track - TRACK_WIDTH / 2, bottom, track + TRACK_WIDTH / 2, bottom + 0.6)
+
+    # one implant over the four, whose own would leave slits between them
+    drawing.box("pSD", x + BINARY_CASCODE_X[3] - 0.18, y + DEVICE_Y - 0.4,
+                x + BINARY_CASCODE_X[0] + BINARY_CASCODE_LENGTHS[0] + 0.18, top + 0.4)
+
+    # one poly bar over the cascode gates, tied to the vbc line between b3 and b2
+    drawing.box("GatPoly", x + BINARY_CASCODE_X[3] + POLY_START, y + CASCODE_GATE_Y - 0.2,
+                x + BINARY_CASCODE_X[0] + BINARY_CASCODE_LENGTHS[0] - POLY_START, y + CASCODE_GATE_Y + 0.2)
+    gap = (BINARY_CASCODE_X[3] + BINARY_CASCODE_LENGTHS[3] + BINARY_CASCODE_X[2]) / 2
+    gate_contact(drawing, x + gap, y + CASCODE_GATE_Y, True)
+
+
+def draw_replica_slot(drawing, source, cascode, x, y, half, track, bottom):
+    """One half of the reference replica: eight live fingers and eight dummies in a unary source's diffusion.
+
+    The live source gates and the cascode drain are iref. The dummies have drain, source and gate on
+    vdd. iref leaves down the given track, or where track is None, down Metal5 inside the slot.
+    """
+    live = REPLICA_FINGERS[half]
+    drawing.place(source, x, y + DEVICE_Y, [f"xreplicasource{half}" if finger in live else "dummy" for finger in range(FINGERS)])
+    drawing.place(cascode, x + CASCODE_X, y + DEVICE_Y, [f"xreplicacascode{half}"] * 2)
+    columns = source_columns()
+    draw_source_vdd(drawing, x, y, range(0, FINGERS + 1, 2))
+
+    # live drains to the cascode sources, dummy drains to vdd
+    cascode_columns_ = cascode_columns(2, x + CASCODE_X)
+    drains = [column for column in range(1, FINGERS, 2) if column - 1 in live]
+    node_y = y + sum(SOURCE_NODE) / 2
+    drawing.box("Metal2", x + columns[drains[0]] - 0.1, y + SOURCE_NODE[0], cascode_columns_[-1] + COLUMN_WIDTH + 0.1, y + SOURCE_NODE[1])
+    for column in range(1, FINGERS, 2):
+        via1(drawing, x + columns[column], node_y if column in drains else y + sum(VDD_STRAP) / 2)
+    for column in cascode_columns_[::2]:
+        via1(drawing, column, node_y)
+
+    # The two halves are alike to LVS, so the label names this half's node in the extraction
+    drawing.label("Metal2", f"r{half}", cascode_columns_[-1] + COLUMN_WIDTH / 2, node_y)
+
+    # gate pieces of the live fingers and of the dummies
+    gate_y = y + SOURCE_GATE_Y
+    dummies = [finger for finger in range(FINGERS) if finger not in live]
+    for group in (live, dummies):
+        drawing.box("GatPoly", x + poly_left(min(group)), gate_y - 0.2, x + poly_right(max(group)), gate_y + 0.2)
+    live_gate, dummy_gate = (x + poly_middle(finger) for finger in REPLICA_GATES[half])
+    gate_contact(drawing, live_gate, gate_y, False)
+    gate_to_vdd(drawing, dummy_gate, gate_y, y)
+
+    # cascode gate to the vbc line
+    length = cascode_columns_[-1] + COLUMN_WIDTH + COLUMN_X - (x + CASCODE_X)
+    drawing.box("GatPoly", x + CASCODE_X + POLY_START, y + CASCODE_GATE_Y - 0.2, x + CASCODE_X + length - POLY_START, y + CASCODE_GATE_Y + 0.2)
+    gate_contact(drawing, x + CASCODE_X + length / 2, y + CASCODE_GATE_Y, True)
+
+    # source gates and cascode drain on iref
+    output_y = y + sum(OUTPUT) / 2
+    drawing.box("Metal2", live_gate - 0.18, gate_y - 0.2, live_gate + 0.18, y + OUTPUT[1])
+    right = track + 0.25 if track is not None else cascode_columns_[1] + COLUMN_WIDTH + 0.1
+    drawing.box("Metal2", live_gate - 0.18, y + OUTPUT[0], right, y + OUTPUT[1])
+    via1(drawing, cascode_columns_[1], output_y)
+    drop = track if track is not None else x + REPLICA_DROP_X
+    output_stack(drawing, drop, output_y)
+    drawing.box("Metal5", drop - TRACK_WIDTH / 2, bottom, drop + TRACK_WIDTH / 2, y + OUTPUT[1])
+    return drop
 
 
 def draw_output(drawing, x, y, track_center, bottom):
@@ -378,7 +633,7 @@ def vdd_drop():
         strap("TopMetal2", BAR_WIDTH, points)
 
     stack_ohms = sum(via[layer] / cut_count(layer, span, span) for layer, span in STACK)
-    cells = cell_slots()
+    kinds = slot_kinds()
 
     sinks = []
     for r in range(SLOTS):
@@ -390,20 +645,22 @@ def vdd_drop():
                 top_points.append((("row", r, "stack", column, k), x + offset))
                 metal3_points.append((("m3", r, column, k), x + offset))
                 resistor(("row", r, "stack", column, k), ("m3", r, column, k), stack_ohms)
-            if (r, column) not in cells:
+            if (r, column) not in kinds:
                 continue
 
-            # Metal2 strap of one cell: Via2 groups and Via1 on each source column
+            # Metal2 strap of one slot: Via2 groups and Via1 on each source column that feeds a live finger
             metal2_points = []
             columns = source_columns()
-            for j, position in enumerate(columns[:-1:2]):
-                metal3_points.append((("m3v", r, column, j), x + position + VIA2_OFFSET))
-                metal2_points.append((("m2v", r, column, j), x + position + VIA2_OFFSET))
+            feeds = vdd_sinks(kinds[r, column])
+            for j in via2_columns([j for j, _ in feeds]):
+                metal3_points.append((("m3v", r, column, j), x + columns[j] + VIA2_OFFSET))
+                metal2_points.append((("m2v", r, column, j), x + columns[j] + VIA2_OFFSET))
                 resistor(("m3v", r, column, j), ("m2v", r, column, j), via["Via2"] / cut_count("Via2", *VIA2_GROUP))
-            for j, position in enumerate(columns[::2]):
-                metal2_points.append((("m2s", r, column, j), x + position + COLUMN_WIDTH / 2))
+            for j, fingers in feeds:
+                if not fingers:
+                    continue
+                metal2_points.append((("m2s", r, column, j), x + columns[j] + COLUMN_WIDTH / 2))
                 resistor(("m2s", r, column, j), ("contact", r, column, j), via["Via1"])
-                fingers = 1 if j in (0, FINGERS // 2) else 2
                 sinks.append((("contact", r, column, j), fingers * CELL_CURRENT / FINGERS))
             strap("Metal2", VDD_STRAP[1] - VDD_STRAP[0], metal2_points)
         strap("TopMetal2", VDD_TOP[1] - VDD_TOP[0], top_points)
@@ -463,8 +720,16 @@ def main():
     drawing = Drawing()
     source = drawing.device(SOURCE, "isa_unary_source", SOURCE_LENGTH, SOURCE_HEIGHT)
     cascode = drawing.device(CASCODE, "isa_unary_cascode", CASCODE_LENGTH, CASCODE_HEIGHT)
+    replica_cascode = drawing.device(REPLICA_CASCODE, "isa_replica_cascode", BINARY_CASCODE_LENGTHS[3], CASCODE_HEIGHT)
+    binary_cascodes = [
+        drawing.device(params, f"isa_binary_cascode{bit}", BINARY_CASCODE_LENGTHS[bit],
+                       float(params["w"].rstrip("u")) / int(params["ng"]))
+        for bit, params in enumerate(BINARY_CASCODES)
+    ]
 
     cells = cell_slots()
+    binary = binary_slot()
+    replicas = {slot: half for half, slot in REPLICA_SLOTS.items()}
 
     # well, thick oxide and the well tie ring with a tie under every row
     well = (-1.0 - WELL_MARGIN, TIE[0] - WELL_MARGIN, ARRAY_WIDTH + 1.0 + WELL_MARGIN, ARRAY_HEIGHT + TIE[1] + WELL_MARGIN)
@@ -481,20 +746,39 @@ def main():
     drawing.pin("Metal1", "vss", ring[0], ring[1], ring[0] + RING_WIDTH, ring[1] + RING_WIDTH)
     bottom = ring[1] - 1.0
 
-    # cells and dummies
+    # unary cells, binary cells, replica halves and dummies
+    drops = {}
     for row in range(SLOTS):
         x, y = slot_origin(row, 0)
         draw_row_lines(drawing, y)
         for column in range(SLOTS):
             x, y = slot_origin(row, column)
+            left = channel_left(column)
+            if (row, column) == binary:
+                tracks = {bit: track_x(left, output_track(row) if track is None else track) for bit, track in BINARY_TRACKS.items()}
+                draw_binary_slot(drawing, source, binary_cascodes, x, y, tracks, bottom)
+                continue
+            if (row, column) in replicas:
+                half = replicas[row, column]
+                track = track_x(left, REPLICA_TRACK) if row > 0 else None
+                drops[half] = draw_replica_slot(drawing, source, replica_cascode, x, y, half, track, bottom)
+                continue
             number = cells.get((row, column))
-            draw_slot(drawing, source, cascode, x, y, number is not None)
+            draw_slot(drawing, source, cascode, x, y, number)
             if number is None:
                 continue
             gate_strap(drawing, x, y)
             center = track_x(channel_left(column), output_track(row))
             draw_output(drawing, x, y, center, bottom)
             drawing.pin("Metal5", f"u{number}", center - TRACK_WIDTH / 2, bottom, center + TRACK_WIDTH / 2, bottom + 0.6)
+
+    # iref: the replica halves joined on Metal4 above the pins, the pin on the lower half's drop
+    join = (bottom + 0.9, bottom + 1.4)
+    drawing.box("Metal4", min(drops.values()) - 0.25, join[0], max(drops.values()) + 0.25, join[1])
+    for drop in drops.values():
+        drawing.cuts("Via4", drop, sum(join) / 2, 0.19, 0.19)
+    drop = drops[1]
+    drawing.pin("Metal5", "iref", drop - TRACK_WIDTH / 2, bottom, drop + TRACK_WIDTH / 2, bottom + 0.6)
 
     # vbp and vbc grid: a Metal5 tie of each in every channel
     for column in range(-1, SLOTS):
@@ -518,7 +802,8 @@ def main():
     drawing.layout.write(output)
 
     worst, best = vdd_drop()
-    print(f"cells {CELLS} in a {GRID} by {GRID} grid with a ring of dummies, {ARRAY_WIDTH:.1f} by {ARRAY_HEIGHT:.1f} um")
+    print(f"cells {CELLS} and the binary slot in a {GRID} by {GRID} grid, the replica in two slots of the ring of dummies, "
+          f"{ARRAY_WIDTH:.1f} by {ARRAY_HEIGHT:.1f} um")
     print(f"vdd drop from the pin to a source contact: worst {worst * 1e3:.4f} mV, least {best * 1e3:.4f} mV")
     print(f"vbp drop: 0 mV, the gates draw no DC current (at most {vbp_resistance():.0f} ohm from the pin to a gate strap)")
     print(f"wrote {output}")

@@ -16,11 +16,14 @@ def number(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def joined_lines(path):
+def joined_lines(path, follow=False):
+    """Lines with their continuations, and where follow is set, with the .include files read in."""
     lines = []
     for line in Path(path).read_text().splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
+        elif follow and line.lower().startswith(".include"):
+            lines += joined_lines(Path(path).parent / line.split()[1].strip("'\""), follow)
         else:
             lines.append(line)
     return lines
@@ -38,11 +41,51 @@ def devices(line):
     return fields[0], fields[1:5], fields[5], parameters
 
 
-def schematic_devices(path):
+def subcircuits(path):
+    """Ports and element lines of each .subckt in the file and the files that it includes."""
+    found, inside = {}, None
+    for line in joined_lines(path, follow=True):
+        line = line.split(";")[0].strip()
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1]
+            found[inside] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].lower() == ".ends":
+            inside = None
+        elif inside and words[0][0] in "Xx":
+            found[inside][1].append(line)
+    return found
+
+
+def flattened(library, name, nets=None, prefix=""):
+    """Device lines of a subcircuit with its instances of other subcircuits flattened, named as signoff's
+    extraction names them (x1/n becomes x1_n)."""
+    ports, lines = library[name]
+    nets = nets or {port: port for port in ports}
+
+    def net(local):
+        return nets.get(local, prefix + local)
+
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        model = words[-1]
+        if model in library:
+            inner = dict(zip(library[model][0], map(net, words[1:-1])))
+            yield from flattened(library, model, inner, prefix + words[0] + "_")
+            continue
+        parameters = " ".join(word for word in line.split() if "=" in word)
+        yield " ".join([prefix + words[0], *map(net, words[1:5]), model, parameters])
+
+
+def schematic_devices(path, top):
     """Devices of the schematic, keyed by their gate, body and the unordered pair of drain and source."""
+    library = subcircuits(path)
+    if top not in library:
+        raise ValueError(f"{path} defines no subcircuit {top}")
     found = {}
-    for line in joined_lines(path):
-        line = line.split(";")[0]
+    for line in flattened(library, top):
         parsed = devices(line)
         if parsed is None:
             continue
@@ -58,7 +101,10 @@ def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     extracted, schematic, output = sys.argv[1:]
-    reference = schematic_devices(schematic)
+    heads = [line.split() for line in joined_lines(extracted) if line.lower().startswith(".subckt")]
+    if len(heads) != 1 or len(heads[0]) < 2:
+        raise ValueError(f"{extracted} holds {len(heads)} subcircuits, one expected")
+    reference = schematic_devices(schematic, heads[0][1])
 
     header, passives, footer = [], [], []
     groups = defaultdict(list)
