@@ -1,4 +1,4 @@
-Isacarry unary array matching, every cell into a fixed drain
+Isacarry array matching, every unary and binary cell into a fixed drain
 
 .include $ROOT/cells/isa_bias.sp
 
@@ -12,7 +12,7 @@ rref iref 0 100meg
 cref iref 0 1p
 
 xbias vdd vddd 0 iref vbp vbc hold isa_bias
-xarray vdd vbp vbc u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32 u33 u34 u35 u36 u37 u38 u39 u40 u41 u42 u43 u44 u45 u46 u47 u48 u49 u50 u51 u52 u53 u54 u55 u56 u57 u58 u59 u60 u61 u62 u63 isa_unary_array
+xarray vdd vbp vbc iref u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 u32 u33 u34 u35 u36 u37 u38 u39 u40 u41 u42 u43 u44 u45 u46 u47 u48 u49 u50 u51 u52 u53 u54 u55 u56 u57 u58 u59 u60 u61 u62 u63 b0 b1 b2 b3 isa_unary_array
 
 * drains held at the load's 1.0 V
 .param drain = 1.0
@@ -79,6 +79,10 @@ vu60 u60 0 {drain}
 vu61 u61 0 {drain}
 vu62 u62 0 {drain}
 vu63 u63 0 {drain}
+vb0 b0 0 {drain}
+vb1 b1 0 {drain}
+vb2 b2 0 {drain}
+vb3 b3 0 {drain}
 
 .control
 op
@@ -102,6 +106,16 @@ if lowest > 10e-6 & highest < 22e-6
   echo cell_current_ua = $&cell_current_ua
 else
   echo cell currents from $&lowest to $&highest A are off nominal, no cell_departure_lsb
+end
+
+* binary cells' sum against 15 LSB of the mean unary cell
+let binary_current = i(vb0) + i(vb1) + i(vb2) + i(vb3)
+let binary_nominal = average*15/16
+if binary_current > binary_nominal*0.5 & binary_current < binary_nominal*1.5
+  let binary_departure_lsb = abs(binary_current - binary_nominal)/(average/16)
+  echo binary_departure_lsb = $&binary_departure_lsb
+else
+  echo binary cells carry $&binary_current A against $&binary_nominal A, no binary_departure_lsb
 end
 .endc
 

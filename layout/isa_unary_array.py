@@ -71,8 +71,8 @@ BINARY_DRAINS = {0: 0, 2: 3, 4: 2, 6: 3, 8: 1, 10: 3, 12: 2, 14: 3, 16: None}
 BINARY_GATE_STACKS = (2.5, 73.0)
 
 # The binary cascodes have no room in a unary cell's cascode place, so they stand in a line from
-# there into the slot's channel, below its tracks: b3, b2, b1, b0, tops level with the unary
-# cascodes so that one poly bar takes their gates.
+# there into the slot's channel, under its tracks: b3, b2, b1, b0 from the left, tops level with
+# the unary cascodes so that one poly bar takes their gates. x in the slot and length, by bit.
 BINARY_CASCODE_X = (90.22, 87.94, 85.66, 82.0)
 BINARY_CASCODE_LENGTHS = (1.68, 1.68, 1.68, 3.06)
 
@@ -201,6 +201,18 @@ class Drawing:
             instance.set_property(FINGER_PROPERTY, " ".join(fingers))
 
 
+# Slots as switching_order fills them, top row first (row 0, nearest the outputs, at the bottom):
+# unary cell numbers, B the binary cells, R1 and R2 the replica halves, dots the ring's dummies.
+#     .   .   .   .  R2   .   .   .   .   .
+#     .   4  16  32  52  56  36  20   8   .
+#     .  12  48  54  38  34  50  60  24   .
+#     .  28  58  26  14  10  22  46  40   .
+#     .  44  42  18   2   B   6  30  62   .
+#     .  61  29   5  63   1  17  41  43   .
+#     .  39  45  21   9  13  25  57  27   .
+#     .  23  59  49  33  37  53  47  11   .
+#     .   7  19  35  55  51  31  15   3   .
+#     .   .   .   .   .  R1   .   .   .   .
 def switching_order():
     """Grid slot (row, column) of cells 1 .. 63 and then of the binary cells, row 0 nearest the outputs.
 
