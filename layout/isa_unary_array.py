@@ -515,17 +515,17 @@ def draw_replica_slot(drawing, source, cascode, x, y, half, track, bottom):
     draw_source_vdd(drawing, x, y, range(0, FINGERS + 1, 2))
 
     # live drains to the cascode sources, dummy drains to vdd
-    cascode_columns_ = cascode_columns(2, x + CASCODE_X)
+    cascode_at = cascode_columns(2, x + CASCODE_X)
     drains = [column for column in range(1, FINGERS, 2) if column - 1 in live]
     node_y = y + sum(SOURCE_NODE) / 2
-    drawing.box("Metal2", x + columns[drains[0]] - 0.1, y + SOURCE_NODE[0], cascode_columns_[-1] + COLUMN_WIDTH + 0.1, y + SOURCE_NODE[1])
+    drawing.box("Metal2", x + columns[drains[0]] - 0.1, y + SOURCE_NODE[0], cascode_at[-1] + COLUMN_WIDTH + 0.1, y + SOURCE_NODE[1])
     for column in range(1, FINGERS, 2):
         via1(drawing, x + columns[column], node_y if column in drains else y + sum(VDD_STRAP) / 2)
-    for column in cascode_columns_[::2]:
+    for column in cascode_at[::2]:
         via1(drawing, column, node_y)
 
     # The two halves are alike to LVS, so the label names this half's node in the extraction
-    drawing.label("Metal2", f"r{half}", cascode_columns_[-1] + COLUMN_WIDTH / 2, node_y)
+    drawing.label("Metal2", f"r{half}", cascode_at[-1] + COLUMN_WIDTH / 2, node_y)
 
     # gate pieces of the live fingers and of the dummies
     gate_y = y + SOURCE_GATE_Y
@@ -537,16 +537,16 @@ def draw_replica_slot(drawing, source, cascode, x, y, half, track, bottom):
     gate_to_vdd(drawing, dummy_gate, gate_y, y)
 
     # cascode gate to the vbc line
-    length = cascode_columns_[-1] + COLUMN_WIDTH + COLUMN_X - (x + CASCODE_X)
+    length = cascode_at[-1] + COLUMN_WIDTH + COLUMN_X - (x + CASCODE_X)
     drawing.box("GatPoly", x + CASCODE_X + POLY_START, y + CASCODE_GATE_Y - 0.2, x + CASCODE_X + length - POLY_START, y + CASCODE_GATE_Y + 0.2)
     gate_contact(drawing, x + CASCODE_X + length / 2, y + CASCODE_GATE_Y, True)
 
     # source gates and cascode drain on iref
     output_y = y + sum(OUTPUT) / 2
     drawing.box("Metal2", live_gate - 0.18, gate_y - 0.2, live_gate + 0.18, y + OUTPUT[1])
-    right = track + 0.25 if track is not None else cascode_columns_[1] + COLUMN_WIDTH + 0.1
+    right = track + 0.25 if track is not None else cascode_at[1] + COLUMN_WIDTH + 0.1
     drawing.box("Metal2", live_gate - 0.18, y + OUTPUT[0], right, y + OUTPUT[1])
-    via1(drawing, cascode_columns_[1], output_y)
+    via1(drawing, cascode_at[1], output_y)
     drop = track if track is not None else x + REPLICA_DROP_X
     output_stack(drawing, drop, output_y)
     drawing.box("Metal5", drop - TRACK_WIDTH / 2, bottom, drop + TRACK_WIDTH / 2, y + OUTPUT[1])
