@@ -135,7 +135,7 @@ gradient: setup merged
 # four crossings at once. runs/crossings.txt gives the command behind each line and the commit.
 .PHONY: crossings curves
 
-crossings: logic
+crossings: logic merged
 	$(PYTHON) benches/crossings.py
 
 # Full scale against temperature and against output voltage, three corners, extracted array

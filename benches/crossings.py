@@ -126,7 +126,7 @@ def main():
     widths = [max(len(row[k]) for row in rows) for k in range(len(header))]
     invocation = " ".join(["python3", "benches/crossings.py", *sys.argv[1:]])
     lines = [f"# {invocation} (make crossings without options) at commit {commit}",
-             "# schematic netlists without mismatch, each crossing at its own temperature, none where no such figure was printed",
+             "# the drawn array extracted, with the bias, drivers and switches as schematics, without mismatch, each crossing at its own temperature, none where no such figure was printed",
              "# each line ends with the command that made it, at that commit"]
     for k, row in enumerate(rows):
         text = "  ".join(cell.ljust(width) for cell, width in zip(row, widths))

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws isa_unary_array: klayout -zz -r layout/isa_unary_array.py -rd output=FILE.gds"""
 
-import math
+import itertools
 import os
 import re
 
@@ -204,40 +204,59 @@ class Drawing:
 # Slots as switching_order fills them, top row first (row 0, nearest the outputs, at the bottom):
 # unary cell numbers, B the binary cells, R1 and R2 the replica halves, dots the ring's dummies.
 #     .   .   .   .  R2   .   .   .   .   .
-#     .   4  16  32  52  56  36  20   8   .
-#     .  12  48  54  38  34  50  60  24   .
-#     .  28  58  26  14  10  22  46  40   .
-#     .  44  42  18   2   B   6  30  62   .
-#     .  61  29   5  63   1  17  41  43   .
-#     .  39  45  21   9  13  25  57  27   .
-#     .  23  59  49  33  37  53  47  11   .
-#     .   7  19  35  55  51  31  15   3   .
+#     .  14  10  12  16  32  28  26  30   .
+#     .  46  42  44  48  56  60  58  62   .
+#     .  54  50  52  40  24  36  34  38   .
+#     .  22  18  20   8   B   4   2   6   .
+#     .   5   1   3  63   7  19  17  21   .
+#     .  37  33  35  23  39  51  49  53   .
+#     .  61  57  59  55  47  43  41  45   .
+#     .  29  25  27  31  15  11   9  13   .
 #     .   .   .   .   .  R1   .   .   .   .
 def switching_order():
     """Grid slot (row, column) of cells 1 .. 63 and then of the binary cells, row 0 nearest the outputs.
 
     Cells 2k-1 and 2k sit point-symmetric about the array center, so a linear gradient
-    cancels pair by pair. The pairs alternate between the inner and the outer rings
-    (center-outward interleaving), which keeps a quadratic gradient from building up
-    along the code. Cell 63 and the binary slot make the 32nd pair, the innermost, so the
-    binary cells sit next to the centre, where a linear gradient moves them least against
-    any unary cell.
+    cancels pair by pair. Cell 63 and the binary slot make the innermost pair, so the binary
+    cells sit next to the centre, where a linear gradient moves them least against any unary
+    cell. A slot is about twelve times wider than it is tall, so a bowl-shaped gradient is
+    a function of the column alone. The other pairs are therefore taken one from each column
+    distance in turn, in the sequence of distances that keeps the running sum of a bowl's
+    error nearest the endpoint line, and each distance's slots alternately from the middle
+    and the outer rows.
     """
     center = (GRID - 1) / 2
     lower = [(row, column) for row in range(GRID // 2) for column in range(GRID)]
-    lower.sort(key=lambda p: (round((p[0] - center) ** 2 + (p[1] - center) ** 2, 6),
-                              math.atan2(p[0] - center, p[1] - center)))
+    lower.sort(key=lambda p: ((p[1] - center) ** 2, (p[0] - center) ** 2, p[1]))
     innermost = lower.pop(0)
-    pairs = []
-    while lower:
-        pairs.append(lower.pop(0))
-        if lower:
-            pairs.append(lower.pop())
-    pairs.append(innermost)
-    order = []
-    for row, column in pairs:
-        order += [(row, column), (GRID - 1 - row, GRID - 1 - column)]
-    return order
+
+    by_distance = {}
+    for slot in lower:
+        by_distance.setdefault(abs(slot[1] - center), []).append(slot)
+    for distance, slots in by_distance.items():
+        by_distance[distance] = [slots.pop(0) if k % 2 == 0 else slots.pop() for k in range(len(slots))]
+
+    def order_of(sequence):
+        queues = {distance: list(slots) for distance, slots in by_distance.items()}
+        pairs = []
+        while len(pairs) < len(lower):
+            for distance in sequence:
+                if queues[distance]:
+                    pairs.append(queues[distance].pop(0))
+        order = []
+        for row, column in pairs + [innermost]:
+            order += [(row, column), (GRID - 1 - row, GRID - 1 - column)]
+        return order
+
+    return min((order_of(sequence) for sequence in itertools.permutations(sorted(by_distance))), key=bowl_excursion)
+
+
+def bowl_excursion(order):
+    """Largest departure of the unary cells' summed column distance squared from its endpoint line."""
+    errors = [(column - (GRID - 1) / 2) ** 2 for _, column in order[:CELLS]]
+    running = numpy.concatenate(([0.0], numpy.cumsum(errors)))
+    line = running[-1] * numpy.arange(len(running)) / CELLS
+    return float(numpy.max(numpy.abs(running - line)))
 
 
 def cell_slots():

@@ -13,8 +13,9 @@ DETAIL_HEIGHT = 420
 # TopMetal2 mesh would hide the rest
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (50, 0), (67, 0), (31, 0)}
 
-# Detail of the lower left corner: the first column of cells beside a dummy column
-DETAIL = (60.0, -4.0, 200.0, 32.75)
+# Detail of the binary slot next to the centre, with its cascodes in its channel and the unary
+# cells above and below it
+DETAIL = (480.0, 29.0, 605.0, 62.0)
 
 
 def main():
@@ -44,7 +45,7 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
 
-    # whole array above, the corner below
+    # whole array above, the binary slot below
     box = view.cellview(0).cell.dbbox().enlarged(0, 0)
     box = box.enlarged(box.width() * MARGIN, box.height() * MARGIN)
     height = int(WIDTH * box.height() / box.width())
