@@ -165,3 +165,8 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - The sense device is sized to outrun the pull-up about 0.25 V above threshold, so hold rises near 0.85 to 1.0 V over the corners and still below the 1.08 V that the logic is specified from. The trip and the release become rows at every corner, on falls of 1 us, 100 us and 1 ms.
      - Rows brownout_trip_v (at least 0.8 V), hold_release_v (at most 1.0 V) and brownout_dark_us (at most 1 us) at every corner.
      - Not built yet. The standby and laser-safe disable step brings the rows. The check recorded with the review, which is no project run, found the output under 0.005 LSB within 0.4 us of vddd passing 0.8 V at every corner on a 1 us fall from code 1023, as the datasheet's power-up section states.
+
+Blocks in the drawn array
+-------------------------
+
+The binary cells and the reference replica of isa_bias are drawn in the array (R23 and the first step beyond the specification), yet each block keeps one file. The drawn leaf that signoff lists is isa_unary_array, and its schematic, cells/isa_unary_array.sp, holds the 63 unary cells and the two halves of the replica and includes cells/isa_binary.sp for its one instance of isa_binary. LVS therefore compares the whole drawn leaf with one schematic, the binary cells stay in a file of their own that their planted fault patches, and signoff finds isa_binary in the array's own files without listing it as a block, since a listed parent would hide its child's layout. cells/isa_bias.sp keeps the half-current copy, the vbc branch, the strap from iref to vbp and the missing-vddd detector, and is still simulated as a schematic.

@@ -18,10 +18,10 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | bias_start | Analog core at code 1023, reference current from zero at 1 us | start_us | 2 |
 | powerup | Analog core at code 0, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held | powerup_peak_lsb | 12 |
 | model (command) | One deck on one draw: the cells' currents and conductances read inside the core at code 1023, the core at 32 codes (0, 33 to 1023) and the Verilog-A model at the same codes into its own copy of the load | inl_error_lsb, fs_check | 9 |
-| yield (command) | The cell data of the run's draw from a deck of the bias, the extracted array and the binary cells, then the compiled model over all 1024 codes | inl_lsb, inl_pass, inl_half_pass, monotonic | 600 |
+| yield (command) | The cell data of the run's draw from a deck of the bias and the extracted array with its binary cells, then the compiled model over all 1024 codes | inl_lsb, inl_pass, inl_half_pass, monotonic | 600 |
 | logic (command) | The Verilator bench of the register and decoder against a reference model in C++ over all 1024 codes in both orders with resets mid-stream, then the Icarus reset test | failures, unknown_outputs | 1 |
 | flow (command) | The stock OpenROAD flow of isa_logic on sg13g2_stdcell at 20 ns with 5 % derate, routed, timed at the kit's slow and fast libraries | period_ns, derate_pct, setup_slack_ns, hold_slack_ns, route_violations, logic_power_mw | 1 |
-| array | Bias and the extracted unary array alone, every cell's drain held at 1.0 V (signoff/array.toml) | cell_departure_lsb | 10 |
+| array | Bias and the extracted array alone, the drains of every unary and binary cell held at 1.0 V (signoff/array.toml) | cell_departure_lsb, binary_departure_lsb | 10 |
 
 The corner latch, which signoff/isacarry.toml adds for the latch's hardest flip, runs the func and powerup benches for their rows there, and the zero and tc benches for rows that name no corner. With the drawn array in signoff/isacarry.toml, every bench simulates its extracted netlist, with each device's fingers merged into one instance by layout/merge_fingers.py.
 
@@ -71,8 +71,9 @@ The dnl bench was planned at 30 s a run and went past it in the first record, be
 | make sta | OpenSTA on the routed logic at the slow and fast libraries, setup, hold, recovery and removal, and the decoder's paths | runs/sta.txt |
 | make curves (benches fullscale_temp and fullscale_vout) | Full scale against temperature into the load and against a forced output voltage, three corners | runs/fullscale_temp.csv, runs/fullscale_vout.csv |
 | make plots | The datasheet's plots from the records above | doc/*.png |
-| make crossings (benches zero, compliance and carry) | The crossings of the specification's ranges in signoff/crossings.toml, each at its own temperature, schematic netlists | runs/crossings.txt |
-| make gds | The unary array's GDS under build/, with the worst vdd drop printed | printed only |
+| make crossings (benches zero, compliance and carry) | The crossings of the specification's ranges in signoff/crossings.toml, each at its own temperature, extracted array | runs/crossings.txt |
+| make gds | The array's GDS under build/, unary cells, binary cells and replica, with the worst vdd drop printed | printed only |
 | make layout | make gds, the rule script and signoff/array.toml | printed only |
 | make picture | A PNG of the array's layout | doc/isa_unary_array.png |
 | make merged | The array's extraction with each device's fingers merged, for the DAC's benches | build/ only |
+| make gradient (bench dnl) | The static boundary sweep at typical without mismatch on copies of the merged array whose sources carry a linear or bowl-shaped threshold gradient, in the drawn order and row by row | runs/gradient.txt |

@@ -57,3 +57,15 @@ With the KLU and shunt fixes in, the dnl bench still fell back to gmin stepping 
 ## Logic outputs late at the slow corner
 
 The first routed run of isa_logic missed setup by 21 ps at the slow corner. Its outputs were held to 1 ns after the clock edge, while the clock tree alone takes about 0.45 ns of the path from the clock pin, and the 1 ns of the settling plan counts from the flip-flops. The output delay now allows 2 ns after the clock pin, so the second nanosecond covers the clock tree, and setup is met.
+
+## Replica halves named by position
+
+The two halves of the reference replica are alike to LVS, so the first extraction of the array named the node between each half's source and cascode by its position, and layout/merge_fingers.py could not match them to the schematic's r1 and r2. Labels r1 and r2 on Metal2 over each half's node now name them, and the merge keeps both halves.
+
+## Gate sources refused in the gradient copies
+
+make gradient first put a voltage source between vbp and the gate of each source device in its copies of the merged array netlist. signoff takes nothing but the kit's devices, resistors and capacitors into an extracted netlist, so every run stopped before it was simulated. Each copy now scales the multiplier m of a source device by 1 - (gm/Id) dVt, the first-order current change of a threshold shift dVt, with gm/Id of one unit finger taken by layout/gradient.py from its own operating point at the typical corner.
+
+## Bowl gradient favoured the row-by-row order
+
+The first gradient record of the array with its binary cells and replica drawn, from make gradient at commit 2639c1c, gave an INL of 0.030 LSB under the bowl with the drawn order against 0.016 LSB with a row-by-row order of the same slots. The drawn order alternated inner and outer pairs by their distance counted in slots, but a slot is about twelve times wider than it is tall, so the bowl is a function of the column alone and its error built up along the code. The pairs are now taken one from each column distance in turn, in the sequence of distances that keeps the running sum of a bowl's error nearest the endpoint line. runs/gradient.txt holds the record of the new order.
