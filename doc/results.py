@@ -482,8 +482,8 @@ def gradient_table():
     inl_cost = abs(figures[("bowl", "drawn")][1] - figures[plain][1])
     verdict = "within" if dnl_cost <= 0.1 and inl_cost <= 0.25 else "past"
     lines += ["", f"The bowl moves the drawn order's boundary DNL by {dnl_cost:.3g} LSB and its INL by {inl_cost:.3g} LSB "
-              f"against the run without gradient, {verdict} the 0.1 and 0.25 LSB beyond which the binary slot's "
-              "fingers are to be folded into rows."]
+              f"against the run without gradient, {verdict} the 0.1 and 0.25 LSB beyond which the slots' "
+              "16 fingers are to be folded into rows."]
     return "\n".join(lines)
 
 

@@ -154,13 +154,13 @@ Every node of the analog core lies between vss and vdd, so no hv device sees mor
 
 ![Current source array](isa_unary_array.png)
 
-The current sources are drawn as one array by layout/isa_unary_array.py with the kit's PCells, an 8 by 8 grid of cell slots in a ring of dummies. The 63 unary cells take 63 slots on a common-centroid switching sequence whose pairs are point-symmetric about the centre. The slot next to the centre holds the binary cells, 15 unit fingers and one dummy finger, with their cascodes in that slot's cascode row, so that a linear gradient moves the binary sum least against any unary cell. The reference replica of isa_bias, 16 unit fingers and a cascode carrying iref, takes two slots of the dummy ring with 8 fingers each, point-symmetric about the centre, so that a linear gradient leaves the mirror ratio as drawn. The array passes DRC and LVS in its own sign-off, whose matching rows are in the README.
+The current sources are drawn as one array by layout/isa_unary_array.py with the kit's PCells, an 8 by 8 grid of cell slots in a ring of dummies. The 63 unary cells take 63 slots on a common-centroid switching sequence whose pairs are point-symmetric about the centre, so that a linear gradient cancels pair by pair. A slot is about twelve times wider than it is tall, so the pairs are taken one from each column distance in turn, which keeps the error of a bowl-shaped gradient from building up along the code. The slot next to the centre holds the binary cells, 15 unit fingers and one dummy finger, so that a linear gradient moves the binary sum least against any unary cell. Within the slot b1, b2 and b3 are placed symmetric about its centre, and the four binary cascodes stand in a line from the slot's cascode place into its routing channel. The reference replica of isa_bias, 16 unit fingers and a cascode carrying iref, takes two slots of the dummy ring with 8 fingers each, point-symmetric about the centre, so that a linear gradient leaves the mirror ratio as drawn. The array passes DRC and LVS in its own sign-off, whose matching rows are in the README.
 
 <!-- drop begin -->
 In `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SIGNOFF PASS, make gds printed a worst vdd drop of 0.085 mV from the pin to a cell's source, under the 0.2 mV that the straps are sized for.
 <!-- drop end -->
 
-The extraction holds capacitance only and the kit's mismatch has no spatial term, so no bench sees a gradient across the array. make gradient therefore reads each cell's centroid from the GDS, the binary slot and the replica's two slots included, and puts a source-gate offset on every cell of the merged extracted netlist. The dnl bench's static boundary sweep then runs at the typical corner without mismatch under a linear gradient of 2 mV/mm in x, one of 2 mV/mm in y (about 1 C/mm of thermal gradient) and a bowl rising to 2 mV at 1 mm from the centre, each with the drawn switching order and with a row-by-row order of the same slots. The table gives the worst boundary DNL and the worst INL at the boundary codes for each case.
+The extraction holds capacitance only and the kit's mismatch has no spatial term, so no bench sees a gradient across the array. make gradient therefore reads each source device's centroid from the GDS, the binary slot and the replica's two slots included, and gives each source of the merged extracted netlist the threshold shift of the gradient there. Since signoff takes no voltage source into an extracted netlist, the shift enters as the current change it makes, a multiplier m of 1 - (gm/Id) times the shift. The dnl bench's static boundary sweep then runs at the typical corner without mismatch under a linear gradient of 2 mV/mm in x, one of 2 mV/mm in y (about 1 C/mm of thermal gradient) and a bowl rising to 2 mV at 1 mm from the centre, each with the drawn switching order and with a row-by-row order of the same slots. The table gives the worst boundary DNL and the worst INL at the boundary codes for each case.
 
 <!-- gradient begin -->
 The gradient record, runs/gradient.txt, is not made yet. make gradient writes it.
