@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - Code 0 is read from the settled reset, codes are visited from the top down and codes 3, 2 and 1 get 200 ns.
      - make agreement compares the func bench's currents with static operating points at the same codes.
-     - The worst difference is |agreement agreement_lsb| LSB at the typical corner, from |agreement run| (runs/agreement.txt).
+     - From |agreement run| (runs/agreement.txt) at the typical corner, codes 1 to 32 agree within the record's 0.05 LSB. The worst difference is |agreement agreement_lsb| LSB, at code 1023, which the func bench reads low because of the bias lines' slow recovery from the step out of code 0 on the extracted array (doc/failures.md). That is past 0.05 LSB and stands in signoff/pending.
    * - R7
      - A fault planted in the array's schematic vanishes once the array is extracted.
      - Serious
@@ -158,7 +158,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - A circuit fault patches the schematic and the block's layout script together, so that LVS still matches and the extraction carries the slip, and its build redraws and re-extracts the block. The binary-swap fault patches the array's layout script and cells/isa_binary.sp together, with make gds merged as its build. The vbc sink fault stays on cells/isa_bias.sp, which is still simulated as a schematic, until the bias is drawn.
      - signoff's faults check on signoff/isacarry.toml, in which the binary-swap fault must fail model_monotonic on the extracted array.
-     - Answered by signoff's faults check on signoff/isacarry.toml in the sign-off run with the binary cells drawn.
+     - The binary-swap fault, built by make gds merged, was caught by model_monotonic on the extracted array in signoff's faults check of |signoff run|, where every model draw came out non-monotonic. The vbc sink fault was caught by compliance in the same check. Its patch on the bias's layout script comes with the bias's drawing.
    * - R24
      - The detector's sense device outruns its pull-up only about 0.1 V above threshold, so at ff and 95 C hold rises near 0.70 V. With vddd falling over 100 us from code 1023, the output stays up for about 8 us after vddd passes 0.8 V, and for about 85 us on a 1 ms fall, while the logic below its rated supply may already have lost its code. The check recorded with the review used a 1 us fall alone.
      - Serious

@@ -54,6 +54,7 @@ Figures from `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, whic
 | powerup_peak_lsb | at most 1 | 0.9545 | LSB | 12 | met on the extracted array |
 | latch_flip | at most 0.5 | 0.099 | LSB | 1 | met on the extracted array |
 | unary_matching | at most 0.25 | 0.1363 | LSB | 10 | met on the extracted array |
+| binary_matching | at most 0.25 |  | LSB | 0 | not measured, pending |
 <!-- results end -->
 
 ## Sign-off

@@ -154,6 +154,8 @@ Every node of the analog core lies between vss and vdd, so no hv device sees mor
 
 ![Current source array](isa_unary_array.png)
 
+The picture comes from make picture at commit ea12256. The whole array is at the top, and below it is the binary slot next to the centre, between rows of unary cells, with its four cascodes standing into its routing channel.
+
 The current sources are drawn as one array by layout/isa_unary_array.py with the kit's PCells, an 8 by 8 grid of cell slots in a ring of dummies. The 63 unary cells take 63 slots on a common-centroid switching sequence whose pairs are point-symmetric about the centre, so that a linear gradient cancels pair by pair. A slot is about twelve times wider than it is tall, so the pairs are taken one from each column distance in turn, which keeps the error of a bowl-shaped gradient from building up along the code. The slot next to the centre holds the binary cells, 15 unit fingers and one dummy finger, so that a linear gradient moves the binary sum least against any unary cell. Within the slot b1, b2 and b3 are placed symmetric about its centre, and the four binary cascodes stand in a line from the slot's cascode place into its routing channel. The reference replica of isa_bias, 16 unit fingers and a cascode carrying iref, takes two slots of the dummy ring with 8 fingers each, point-symmetric about the centre, so that a linear gradient leaves the mirror ratio as drawn. The array passes DRC and LVS in its own sign-off, whose matching rows are in the README.
 
 <!-- drop begin -->
@@ -163,7 +165,21 @@ In `bash .ci/run` (make test) in a clean clone at commit dd9d7b9, which ended SI
 The extraction holds capacitance only and the kit's mismatch has no spatial term, so no bench sees a gradient across the array. make gradient therefore reads each source device's centroid from the GDS, the binary slot and the replica's two slots included, and gives each source of the merged extracted netlist the threshold shift of the gradient there. Since signoff takes no voltage source into an extracted netlist, the shift enters as the current change it makes, a multiplier m of 1 - (gm/Id) times the shift. The dnl bench's static boundary sweep then runs at the typical corner without mismatch under a linear gradient of 2 mV/mm in x, one of 2 mV/mm in y (about 1 C/mm of thermal gradient) and a bowl rising to 2 mV at 1 mm from the centre, each with the drawn switching order and with a row-by-row order of the same slots. The table gives the worst boundary DNL and the worst INL at the boundary codes for each case.
 
 <!-- gradient begin -->
-The gradient record, runs/gradient.txt, is not made yet. make gradient writes it.
+From make gradient at commit 2ae4dc2 (runs/gradient.txt), at the typical corner without mismatch.
+
+| Gradient | Switching order | Boundary DNL (LSB) | INL at the boundaries (LSB) |
+|---|---|---|---|
+| None | Either | 0.0001 | 0.0001 |
+| Linear in x, 2 mV/mm | Drawn, common centroid | 0.0505 | 0.0512 |
+| Linear in x, 2 mV/mm | Row by row | 0.0505 | 0.108 |
+| Linear in y, 2 mV/mm | Drawn, common centroid | 0.0043 | 0.0038 |
+| Linear in y, 2 mV/mm | Row by row | 0.0043 | 0.0702 |
+| Bowl, 2 mV at 1 mm from the centre | Drawn, common centroid | 0.0149 | 0.0127 |
+| Bowl, 2 mV at 1 mm from the centre | Row by row | 0.0149 | 0.0161 |
+
+The bowl moves the drawn order's boundary DNL by 0.0148 LSB and its INL by 0.0126 LSB against the run without gradient, within the 0.1 and 0.25 LSB beyond which the slots' 16 fingers are to be folded into rows.
 <!-- gradient end -->
+
+The boundary DNL does not depend on the order, because its worst step sets the unary cell farthest from the centre against the binary slot beside it, whatever the cell's number. The order shows in the INL, where the point-symmetric pairs cancel a linear gradient pair by pair and the sequence of column distances keeps a bowl's error from building up along the code.
 
 The bias's remaining devices, the drivers and the switches are not drawn yet. They are drawn in a later step.
