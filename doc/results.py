@@ -119,7 +119,7 @@ def signoff_array_parts():
 # before it drew the unary cells alone. CORE_DRAWN_FROM is the merge that brought the binary cells
 # and the replica into the array, and records made from it on are described with them.
 UNARY_ONLY_UNTIL = "4ba9723"
-CORE_DRAWN_FROM = None
+CORE_DRAWN_FROM = "2639c1c"
 
 
 def is_ancestor(older, newer):

@@ -72,4 +72,4 @@ The first gradient record of the array with its binary cells and replica drawn, 
 
 ## Slow tail on the bias lines after a large code step
 
-make agreement, run again on the array with its binary cells and replica drawn, put the func bench's current at code 1023 0.185 LSB under the static operating point, where its record at commit b5c526b, made on the schematic array, gave 0.036 LSB. make typ at the same commit gave an INL bow of 0.154 LSB at the boundaries against 0.027 LSB before. A scratch run of the func bench at commit 80ee2cf, before this step, gave 0.162 LSB at code 1023, so most of the tail came with the first extracted array and the records had not been run since. A scratch transient of the analog core stepped from code 0 to 1023 at the typical corner shows the cause. The step kicks vbp up by about 45 uV and vbc by about 1 mV through the extracted wiring between the cascode drains, the vbc line and the vbp line, and the bias loop pulls them back with a time constant near 300 ns. The output stays 0.19 LSB low 20 ns after the step and comes within 0.01 LSB after about 1 us. Every row holds, since the settling row steps one cell and the function rows take endpoint INL. The tail is not mended in this step, and the agreement record's 0.05 LSB stands in signoff/pending. Shielding the vbp lines from the vbc lines and the cascode drains in the array would reduce the kick.
+make agreement, run again on the array with its binary cells and replica drawn, put the func bench's current at code 1023 under the static operating point by more than the record's 0.05 LSB (runs/agreement.txt), where its record at commit b5c526b, made on the schematic array, was within it. make typ at the same commit shows an INL bow at the boundaries several times the one it recorded at b5c526b (runs/typ.txt). A scratch run of the func bench at commit 80ee2cf, before this step, gave 0.162 LSB at code 1023, so most of the tail came with the first extracted array and the records had not been run since. A scratch transient of the analog core stepped from code 0 to 1023 at the typical corner shows the cause. The step kicks vbp up by about 45 uV and vbc by about 1 mV through the extracted wiring between the cascode drains, the vbc line and the vbp line, and the bias loop pulls them back with a time constant near 300 ns. The output stays 0.19 LSB low 20 ns after the step and comes within 0.01 LSB after about 1 us. Every row holds, since the settling row steps one cell and the function rows take endpoint INL. The tail is not mended in this step, and the agreement record's 0.05 LSB stands in signoff/pending. Shielding the vbp lines from the vbc lines and the cascode drains in the array would reduce the kick.
