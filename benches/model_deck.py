@@ -28,6 +28,12 @@ BENCH_REFERENCE = [
     "cref iref 0 1p",
 ]
 
+ENABLED = [
+    "* enabled, dis low through 50 Ohm",
+    "vdis disdrive 0 0",
+    "rdis disdrive dis 50",
+]
+
 # Lines of an ngspice log that void the run. Singular-matrix warnings while gmin steps are not among them.
 ERROR = re.compile(r"^.*(\berror\b|fatal|simulation\(s\) aborted|timestep too small|out of bounds|"
                    r"no simulations run|not available or has zero length|cannot|unable to open).*$",

@@ -172,8 +172,12 @@ def harness():
     for node in ordered:
         lines.append(f"xbuffer_{node} {node} {node}_bridge vddd 0 sg13g2_buf_1")
     lines.append("")
+    lines.append("* enabled, dis low through 50 Ohm")
+    lines.append("vdis disdrive 0 0")
+    lines.append("rdis disdrive dis 50")
+    lines.append("")
     lines.append("* the DAC")
-    lines.append(f"xdac vdd vddd 0 iref iout {' '.join(ordered)} isa_dac")
+    lines.append(f"xdac vdd vddd 0 iref dis iout {' '.join(ordered)} isa_dac")
     lines.append("")
     lines.append(".model logic_input_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2}")
     lines.append("+ rise_delay=1p fall_delay=1p)")

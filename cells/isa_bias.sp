@@ -1,13 +1,29 @@
 * Isacarry bias, low-voltage cascode mirror for the current cells
 
-.subckt isa_bias vdd vddd vss iref vbp vbc hold
+.subckt isa_bias vdd vddd vss iref dis vbp vbc hold
 
 * The reference branch, a replica of one unary cell, sits in the array's ring on iref.
 
-* The strap joins the reference drain to vbp, which carries about 38 pF of array gates.
-* Keep it near 75 Ohm, so the pole it makes with that load stays well above the mirror's
-* crossover on the iref node.
-xstrap iref vbp vss rsil w=1u l=10u                                 ; about 75 Ohm
+* The strap switch joins the reference drain to vbp, which carries about 38 pF of array gates.
+* Keep it near 75 Ohm when on, so the pole it makes with that load stays well above the
+* mirror's crossover on the iref node.
+xstrap iref strapgate vbp vdd sg13_hv_pmos w=200u l=0.4u ng=20      ; about 80 Ohm at ss, -40 C, 3.0 V
+
+* standby
+* dis is pulled up, so an open pin disables. In standby the strap opens and vbp is pulled to
+* vdd, which turns every cell off whatever its latch holds, while the reference, the copy and
+* the vbc branch keep running.
+xdispullupa dispullup vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1    ; two long devices in series keep
+xdispullupb dis vss dispullup vdd sg13_hv_pmos w=0.3u l=10u ng=1    ; the pin's current at 0.9 to 2.5 uA
+xenablep enable dis vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xenablen enable dis vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xstandby vbp enable vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2          ; lifts vbp to vdd within about 100 ns
+
+* The strap opens at once, but its gate falls on enable at a current taken from the copy's
+* sink, so it closes over about a microsecond.
+xopenp strapgate enable vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xclosen strapgate enable closing vss sg13_hv_nmos w=1u l=0.45u ng=1
+xclosing closing ncopy vss vss sg13_hv_nmos w=0.3u l=2u ng=1        ; 1.2 uA, 0.15 of the copy's sink
 
 * half-current copy into an NMOS mirror
 xcopy ncopy iref vdd vdd sg13_hv_pmos w=11.2u l=4.65u ng=8          ; eight unit fingers, 7.8 uA

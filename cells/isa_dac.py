@@ -13,6 +13,7 @@ BINARY_CASCODE_WIRE = "8f"
 GATE_WIRE = "15f"
 BIAS_WIRE = "50f"
 HOLD_WIRE = "150f"
+DISABLE_WIRE = "50f"
 
 
 def main():
@@ -28,10 +29,10 @@ def main():
         ".include isa_driver.sp",
         ".include isa_switch.sp",
         "",
-        f".subckt isa_dac vdd vddd vss iref iout {thermometer} {binary}",
+        f".subckt isa_dac vdd vddd vss iref dis iout {thermometer} {binary}",
         "",
         "* bias and current cells",
-        "xbias vdd vddd vss iref vbp vbc hold isa_bias",
+        "xbias vdd vddd vss iref dis vbp vbc hold isa_bias",
         f"xunary vdd vbp vbc iref {cascode_unary} {cascode_binary} isa_unary_array",
         "",
         "* drivers and steering switches, unary cells",
@@ -51,6 +52,7 @@ def main():
         f"cw_vbp vbp vdd {BIAS_WIRE}",
         f"cw_vbc vbc vdd {BIAS_WIRE}",
         f"cw_hold hold vss {HOLD_WIRE}",
+        f"cw_dis dis vss {DISABLE_WIRE}",
     ]
     for k in range(1, UNARY + 1):
         lines.append(f"cw_cu{k} cu{k} vss {CASCODE_WIRE}")
