@@ -1,8 +1,8 @@
-Isacarry analog core, disable and enable at code 1023
+Isacarry analog core, disable and enable around a 1 ms standby, codes 1023 and 16
 
 .include ../cells/isa_dac.sp
 
-* KLU for the 800 devices of the core
+* KLU with a 1 TOhm shunt on every node, as in the powerup bench
 .option klu rshunt=1e12
 
 * supplies
@@ -14,12 +14,12 @@ iref iref 0 15.625u
 rref iref 0 100meg
 cref iref 0 1p
 
-* code 1023, driver inputs through 50 Ohm
+* code, set by the control loop below, driver inputs through 50 Ohm
 vcode code 0 1023
 .include $ROOT/benches/stimulus/core_inputs.sp
 
-* dis from a 50 Ohm source, disabled at 5 us for 20 us
-vdis disdrive 0 pwl(0 0 5u 0 5.002u {vdd} 25u {vdd} 25.002u 0)
+* dis from a 50 Ohm source with 2 ns edges, high for 1 ms from 5 us
+vdis disdrive 0 pwl(0 0 5u 0 5.002u {vdd} 1.005m {vdd} 1.005002m 0)
 rdis disdrive dis 50
 
 xdac vdd vddd 0 iref dis iout t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 b0 b1 b2 b3 isa_dac
@@ -30,14 +30,16 @@ xdac vdd vddd 0 iref dis iout t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 .control
 set wr_singlescale
 set wr_vecnames
-save v(dis) v(xdac.vbp) v(xdac.vbc) v(xdac.iref) v(xdac.xbias.strapgate) i(vsense)
-tran 5n 45u 0 20n
-let vbp = v(xdac.vbp)
-let vbc = v(xdac.vbc)
-let vref = v(xdac.iref)
-let gate = v(xdac.xbias.strapgate)
-let iout = i(vsense)
-wrdata standby.txt dis vbp vbc vref gate iout
+save v(dis) v(xdac.vbp) i(vsense)
+
+* The standby steps far longer than the edges, which the step control resolves on its own.
+foreach code 1023 16
+  alter vcode dc = $code
+  tran 10n 1.04m 0 0.5u
+  let vbp = v(xdac.vbp)
+  let iout = i(vsense)
+  wrdata standby_{$code}.txt dis vbp iout
+end
 .endc
 
 .end

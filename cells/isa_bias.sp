@@ -16,17 +16,60 @@ xstrap iref strapgate vbp vdd sg13_hv_pmos w=200u l=0.4u ng=20      ; about 80 O
 xdispullupa dispullup vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1    ; two long devices in series keep
 xdispullupb dis vss dispullup vdd sg13_hv_pmos w=0.3u l=10u ng=1    ; the pin's current at 0.9 to 2.5 uA
 xenablep enable dis vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xenablen enable dis vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xstandby vbp enable vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2          ; lifts vbp to vdd within about 100 ns
+xenablen enable dis vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+xenableslow enable vss cap_cmim w=12u l=12u                        ; with the long pull-down, falls at about 50 mV/ns
 
-* The strap opens at once, but its gate falls on enable at a current taken from the copy's
-* sink, so it closes over about a microsecond.
-xopenp strapgate enable vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-xclosen strapgate enable closing vss sg13_hv_nmos w=1u l=0.45u ng=1
-xclosing closing ncopy vss vss sg13_hv_nmos w=0.3u l=2u ng=1        ; 1.2 uA, 0.15 of the copy's sink
+* Lift vbp gently, then open the strap. Each cell's source sits near the edge of saturation,
+* so its drain follows a fast step on vbp and the cascode passes that charge into iout, which
+* raised the output by 20 % on a 1 ns edge. enable therefore falls over tens of ns, so the
+* pull-up's current grows from zero, and the strap, whose channel charge lands on vbp, opens
+* behind it.
+xstandby vbp enable vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4          ; vbp to vdd within about 100 ns
+xopenp strapgate enable vdd vdd sg13_hv_pmos w=0.3u l=5u ng=1       ; about 5 uA, opens over about 100 ns
+
+* Close the strap over about a microsecond at about 1 uA from the reference. The current has
+* its own mirror, because the current source's drain jumps by volts at each edge and its gate
+* charge would kick the vbc sink.
+xclosen strapgate enable closing vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xclosingcopy closingbias copygate vdd vdd sg13_hv_pmos w=1.4u l=4.65u ng=1   ; one unit finger, about 1 uA
+xclosingdiode closingbias closingbias vss vss sg13_hv_nmos w=1u l=2u ng=1
+xclosing closing closingbias vss vss sg13_hv_nmos w=1u l=2u ng=1        ; matches the diode
+
+* enable timer
+* The timer falls from vdd at about 0.2 V/us once enable rises. The cells land low until it
+* passes about 2 V, and the copy's gate is held until it passes about 1 V, once iref has
+* settled again.
+xtimercharge timer enable vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1        ; charged in standby
+xtimerdrain timer enable timerlow vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xtimercurrent timerlow closingbias vss vss sg13_hv_nmos w=0.3u l=4u ng=1    ; about 0.2 uA
+xtimercap timer vss cap_cmim w=26u l=26u                               ; about 1 pF
+
+* Land the cells about 6 % low while the timer is above about 2 V. The cells' source nodes
+* sink during a long standby and are charged again as the cells turn on, which kicks vbc and
+* vbp, and a landing at the code itself overshot by 1 LSB. The last 6 % then comes from
+* below with hardly any kick.
+xlandingp landinggate enable vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1     ; strong pull-ups and weak
+xlandingtimerp landinggate timer vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ; pull-downs set the high threshold
+xlandingn landinggate enable landinglow vss sg13_hv_nmos w=0.3u l=2u ng=1
+xlandingtimern landinglow timer vss vss sg13_hv_nmos w=0.3u l=2u ng=1
+xlandingswitch landingsupply landinggate vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xlanding iref iref landingsupply vdd sg13_hv_pmos w=0.3u l=3u ng=1         ; lands about 3 % low, small gate charge
+
+* Hold the copy's gate while the timer is above about 1 V. The closing strap lets the charge
+* of vbp lift iref for about 3 us, and a copy that followed would let vbc rise by up to
+* 0.5 V. Each cell's source node then fell back into iout as vbc returned, 3 LSB over the
+* code after a 1 ms standby.
+xkeepp keepgate enable vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1           ; weak pull-ups and strong
+xkeeptimerp keepgate timer vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1       ; pull-downs set the low threshold
+xkeepn keepgate enable keeplow vss sg13_hv_nmos w=2u l=0.45u ng=1
+xkeeptimern keeplow timer vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xkeepcopyp keepcopy keepgate vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xkeepcopyn keepcopy keepgate vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xfollow copygate keepcopy iref vdd sg13_hv_pmos w=0.3u l=0.4u ng=1     ; open only while held
+xcopyhold vdd copygate cap_cmim w=20u l=20u                            ; about 0.6 pF beside 0.3 pF of gates
 
 * half-current copy into an NMOS mirror
-xcopy ncopy iref vdd vdd sg13_hv_pmos w=11.2u l=4.65u ng=8          ; eight unit fingers, 7.8 uA
+xcopy ncopy copygate vdd vdd sg13_hv_pmos w=11.2u l=4.65u ng=8      ; eight unit fingers, 7.8 uA
 xsinkdiode ncopy ncopy vss vss sg13_hv_nmos w=2u l=2u ng=1          ; long channel, gate near 1 V
 xsink vbc ncopy vss vss sg13_hv_nmos w=2u l=2u ng=1                 ; matches the diode
 
