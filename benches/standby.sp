@@ -9,8 +9,9 @@ Isacarry analog core, disable and enable around a 1 ms standby, codes 1023 and 1
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* bench reference
-iref iref 0 15.625u
+* The bench reference is a cascoded sink on vdd, as in the powerup bench, whose current
+* falls away as its output nears 0 V.
+biref iref 0 i = 15.625u*0.5*(1 + tanh((v(vdd) - 2.7)/0.05))*tanh(v(iref)/0.1)
 rref iref 0 100meg
 cref iref 0 1p
 

@@ -27,9 +27,9 @@ xenableslow enable vss cap_cmim w=12u l=12u                        ; with the lo
 xstandby vbp enable vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4          ; vbp to vdd within about 100 ns
 xopenp strapgate enable vdd vdd sg13_hv_pmos w=0.3u l=5u ng=1       ; about 5 uA, opens over about 100 ns
 
-* Close the strap over about a microsecond at about 1 uA from the reference. The current has
-* its own mirror, because the current source's drain jumps by volts at each edge and its gate
-* charge would kick the vbc sink.
+* Close the strap over about a microsecond at about 1 uA, mirrored from the copy's gate. The
+* current has its own mirror, because the current source's drain jumps by volts at each edge
+* and its gate charge would kick the vbc sink.
 xclosen strapgate enable closing vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xclosingcopy closingbias copygate vdd vdd sg13_hv_pmos w=1.4u l=4.65u ng=1   ; one unit finger, about 1 uA
 xclosingdiode closingbias closingbias vss vss sg13_hv_nmos w=1u l=2u ng=1
@@ -44,16 +44,16 @@ xtimerdrain timer enable timerlow vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xtimercurrent timerlow closingbias vss vss sg13_hv_nmos w=0.3u l=4u ng=1    ; about 0.2 uA
 xtimercap timer vss cap_cmim w=26u l=26u                               ; about 1 pF
 
-* Land the cells about 6 % low while the timer is above about 2 V. The cells' source nodes
+* Land the cells about 3 % low while the timer is above about 2 V. The cells' source nodes
 * sink during a long standby and are charged again as the cells turn on, which kicks vbc and
-* vbp, and a landing at the code itself overshot by 1 LSB. The last 6 % then comes from
-* below with hardly any kick.
+* vbp, and a landing at the code itself overshot by 1 LSB. The last 3 % then comes from
+* below with a kick of about 1 % of itself.
 xlandingp landinggate enable vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1     ; strong pull-ups and weak
 xlandingtimerp landinggate timer vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ; pull-downs set the high threshold
 xlandingn landinggate enable landinglow vss sg13_hv_nmos w=0.3u l=2u ng=1
 xlandingtimern landinglow timer vss vss sg13_hv_nmos w=0.3u l=2u ng=1
 xlandingswitch landingsupply landinggate vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
-xlanding iref iref landingsupply vdd sg13_hv_pmos w=0.3u l=3u ng=1         ; lands about 3 % low, small gate charge
+xlanding iref iref landingsupply vdd sg13_hv_pmos w=0.3u l=3u ng=1         ; a diode beside the replica, small gate charge
 
 * Hold the copy's gate while the timer is above about 1 V. The closing strap lets the charge
 * of vbp lift iref for about 3 us, and a copy that followed would let vbc rise by up to
