@@ -143,6 +143,19 @@ curves: merged
 	@mkdir -p runs
 	$(PYTHON) benches/curves.py
 
+# Disable and enable around a 1 ms standby, standby power and an open dis pin at the three
+# corners. runs/standby.txt names the command and the commit, and runs/standby_trace.csv holds
+# the slow corner's edges at code 1023 for the datasheet.
+STANDBY_OUT := build/standby
+STANDBY_COMMAND = $(SIGNOFF) sim $(CONFIG) standby standby_power dis_open --corner typ,slow,fast -j 3 --out $(STANDBY_OUT)
+
+.PHONY: standby
+
+standby: setup merged
+	@mkdir -p build runs
+	$(STANDBY_COMMAND) > $(STANDBY_OUT).log 2>&1 || { tail -20 $(STANDBY_OUT).log; exit 1; }
+	$(PYTHON) benches/standby_record.py $(STANDBY_OUT) --command "$(STANDBY_COMMAND)" --commit "$(RECORD_COMMIT)"
+
 # Datasheet plots from the records under runs/, with the one package that only they need
 .PHONY: plots
 

@@ -111,11 +111,36 @@ def linearity():
     save(fig, "linearity.png", source)
 
 
+def standby():
+    rows, source = records("standby_trace.csv")
+    fig, panels = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=110)
+    for axes, edge, title, scale, unit in ((panels[0], "disable", "Disable", 1e3, "ns"),
+                                           (panels[1], "enable", "Enable", 1.0, "us")):
+        picked = [row for row in rows if row["edge"] == edge]
+        if not picked:
+            sys.exit(f"standby_trace.csv has no {edge} rows")
+        time = [float(row["time_us"]) * scale for row in picked]
+        volts = axes.twinx()
+        current, = axes.plot(time, [float(row["iout_lsb"]) for row in picked], color="C0", linewidth=1.2)
+        dis, = volts.plot(time, [float(row["dis_v"]) for row in picked], color="C1", linewidth=1.0)
+        vbp, = volts.plot(time, [float(row["vbp_v"]) for row in picked], color="C2", linewidth=1.0)
+        axes.grid(True, linewidth=0.4, alpha=0.6)
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel(f"Time from the dis edge ({unit})")
+        axes.set_ylabel("iout (LSB)")
+        volts.set_ylabel("Voltage (V)")
+        axes.set_ylim(-50, 1150)
+        volts.set_ylim(-0.2, 4.0)
+    panels[1].legend((current, dis, vbp), ("iout", "dis", "vbp"), fontsize=7, loc="center right")
+    save(fig, "standby.png", source)
+
+
 def main():
     fullscale("fullscale_temp.csv", "temperature_c", "Temperature (C)", "fullscale_temperature.png")
     fullscale("fullscale_vout.csv", "output_v", "Output voltage (V)", "fullscale_output.png")
     carry()
     linearity()
+    standby()
 
 
 if __name__ == "__main__":

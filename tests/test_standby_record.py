@@ -1,0 +1,109 @@
+"""The make standby record over fake runs of the standby, standby_power and dis_open benches."""
+
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from isacarry.linearity import NOMINAL_LSB
+
+VDD = 3.0
+T_DISABLE = 5e-6
+T_ENABLE = 1.005e-3
+T_END = 1.04e-3
+EDGE = 2e-9
+
+STANDBY = {"dis_dark_ns": 161.1, "dis_peak_lsb": 0.4466, "en_settle_us": 6.689, "en_peak_lsb": 0.3199}
+
+
+def write_trace(path, end=T_END):
+    """dis with 2 ns edges, vbp lifted to vdd and iout at 1024 LSB dark in standby, on a coarse grid."""
+    t = np.unique(np.round(np.concatenate([np.arange(0, end, 0.5e-6), [end], T_DISABLE + np.array([0, EDGE]),
+                                           T_ENABLE + np.array([0, EDGE])]), 12))
+    dis = np.interp(t, [0, T_DISABLE, T_DISABLE + EDGE, T_ENABLE, T_ENABLE + EDGE, T_END + 1],
+                    [0, 0, VDD, VDD, 0, 0])
+    vbp = 1.8 + dis * 0.4
+    iout = 1024 * NOMINAL_LSB * (1 - dis / VDD)
+    lines = [" time              dis               vbp               iout"]
+    lines += [f" {a:.10e}  {b:.10e}  {c:.10e}  {d:.10e}" for a, b, c, d in zip(t, dis, vbp, iout)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def fake_runs(out, standby=STANDBY, standby_uw="112.2", trace_end=T_END):
+    for corner in ("typ", "slow", "fast"):
+        folder = out / "spec" / "standby" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"# code 1023: dark at {corner}\n"
+                                         + "".join(f"{name} = {value}\n" for name, value in standby.items()))
+        write_trace(folder / "standby_1023.txt", end=trace_end)
+        for bench, text in (("standby_power", f"# output 3.2E-07 LSB in standby\nstandby_uw = {standby_uw}\n"),
+                            ("dis_open", "# dis floats to 3.3 V\ndis_open_lsb = 6.49413E-11\n")):
+            folder = out / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text("Note: ngspice\npower   =  1.1e-04 from= 1.5e-05 to= 2e-05\n" + text)
+
+
+def record(out, runs):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "standby_record.py"), str(out),
+                           "--command", "signoff sim standby", "--commit", "abc1234", "--runs", str(runs)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_record_holds_each_corner_and_its_notes(tmp_path):
+    fake_runs(tmp_path / "out")
+    result = record(tmp_path / "out", tmp_path / "runs")
+    assert result.returncode == 0, result.stderr
+    lines = (tmp_path / "runs" / "standby.txt").read_text().splitlines()
+    assert lines[:2] == ["# make standby at commit abc1234", "# signoff sim standby"]
+    assert lines[2].split() == ["corner", *STANDBY, "standby_uw", "dis_open_lsb"]
+    assert lines[4].split() == ["slow", "161.1", "0.4466", "6.689", "0.3199", "112.2", "6.494e-11"]
+    assert "slow standby: code 1023: dark at slow" in lines
+    assert "fast dis_open: dis floats to 3.3 V" in lines
+
+
+def test_trace_windows_start_at_each_edge(tmp_path):
+    fake_runs(tmp_path / "out")
+    assert record(tmp_path / "out", tmp_path / "runs").returncode == 0
+    lines = (tmp_path / "runs" / "standby_trace.csv").read_text().splitlines()
+    assert lines[0].startswith("# make standby at commit abc1234, slow corner, code 1023")
+    rows = [line.split(",") for line in lines[2:]]
+    disable = [row for row in rows if row[0] == "disable"]
+    enable = [row for row in rows if row[0] == "enable"]
+    assert len(disable) == 201 and len(enable) == 241
+    assert (disable[0][1], disable[-1][1], enable[0][1], enable[-1][1]) == ("-0.050", "0.350", "-1.000", "11.000")
+
+    # dis passes half its swing at time 0, and iout is half way down there
+    at_edge = {row[0]: row for row in rows if row[1] in ("0.000", "-0.000")}
+    assert float(at_edge["disable"][2]) == pytest.approx(VDD / 2, abs=1e-3)
+    assert float(at_edge["enable"][4]) == pytest.approx(512, abs=0.01)
+    assert float(disable[0][4]) == pytest.approx(1024, abs=0.01)
+
+
+def test_missing_figure_writes_no_record(tmp_path):
+    fake_runs(tmp_path / "out", standby={name: value for name, value in STANDBY.items() if name != "en_peak_lsb"})
+    result = record(tmp_path / "out", tmp_path / "runs")
+    assert result.returncode != 0 and "no figure en_peak_lsb" in result.stderr
+    assert not (tmp_path / "runs" / "standby.txt").exists()
+
+
+def test_figure_that_is_no_number_fails(tmp_path):
+    fake_runs(tmp_path / "out", standby_uw="nan(ind)")
+    result = record(tmp_path / "out", tmp_path / "runs")
+    assert result.returncode != 0 and "standby_uw is 'nan(ind)'" in result.stderr
+
+
+def test_missing_corner_fails(tmp_path):
+    fake_runs(tmp_path / "out")
+    for path in sorted((tmp_path / "out" / "spec" / "dis_open" / "fast").iterdir()):
+        path.unlink()
+    (tmp_path / "out" / "spec" / "dis_open" / "fast").rmdir()
+    result = record(tmp_path / "out", tmp_path / "runs")
+    assert result.returncode != 0 and "no run of dis_open at fast" in result.stderr
+
+
+def test_trace_too_short_for_the_enable_window_fails(tmp_path):
+    fake_runs(tmp_path / "out", trace_end=T_ENABLE + 8e-6)
+    result = record(tmp_path / "out", tmp_path / "runs")
+    assert result.returncode != 0 and "does not cover -1 to 11 us around the enable" in result.stderr
