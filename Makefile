@@ -154,7 +154,8 @@ STANDBY_COMMAND = $(SIGNOFF) sim $(CONFIG) standby standby_power dis_open --corn
 standby: setup merged
 	@mkdir -p build runs
 	$(STANDBY_COMMAND) > $(STANDBY_OUT).log 2>&1 || { tail -20 $(STANDBY_OUT).log; exit 1; }
-	$(PYTHON) benches/standby_record.py $(STANDBY_OUT) --command "$(STANDBY_COMMAND)" --commit "$(RECORD_COMMIT)"
+	$(PYTHON) benches/standby_record.py $(STANDBY_OUT) --command "$(STANDBY_COMMAND)" --commit "$(RECORD_COMMIT)" \
+	  --log $(STANDBY_OUT).log
 
 # Datasheet plots from the records under runs/, with the one package that only they need
 .PHONY: plots

@@ -86,8 +86,18 @@ def main():
     parser.add_argument("out", help="the --out folder of the signoff sim run")
     parser.add_argument("--command", required=True, help="the signoff sim command, for the record")
     parser.add_argument("--commit", required=True, help="the commit stamp of the record")
+    parser.add_argument("--log", type=Path, required=True, help="what the signoff sim command printed")
     parser.add_argument("--runs", type=Path, default=ROOT / "runs", help="where the records go")
     arguments = parser.parse_args()
+
+    # what signoff simulated as schematics
+    try:
+        printed = arguments.log.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{arguments.log}: cannot read ({error.strerror})") from None
+    netlists = [line for line in printed if line.startswith("Not a sign-off")]
+    if len(netlists) != 1:
+        raise MeasurementError(f"{arguments.log} has {len(netlists)} lines on the netlists simulated, one expected")
 
     # figures and notes of each corner
     names = [name for _, _, figures in BENCHES for name in figures]
@@ -101,7 +111,7 @@ def main():
             notes += [f"{corner} {bench}: {note}" for note in said]
         table.append([corner, *(f"{figures[name]:.4g}" for name in names)])
     widths = [max(len(row[column]) for row in table) for column in range(len(names) + 1)]
-    lines = [f"# make standby at commit {arguments.commit}", f"# {arguments.command}"]
+    lines = [f"# make standby at commit {arguments.commit}", f"# {arguments.command}", f"# {netlists[0]}"]
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in table]
     lines += [""] + notes
 

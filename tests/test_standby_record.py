@@ -15,6 +15,7 @@ T_ENABLE = 1.005e-3
 T_END = 1.04e-3
 EDGE = 2e-9
 
+NETLISTS = "Not a sign-off. Schematic of isa_bias, isa_driver, isa_switch; runs in build/standby/spec"
 STANDBY = {"dis_dark_ns": 161.1, "dis_peak_lsb": 0.4466, "en_settle_us": 6.689, "en_peak_lsb": 0.3199}
 
 
@@ -45,10 +46,12 @@ def fake_runs(out, standby=STANDBY, standby_uw="112.2", trace_end=T_END):
             (folder / "run.log").write_text("Note: ngspice\npower   =  1.1e-04 from= 1.5e-05 to= 2e-05\n" + text)
 
 
-def record(out, runs):
+def record(out, runs, printed=NETLISTS):
+    log = out.parent / "standby.log"
+    log.write_text(f"standby slow: dis_dark_ns=161.1\n{printed}\n")
     return subprocess.run([sys.executable, str(ROOT / "benches" / "standby_record.py"), str(out),
-                           "--command", "signoff sim standby", "--commit", "abc1234", "--runs", str(runs)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+                           "--command", "signoff sim standby", "--commit", "abc1234", "--log", str(log),
+                           "--runs", str(runs)], cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
 def test_record_holds_each_corner_and_its_notes(tmp_path):
@@ -56,9 +59,9 @@ def test_record_holds_each_corner_and_its_notes(tmp_path):
     result = record(tmp_path / "out", tmp_path / "runs")
     assert result.returncode == 0, result.stderr
     lines = (tmp_path / "runs" / "standby.txt").read_text().splitlines()
-    assert lines[:2] == ["# make standby at commit abc1234", "# signoff sim standby"]
-    assert lines[2].split() == ["corner", *STANDBY, "standby_uw", "dis_open_lsb"]
-    assert lines[4].split() == ["slow", "161.1", "0.4466", "6.689", "0.3199", "112.2", "6.494e-11"]
+    assert lines[:3] == ["# make standby at commit abc1234", "# signoff sim standby", f"# {NETLISTS}"]
+    assert lines[3].split() == ["corner", *STANDBY, "standby_uw", "dis_open_lsb"]
+    assert lines[5].split() == ["slow", "161.1", "0.4466", "6.689", "0.3199", "112.2", "6.494e-11"]
     assert "slow standby: code 1023: dark at slow" in lines
     assert "fast dis_open: dis floats to 3.3 V" in lines
 
@@ -92,6 +95,12 @@ def test_figure_that_is_no_number_fails(tmp_path):
     fake_runs(tmp_path / "out", standby_uw="nan(ind)")
     result = record(tmp_path / "out", tmp_path / "runs")
     assert result.returncode != 0 and "standby_uw is 'nan(ind)'" in result.stderr
+
+
+def test_log_without_the_netlists_fails(tmp_path):
+    fake_runs(tmp_path / "out")
+    result = record(tmp_path / "out", tmp_path / "runs", printed="SIGNOFF ERROR")
+    assert result.returncode != 0 and "0 lines on the netlists simulated" in result.stderr
 
 
 def test_missing_corner_fails(tmp_path):
