@@ -144,9 +144,9 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R21
      - A standby that lifts vbc to vdd turns off every cascode, the reference's own too, so the mirror's loop is open at enable. At ss, -40 C and 3.0 V from code 1023, vbp then overshoots by about 45 mV and the cells come back about 24 % high, near 250 LSB, for about 0.5 us.
      - Serious
-     - Standby turns off the cells alone. A PMOS switch takes the strap's place and a pull-up lifts the cells' vbp line, while the reference, the half-current copy and the vbc branch keep running. On enable the switch's gate falls over microseconds, so the output rises to its code from below.
+     - Standby turns off the cells alone. A PMOS switch takes the strap's place and a pull-up lifts the cells' vbp line, while the reference, the half-current copy and the vbc branch keep running. On enable the switch's gate falls over microseconds, so the output rises to its code from below. While a timer runs after the enable, the copy's gate is held and the cells land about 3 % low, which keeps small what vbp's charge in iref and the recharging of the cells' source nodes add to the output (doc/failures.md).
      - en_peak_lsb after a 1 ms standby at codes 16 and 1023, at the slow and fast corners.
-     - Not built yet. The standby and laser-safe disable step brings the mode and its rows.
+     - From |standby run| (runs/standby.txt), the overshoot is |standby slow code 1023 en_peak_lsb| LSB at code 1023 and |standby slow code 16 en_peak_lsb| LSB at code 16 at the slow corner, and |standby fast code 1023 en_peak_lsb| LSB and |standby fast code 16 en_peak_lsb| LSB at the fast corner, against 0.5 LSB. The output settles within 0.5 LSB of its code in |standby slow en_settle_us| us at the slow corner and |standby fast en_settle_us| us at the fast corner.
    * - R22
      - benches/model.py reads each cell's current from the switch device inside the core. Once isa_switch is drawn, signoff simulates its extraction, whose devices are named otherwise, so all 67 reads fail and model_agreement cannot be judged. A unit's Vov read from a device inside a drawn block fails the same way.
      - Serious
@@ -169,4 +169,4 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
 Blocks in the drawn array
 -------------------------
 
-The binary cells and the reference replica of isa_bias are drawn in the array (R23 and the first step beyond the specification), yet each block keeps one file. The drawn leaf that signoff lists is isa_unary_array, and its schematic, cells/isa_unary_array.sp, holds the 63 unary cells and the two halves of the replica and includes cells/isa_binary.sp for its one instance of isa_binary. LVS therefore compares the whole drawn leaf with one schematic, the binary cells stay in a file of their own that their planted fault patches, and signoff finds isa_binary in the array's own files without listing it as a block, since a listed parent would hide its child's layout. cells/isa_bias.sp keeps the half-current copy, the vbc branch, the strap from iref to vbp and the missing-vddd detector, and is still simulated as a schematic.
+The binary cells and the reference replica of isa_bias are drawn in the array (R23 and the first step beyond the specification), yet each block keeps one file. The drawn leaf that signoff lists is isa_unary_array, and its schematic, cells/isa_unary_array.sp, holds the 63 unary cells and the two halves of the replica and includes cells/isa_binary.sp for its one instance of isa_binary. LVS therefore compares the whole drawn leaf with one schematic, the binary cells stay in a file of their own that their planted fault patches, and signoff finds isa_binary in the array's own files without listing it as a block, since a listed parent would hide its child's layout. cells/isa_bias.sp keeps the half-current copy, the vbc branch, the strap switch from iref to vbp with the standby circuit, and the missing-vddd detector, and is still simulated as a schematic.

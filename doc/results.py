@@ -428,6 +428,74 @@ def curves_sentence():
             f"code 1023 at the three corners simulated on {array_words(record_array_parts(path))}.")
 
 
+# Standby record
+
+STANDBY_FIGURES = [
+    ("dis_dark_ns", "Time from dis rising to the output at or under 1 LSB, code 1023"),
+    ("dis_peak_lsb", "Rise of the output above its value before the disable while it turns off, worse of codes 16 "
+                     "and 1023"),
+    ("en_settle_us", "Time from dis falling to the output within 0.5 LSB of its final value, worse of codes 16 "
+                     "and 1023"),
+    ("en_peak_lsb", "Overshoot above the final current on enable after a 1 ms standby, worse of codes 16 and 1023"),
+    ("standby_uw", "Power of vdd and vddd with dis high, code 1023"),
+    ("dis_open_lsb", "Output at code 1023 with dis left open"),
+]
+STANDBY_CORNERS = ("typ", "slow", "fast")
+STANDBY_NOTE = re.compile(r"^(\w+) standby: code (\d+): .*, (-?[0-9.]+) LSB over on enable$")
+
+
+def standby_figures(path):
+    """The standby record's figures by corner, and its enable overshoot by corner and code."""
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# make standby at commit "):
+        raise SystemExit(f"{path.name} does not open with the make standby command and commit")
+
+    # the table runs from the comment lines to the first blank line, and the notes follow it
+    body = [line for line in lines if not line.startswith("#")]
+    rows = [line.split() for line in body[:body.index("")]] if "" in body else []
+    names = [name for name, _ in STANDBY_FIGURES]
+    if not rows or rows[0] != ["corner", *names]:
+        raise SystemExit(f"{path.name}: the table's header is not corner {' '.join(names)}")
+    figures = {}
+    for cells in rows[1:]:
+        if len(cells) != len(names) + 1 or cells[0] not in STANDBY_CORNERS:
+            raise SystemExit(f"{path.name}: cannot read the row {' '.join(cells)}")
+        try:
+            figures[cells[0]] = dict(zip(names, map(float, cells[1:])))
+        except ValueError:
+            raise SystemExit(f"{path.name}: the row {' '.join(cells)} holds no number") from None
+    overshoots = {}
+    for match in map(STANDBY_NOTE.match, body):
+        if match:
+            overshoots[(match.group(1), int(match.group(2)))] = float(match.group(3))
+    missing = [corner for corner in STANDBY_CORNERS if corner not in figures]
+    missing += [f"{corner} code {code}" for corner in STANDBY_CORNERS for code in (16, 1023)
+                if (corner, code) not in overshoots]
+    if missing:
+        raise SystemExit(f"{path.name} lacks {', '.join(missing)}")
+    return figures, overshoots
+
+
+def standby_table():
+    path = RUNS / "standby.txt"
+    figures, _ = standby_figures(path)
+    rows = {row["name"]: row for row in spec_rows()}
+    lines = [f"From {comment(path)} (runs/standby.txt), simulated on {array_words(record_array_parts(path))}.", "",
+             "| Parameter | Row | typ | slow | fast | Limit | Unit |", "|---|---|---|---|---|---|---|"]
+    for name, parameter in STANDBY_FIGURES:
+        row = rows[name]
+        limit = " and ".join(f"{'at most' if key == 'max' else 'at least'} {row[key]:g}"
+                             for key in ("max", "min") if key in row)
+        cells = [f"{figures[corner][name]:.3g}" for corner in STANDBY_CORNERS]
+        lines.append(f"| {parameter} | {name} | " + " | ".join(cells) + f" | {limit} | {row.get('unit', '')} |")
+    dark = max(figures[corner]["dis_dark_ns"] for corner in STANDBY_CORNERS)
+    back = max(figures[corner]["en_settle_us"] for corner in STANDBY_CORNERS)
+    lines += ["", f"Over the three corners the output is dark within {dark:.3g} ns of dis rising and back at its code "
+              f"within {back:.3g} us of dis falling, where an SFP module must darken its laser within 10 us of TX "
+              "disable and bring it back within 1 ms."]
+    return "\n".join(lines)
+
+
 # Gradient record
 
 GRADIENTS = {"none": "None", "x": "Linear in x, 2 mV/mm", "y": "Linear in y, 2 mV/mm",
@@ -525,6 +593,14 @@ def substitutions(run):
             match = FIGURE.fullmatch(line.strip())
             if match:
                 lines.append(f".. |{stem} {match.group(1)}| replace:: {float(match.group(2)):.3g}")
+    standby = RUNS / "standby.txt"
+    figures, overshoots = standby_figures(standby)
+    lines.append(f".. |standby run| replace:: {comment(standby)}")
+    for corner, values in figures.items():
+        for name, value in values.items():
+            lines.append(f".. |standby {corner} {name}| replace:: {value:.3g}")
+    for (corner, code), value in sorted(overshoots.items()):
+        lines.append(f".. |standby {corner} code {code} en_peak_lsb| replace:: {value:.3g}")
     reset = RUNS / "reset_fast.txt"
     values = [FIGURE.fullmatch(line.strip()) for line in record_lines(reset)]
     values = [match for match in values if match]
@@ -588,6 +664,7 @@ def main():
     replace_between(datasheet, "<!-- fullscale begin -->", "<!-- fullscale end -->", fullscale_sentence())
     replace_between(datasheet, "<!-- curves begin -->", "<!-- curves end -->", curves_sentence())
     replace_between(datasheet, "<!-- gradient begin -->", "<!-- gradient end -->", gradient_table())
+    replace_between(datasheet, "<!-- standby begin -->", "<!-- standby end -->", standby_table())
     replace_between(datasheet, "<!-- drop begin -->", "<!-- drop end -->",
                     f"In {run}, make gds printed a worst vdd drop of {drop_figure()} mV from the pin to a "
                     "cell's source, under the 0.2 mV that the straps are sized for.")

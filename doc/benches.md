@@ -1,6 +1,6 @@
 # Benches
 
-Every bench is a plain ngspice deck under benches/, run by signoff at the corners of its rows. The whole-circuit decks include the logic through d_cosim, with its bridges and kit buffers in benches/stimulus/harness.sp, and the analog-core decks drive the driver inputs from bench sources through 50 Ohm. All decks share the load in benches/load.sp, a diode-connected sg13_hv_nmos with 1 pF, and the bench reference of 15.625 uA with 100 MOhm and 1 pF in parallel.
+Every bench is a plain ngspice deck under benches/, run by signoff at the corners of its rows. The whole-circuit decks include the logic through d_cosim, with its bridges and kit buffers in benches/stimulus/harness.sp, and the analog-core decks drive the driver inputs from bench sources through 50 Ohm. All decks share the load in benches/load.sp, a diode-connected sg13_hv_nmos with 1 pF, and the bench reference of 15.625 uA with 100 MOhm and 1 pF in parallel. The decks that do not test the standby mode drive dis low through 50 Ohm.
 
 ## Benches in CI
 
@@ -16,6 +16,9 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | compliance | Analog core at code 1023, output forced to 0.5 and 1.8 V | fs_shift_lsb | 1 |
 | bias_step | Analog core at code 1023, reference current up 10 % at 1 us and back at 6 us | vbp_overshoot_pct, vbp_ringing_pct | 2 |
 | bias_start | Analog core at code 1023, reference current from zero at 1 us | start_us | 2 |
+| standby | Analog core at codes 1023 and 16, dis raised through 50 Ohm with 2 ns edges for 1 ms from 5 us, then 35 us after the enable | dis_dark_ns, dis_peak_lsb, en_settle_us, en_peak_lsb | 2 |
+| standby_power | Analog core at code 1023 with dis held high, vdd and vddd power and the output over the last 5 us of 20 us | standby_uw | 2 |
+| dis_open | Analog core at code 1023 with dis connected to nothing, the output over the last 5 us of 20 us | dis_open_lsb | 2 |
 | powerup | Analog core at code 0, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held | powerup_peak_lsb | 12 |
 | model (command) | One deck on one draw: the cells' currents and conductances read inside the core at code 1023, the core at 32 codes (0, 33 to 1023) and the Verilog-A model at the same codes into its own copy of the load | inl_error_lsb, fs_check | 9 |
 | yield (command) | The cell data of the run's draw from a deck of the bias and the extracted array with its binary cells, then the compiled model over all 1024 codes | inl_lsb, inl_pass, inl_half_pass, monotonic | 600 |
@@ -70,6 +73,7 @@ The dnl bench was planned at 30 s a run and went past it in the first record, be
 | make mc (benches mc and yield) | All 1024 codes on the transistors with the extracted array for 16 seeds at the slow corner, and the model's INL over 200 draws of the yield bench at the same corner | runs/mc.txt, runs/mc_codes.csv |
 | make sta | OpenSTA on the routed logic at the slow and fast libraries, setup, hold, recovery and removal, and the decoder's paths | runs/sta.txt |
 | make curves (benches fullscale_temp and fullscale_vout) | Full scale against temperature into the load and against a forced output voltage, three corners | runs/fullscale_temp.csv, runs/fullscale_vout.csv |
+| make standby (benches standby, standby_power and dis_open) | The standby benches at typ, slow and fast, extracted array, with the slow corner's disable and enable at code 1023 sampled for the datasheet | runs/standby.txt, runs/standby_trace.csv |
 | make plots | The datasheet's plots from the records above | doc/*.png |
 | make crossings (benches zero, compliance and carry) | The crossings of the specification's ranges in signoff/crossings.toml, each at its own temperature, extracted array | runs/crossings.txt |
 | make gds | The array's GDS under build/, unary cells, binary cells and replica, with the worst vdd drop printed | printed only |

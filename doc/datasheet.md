@@ -2,7 +2,7 @@
 
 Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL driver. It sources 0 to 0.999 mA into the driver's NMOS mirror input, from a 3.0 to 3.6 V supply and at -40 to 95 C, and is built from IHP SG13G2 sg13_hv devices with its register and decoder in SystemVerilog.
 
-The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermometer decoder, and the four LSBs drive binary cells of 1, 2, 4 and 8 unit cells. A segment boundary (code 16k-1 to 16k) then sets one unary cell against the binary cells alone, so the major carry of a binary DAC never occurs and the unit area is sized for that one step. Every cell is a cascoded PMOS source whose current is steered by a PMOS switch pair either to iout or to the dump at vss, so the supply current does not depend on the code. All errors are untrimmed.
+The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermometer decoder, and the four LSBs drive binary cells of 1, 2, 4 and 8 unit cells. A segment boundary (code 16k-1 to 16k) then sets one unary cell against the binary cells alone, so the major carry of a binary DAC never occurs and the unit area is sized for that one step. Every cell is a cascoded PMOS source whose current is steered by a PMOS switch pair either to iout or to the dump at vss, so the supply current does not depend on the code. All errors are untrimmed. A pin dis turns every cell off for a laser-safe standby, and the output also goes dark when the logic supply fails.
 
 ## Block diagram
 
@@ -19,6 +19,7 @@ The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermome
         |               and the reference replica of isa_bias, drawn as one array
         |  vbp, vbc (decoupled to vdd)
    isa_bias             <- iref, 15.625 uA sunk by the reference
+                        <- dis, standby
         iout --> next stage, a diode-connected NMOS mirror input
 ```
 
@@ -31,6 +32,7 @@ The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermome
 | vss | ground | | Common ground and the dump of the steered current |
 | iref | input | vdd | Reference current of 15.625 uA, sunk from the pin by a cascoded reference |
 | iout | output | vdd | DAC current into the next stage, 0.5 to 1.8 V |
+| dis | input | vdd | Standby, active high, driven to 0 or vdd. Pulled up inside, so an open pin disables |
 | code[9:0] | input | vddd | Code, sampled on the rising edge of clk |
 | clk | input | vddd | Clock, at most 50 MHz |
 | rst_n | input | vddd | Asynchronous reset, active low, clears both registers to code 0. Hold it low while vddd comes up, since the registers' flip-flops power up in any state |
@@ -53,7 +55,7 @@ The error is the mirror's and is not trimmed.
 
 ## Electrical characteristics
 
-The figures come from the sign-off run recorded in runs/signoff/. Each says whether it comes from the transistors with the array extracted, from the schematic or from the model, and the table's opening sentence says which parts of the array that run had drawn.
+The figures come from the sign-off run recorded in runs/signoff/. Each says whether it comes from the transistors with the array extracted, from the schematic or from the model, and the table's opening sentence says which parts of the array that run had drawn. The figures of the standby mode are given with the modes below.
 
 <!-- characteristics begin -->
 Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit 9f37ee9, which ended SIGNOFF PASS. A figure on the extracted array was simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
@@ -127,7 +129,7 @@ A full-scale step (code 0 to 1023) gives the largest spike, because all 67 switc
 
 ## Power
 
-The power row counts vdd and vddd of the transistor circuit with the code alternating between 0 and 1023 on every clock at 50 MHz. The logic runs in d_cosim and draws nothing there, so its power is taken from the OpenROAD flow's report at the flow's default switching activity.
+The power row counts vdd and vddd of the transistor circuit with dis low and the code alternating between 0 and 1023 on every clock at 50 MHz. The logic runs in d_cosim and draws nothing there, so its power is taken from the OpenROAD flow's report at the flow's default switching activity.
 
 <!-- power begin -->
 From `bash .ci/run` (make test) in a clean clone at commit 9f37ee9, which ended SIGNOFF PASS.
@@ -140,11 +142,62 @@ From `bash .ci/run` (make test) in a clean clone at commit 9f37ee9, which ended 
 | Total, switching | 6.45 mW | sum |
 <!-- power end -->
 
+## Modes
+
+Isacarry has three modes. In normal operation the output follows the code. In standby every cell is turned off, while the bias keeps running so that the output can return to its code without overshoot. In brownout the logic supply has fallen too low to trust the registers, and every cell is steered to the dump whatever the registers hold.
+
+| Mode | Entered when | Output | Bias |
+|---|---|---|---|
+| Normal | dis low and vddd valid | the code, as under Operation | running |
+| Standby | dis high or open | dark | reference, copy and vbc branch running, vbp held at vdd |
+| Brownout | vddd below the detector's trip with vdd up, dis either way | dark | running, hold high |
+
+### Standby
+
+The pin dis lies in the vdd domain and takes 3.3 V CMOS levels. Two long PMOS devices in series pull it up inside, so that a module that leaves its TX disable line open keeps the laser dark. In normal operation a PMOS switch of about 80 Ohm, the strap, joins the reference's gate node to the cells' vbp line. While dis is high that switch is open and a pull-up holds vbp at vdd, so every cell is off whatever its latch holds. The reference, the half-current copy and the vbc branch keep running, so vbc and the reference's own gate stay at their operating points.
+
+On a disable, the internal enable, dis inverted, falls over tens of nanoseconds, so the pull-up on vbp turns on gently, and the strap switch opens behind it. A fast step on vbp would couple through each cell's gate-drain capacitance and its cascode into iout, and the output would rise before it falls.
+
+On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.2 uA, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. That last step shows at about 6 us in the plot below.
+
+<!-- standby begin -->
+From make standby at commit 6adfc77 (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+
+| Parameter | Row | typ | slow | fast | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 180 | 161 | 195 | at most 200 | ns |
+| Rise of the output above its value before the disable while it turns off, worse of codes 16 and 1023 | dis_peak_lsb | 0.491 | 0.447 | 0.627 | at most 1 | LSB |
+| Time from dis falling to the output within 0.5 LSB of its final value, worse of codes 16 and 1023 | en_settle_us | 6.39 | 6.69 | 5.81 | at most 10 | us |
+| Overshoot above the final current on enable after a 1 ms standby, worse of codes 16 and 1023 | en_peak_lsb | 0.219 | 0.32 | 0.134 | at most 0.5 | LSB |
+| Power of vdd and vddd with dis high, code 1023 | standby_uw | 112 | 102 | 123 | at most 150 | uW |
+| Output at code 1023 with dis left open | dis_open_lsb | 3.23e-07 | 6.49e-11 | 0.00433 | at most 0.1 | LSB |
+
+Over the three corners the output is dark within 195 ns of dis rising and back at its code within 6.69 us of dis falling, where an SFP module must darken its laser within 10 us of TX disable and bring it back within 1 ms.
+<!-- standby end -->
+
+The rows of the standby mode judge the slow and the fast corner, and standby_uw the typical and the fast corner. The typical column is given for reference. Standby power is that of the reference, the copy, the vbc branch, the detector and the pull-ups.
+
+![Disable and enable at code 1023, slow corner](standby.png)
+
+The plot shows dis, vbp and iout at code 1023 at the slow corner for a disable and for the enable that follows a 1 ms standby, from runs/standby_trace.csv. Time runs from dis passing half its swing.
+
+### Brownout
+
+The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. If vddd falls below the detector's trip while vdd stays up, hold rises, the hold device of each driver pulls swb low, and every cell goes to the dump. When vddd returns, hold falls once vddd passes the release, below the 1.08 V from which the logic is specified. The detector's sense device is sized to outrun its pull-up about 0.25 V above its threshold, so that hold rises while vddd is still near the logic's lowest supply and not only once it has nearly gone.
+
+The flip-flops of the registers may lose their state below the logic's rated supply, so rst_n is held low while vddd recovers, as at power-up. The guard is judged at every corner by three rows.
+
+| Row | Measured as | Limit |
+|---|---|---|
+| brownout_trip_v | vddd at which the output goes dark on a 1 ms fall from code 1023, vdd up | at least 0.8 V |
+| hold_release_v | vddd at which hold falls on a 1 ms rise | at most 1.0 V |
+| brownout_dark_us | Time from vddd passing the trip to the output at or under 1 LSB, on falls of 1 us, 100 us and 1 ms | at most 1 us |
+
 ## Power-up
 
-isa_bias detects a missing vddd and drives hold to vdd until vddd is valid, and each driver holds swb low while hold is high. Every latch therefore settles on the dump side, whatever the order of the supplies. The flip-flops of the input and output registers power up in any state, so rst_n must be held low while vddd comes up. The output then stays near the code-0 current until the reset has loaded code 0 and the first valid code is clocked in. The powerup bench ramps vdd and vddd in both orders over 1 us, 100 us and 1 ms with three fixed-seed mismatch samples at every corner, and the peak in the table above is the largest. The peak comes on the 1 us ramps, from the switch gates rising with vdd.
+isa_bias detects a missing vddd and drives hold to vdd until vddd is valid, and each driver holds swb low while hold is high. Every latch therefore settles on the dump side, whatever the order of the supplies. The flip-flops of the input and output registers power up in any state, so rst_n must be held low while vddd comes up. The output then stays near the code-0 current until the reset has loaded code 0 and the first valid code is clocked in. The powerup bench keeps dis low, where hold alone keeps the cells off, and ramps vdd and vddd in both orders over 1 us, 100 us and 1 ms with three fixed-seed mismatch samples at every corner, and the peak in the table above is the largest. The peak comes on the 1 us ramps, from the switch gates rising with vdd.
 
-If vddd drops while vdd stays up, the detector raises hold again, the hold device of each driver pulls swb low, and every cell goes to the dump. A check run with the design review of the plan beyond the specification, not a project run and not recorded under runs/, started from code 1023 with vddd falling over 1 us and found the output under 0.005 LSB within 0.4 us of vddd passing 0.8 V at every corner. Slower falls and the brownout rows come with the standby mode, which is not built yet.
+If vddd drops while vdd stays up, the detector raises hold again, as described under Brownout.
 
 ## Device stress
 

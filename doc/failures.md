@@ -73,3 +73,31 @@ The first gradient record of the array with its binary cells and replica drawn, 
 ## Slow tail on the bias lines after a large code step
 
 make agreement, run again on the array with its binary cells and replica drawn, put the func bench's current at code 1023 under the static operating point by more than the record's 0.05 LSB (runs/agreement.txt), where its record at commit b5c526b, made on the schematic array, was within it. make typ at the same commit shows an INL bow at the boundaries several times the one it recorded at b5c526b (runs/typ.txt). A scratch run of the func bench at commit 80ee2cf, before this step, gave 0.162 LSB at code 1023, so most of the tail came with the first extracted array and the records had not been run since. A scratch transient of the analog core stepped from code 0 to 1023 at the typical corner shows the cause. The step kicks vbp up by about 45 uV and vbc by about 1 mV through the extracted wiring between the cascode drains, the vbc line and the vbp line, and the bias loop pulls them back with a time constant near 300 ns. The output stays 0.19 LSB low 20 ns after the step and comes within 0.01 LSB after about 1 us. Every row holds, since the settling row steps one cell and the function rows take endpoint INL. The tail is not mended in this step, and the agreement record's 0.05 LSB stands in signoff/pending. Shielding the vbp lines from the vbc lines and the cascode drains in the array would reduce the kick.
+
+## Output lifted by a fast disable edge
+
+Opening the strap on a 1 ns edge raised the output by 20 %, 203 LSB, while the cells turned off. Each cell's source sits near the edge of saturation, so its drain node follows a fast step on vbp through about 130 fF of gate-drain capacitance a cell, and the cascode passes that charge into iout. In the same run the current that closes the strap, then taken from the copy's sink, kicked ncopy by 50 mV through its gate charge. The closing current now has a mirror of its own, the internal enable falls over tens of nanoseconds so that the pull-up's current on vbp grows from zero, and the strap opens behind the pull-up.
+
+## Pull-up kick behind the opening strap
+
+With the pull-up on vbp waiting for the strap to open, its turn-on kicked the output up by 36 LSB, against 38 LSB of headroom. The same slow enable now drives both the pull-up and the strap.
+
+## Dark time at the fast corner with a 10 um pull-up
+
+dis_dark_ns was 201 ns at the fast corner with a pull-up 10 um wide. Once vbp is near vdd, the cells' drain nodes discharge through cascodes and output switches in subthreshold, which takes about 115 ns from 8 LSB to 1 LSB at 95 C. The pull-up is now 20 um wide, and the fast corner meets the row with a thin margin (runs/standby.txt).
+
+## Enable overshoot from the copy following iref
+
+After a 1 ms standby the enable overshot by 2.9 LSB at the slow corner. Closing the strap lets the charge of vbp lift iref for about 3 us. The copy followed it, vbc rose by 0.55 V, and each cell's source node fell back into iout as vbc returned. The copy's gate is now held while the enable timer runs.
+
+## Enable overshoot from the cells' source nodes
+
+With the copy held, the overshoot was still 1.0 LSB. During a 1 ms standby the cells' source nodes sink from 2.44 V to about 1.98 V at the slow corner. Charging them again as the cells turn on kicks vbc by about 20 mV through the cascodes' gate capacitance, and vbp by about 0.2 mV through the array's 394 fF from vbc. The cells now land about 3 % low while the timer runs and are then released, and the last step overshoots by about 1 % of itself (en_peak_lsb in runs/standby.txt).
+
+## Landing current kicked the held gate
+
+A landing current mirrored from the held gate and switched at its source kicked the held gate by 36 mV through its gate-source capacitance. The landing device is now a small diode on iref itself.
+
+## Timestep too small at iref on release
+
+ngspice stopped with a timestep too small at iref when the held gate was released while the landing still lifted iref. The timer now has two thresholds, so the hold ends about 1 V of timer after the landing, once iref has settled.
