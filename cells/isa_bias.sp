@@ -65,7 +65,7 @@ xkeepn keepgate enable keeplow vss sg13_hv_nmos w=2u l=0.45u ng=1
 xkeeptimern keeplow timer vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xkeepcopyp keepcopy keepgate vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xkeepcopyn keepcopy keepgate vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xfollow copygate keepcopy iref vdd sg13_hv_pmos w=0.3u l=0.4u ng=1     ; open only while held
+xcopyfollow copygate keepcopy iref vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 ; open only while held
 xcopyhold vdd copygate cap_cmim w=20u l=20u                            ; about 0.6 pF beside 0.3 pF of gates
 
 * half-current copy into an NMOS mirror

@@ -80,7 +80,7 @@ Opening the strap on a 1 ns edge raised the output by 20 %, 203 LSB, while the c
 
 ## Pull-up kick behind the opening strap
 
-With the pull-up on vbp waiting for the strap to open, its turn-on kicked the output up by 36 LSB, against 38 LSB of headroom. The same slow enable now drives both the pull-up and the strap.
+With the pull-up on vbp waiting for the strap to open, its turn-on kicked the output up by 36 LSB while the opening strap had taken it only 38 LSB below its value before the disable. The same slow enable now drives both the pull-up and the strap.
 
 ## Dark time at the fast corner with a 10 um pull-up
 
