@@ -42,10 +42,11 @@ xdecouplec vdd vbc cap_cmim w=40u l=40u                             ; about 2.4 
 
 * missing-vddd detector, vdd domain
 * It takes no bias from iref, which may still be absent while vdd comes up. The sense device
-* pulls missing low once vddd passes about one hv threshold, 0.60 to 0.79 V over the corners.
+* outruns the pull-up about 0.25 V above its threshold, so hold rises at 0.83 to 0.97 V of vddd
+* over the corners, while the logic is still near its lowest supply of 1.08 V.
 xpullupa pullup vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1       ; two long devices in series keep
 xpullupb missing vss pullup vdd sg13_hv_pmos w=0.3u l=10u ng=1   ; the static current at 0.9 to 2.5 uA
-xsense missing vddd vss vss sg13_hv_nmos w=2u l=1u ng=1          ; outruns the pull-up 0.1 V above its threshold
+xsense missing vddd vss vss sg13_hv_nmos w=0.5u l=1.8u ng=1      ; the trip spreads least over the corners near this W and L
 
 * The pull-up is far too weak to follow a 1 us ramp from 0 V, and the hold driver's gate
 * couples present up with vdd. Either leaves hold low until vdd passes about 1.2 V, which
@@ -58,5 +59,15 @@ xfirstn present missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; pulls present
 xsettle present vss cap_cmim w=6u l=6u                           ; about 55 fF against the driver's gate to vdd
 xholdp hold present vdd vdd sg13_hv_pmos w=8u l=0.4u ng=1        ; charges 67 hold gates and the wire with vdd
 xholdn hold present vss vss sg13_hv_nmos w=2u l=0.45u ng=1       ; keeps hold at vss in normal operation
+
+* brownout
+* Near the trip the set devices still pull sw low beside the dump side that hold turns on, so
+* both switches of every cell conduct and the output stays near a quarter of the code. While
+* hold is high the cells are therefore turned off as in standby. vbp is lifted gently, so the
+* cells' drains do not kick iout, and the strap opens behind it.
+xliftp liftgate hold vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1       ; releases the lift at once
+xliftn liftgate hold vss vss sg13_hv_nmos w=0.3u l=10u ng=1      ; the lift's gate falls over tens of ns
+xlift vbp liftgate vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2        ; vbp to vdd within about 100 ns
+xliftopen strapgate liftgate vdd vdd sg13_hv_pmos w=0.3u l=5u ng=1   ; about 5 uA against about 1 uA that closes the strap
 
 .ends isa_bias

@@ -73,3 +73,11 @@ The first gradient record of the array with its binary cells and replica drawn, 
 ## Slow tail on the bias lines after a large code step
 
 make agreement, run again on the array with its binary cells and replica drawn, put the func bench's current at code 1023 under the static operating point by more than the record's 0.05 LSB (runs/agreement.txt), where its record at commit b5c526b, made on the schematic array, was within it. make typ at the same commit shows an INL bow at the boundaries several times the one it recorded at b5c526b (runs/typ.txt). A scratch run of the func bench at commit 80ee2cf, before this step, gave 0.162 LSB at code 1023, so most of the tail came with the first extracted array and the records had not been run since. A scratch transient of the analog core stepped from code 0 to 1023 at the typical corner shows the cause. The step kicks vbp up by about 45 uV and vbc by about 1 mV through the extracted wiring between the cascode drains, the vbc line and the vbp line, and the bias loop pulls them back with a time constant near 300 ns. The output stays 0.19 LSB low 20 ns after the step and comes within 0.01 LSB after about 1 us. Every row holds, since the settling row steps one cell and the function rows take endpoint INL. The tail is not mended in this step, and the agreement record's 0.05 LSB stands in signoff/pending. Shielding the vbp lines from the vbc lines and the cascode drains in the array would reduce the kick.
+
+## Output lit after the brownout trip
+
+Once the sense device was resized to trip at 0.83 to 0.97 V of vddd, a 1 ms fall at the typical corner left the output near 250 uA from the moment hold rose, at 0.884 V, until vddd reached 0.829 V, 46 us later. At the new trip the drivers' set devices are still on and pull sw low while hold pulls swb low, so both switches of every cell conduct. The old trip near 0.7 V hid this, because the set devices were then nearly off. isa_bias now lifts vbp and opens the strap while hold is high, as standby does, and the output is dark within 0.06 to 0.5 us of the trip at the typical corner.
+
+## Step collapse as hold falls on a slow vddd rise
+
+On the 1 ms vddd rise of the brownout bench, ngspice stopped with a timestep too small at iref as hold fell through about 3 V, at the typical and the slow corner. The old sense device did the same at its own release near 0.7 V. So did the circuit without the brownout lift, without the drivers or without the switches, with the power-up bench's reference, and with KLU or the default solver. It ran through on the schematic array, with the array's extracted capacitors removed, and with a reltol of 1e-5 or a trtol of 1. The brownout bench therefore runs its rise at reltol 1e-5. The power-up bench meets the same collapse in its 1 ms vdd-first case, in one of three samples at the typical corner and two of three at the latch corner, and still runs at 1e-4.
