@@ -162,9 +162,9 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R24
      - The detector's sense device outruns its pull-up only about 0.1 V above threshold, so at ff and 95 C hold rises near 0.70 V. With vddd falling over 100 us from code 1023, the output stays up for about 8 us after vddd passes 0.8 V, and for about 85 us on a 1 ms fall, while the logic below its rated supply may already have lost its code. The check recorded with the review used a 1 us fall alone.
      - Serious
-     - The sense device is sized to outrun the pull-up about 0.25 V above threshold, so hold rises near 0.85 to 1.0 V over the corners and still below the 1.08 V that the logic is specified from. The trip and the release become rows at every corner, on falls of 1 us, 100 us and 1 ms.
+     - The sense device is sized to outrun the pull-up about 0.25 V above threshold, so hold rises near 0.85 to 1.0 V over the corners and still below the 1.08 V that the logic is specified from. The trip and the release become rows at every corner, on falls of 1 us, 100 us and 1 ms. At the higher trip the drivers' set devices still conduct beside the hold devices, so while vddd is missing the bias also turns the cells off through vbp, as standby does (doc/failures.md).
      - Rows brownout_trip_v (at least 0.8 V), hold_release_v (at most 1.0 V) and brownout_dark_us (at most 1 us) at every corner.
-     - Not built yet. The standby and laser-safe disable step brings the rows. The check recorded with the review, which is no project run, found the output under 0.005 LSB within 0.4 us of vddd passing 0.8 V at every corner on a 1 us fall from code 1023, as the datasheet's power-up section states.
+     - In |signoff run| the output went dark on the 1 ms fall at a vddd of no less than |worst brownout_trip_v| V and hold fell on the 1 ms rise at no more than |worst hold_release_v| V, over the four corners, and on the three falls the output was dark within |worst brownout_dark_us| us of vddd passing the trip. powerup_peak_lsb stayed at |worst powerup_peak_lsb| LSB.
 
 Blocks in the drawn array
 -------------------------

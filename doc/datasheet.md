@@ -144,13 +144,13 @@ From `bash .ci/run` (make test) in a clean clone at commit 9f37ee9, which ended 
 
 ## Modes
 
-Isacarry has three modes. In normal operation the output follows the code. In standby every cell is turned off, while the bias keeps running so that the output can return to its code without overshoot. In brownout the logic supply has fallen too low to trust the registers, and every cell is steered to the dump whatever the registers hold.
+Isacarry has three modes. In normal operation the output follows the code. In standby every cell is turned off, while the bias keeps running so that the output can return to its code without overshoot. In brownout the logic supply has fallen too low to trust the registers, and every cell is steered to the dump and turned off whatever the registers hold.
 
 | Mode | Entered when | Output | Bias |
 |---|---|---|---|
 | Normal | dis low and vddd valid | the code, as under Operation | running |
 | Standby | dis high or open | dark | reference, copy and vbc branch running, vbp held at vdd |
-| Brownout | vddd below the detector's trip with vdd up, dis either way | dark | running, hold high |
+| Brownout | vddd below the detector's trip with vdd up, dis either way | dark | reference, copy and vbc branch running, vbp held at vdd, hold high |
 
 ### Standby
 
@@ -183,7 +183,7 @@ The plot shows dis, vbp and iout at code 1023 at the slow corner for a disable a
 
 ### Brownout
 
-The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. If vddd falls below the detector's trip while vdd stays up, hold rises, the hold device of each driver pulls swb low, and every cell goes to the dump. When vddd returns, hold falls once vddd passes the release, below the 1.08 V from which the logic is specified. The detector's sense device is sized to outrun its pull-up about 0.25 V above its threshold, so that hold rises while vddd is still near the logic's lowest supply and not only once it has nearly gone.
+The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. If vddd falls below the detector's trip while vdd stays up, hold rises and the hold device of each driver pulls swb low. Near the trip the drivers' set devices still conduct, so both switches of a cell would pass current and the output would stay near a quarter of the code. While vddd is missing the bias therefore also turns the cells off as standby does, with a current-limited pull-up on vbp and the strap opened behind it. When vddd returns, hold falls once vddd passes the release, below the 1.08 V from which the logic is specified, and the strap closes again. The detector's sense device is sized to outrun its pull-up about 0.25 V above its threshold, so that hold rises while vddd is still near the logic's lowest supply and not only once it has nearly gone.
 
 The flip-flops of the registers may lose their state below the logic's rated supply, so rst_n is held low while vddd recovers, as at power-up. The guard is judged at every corner by three rows.
 
