@@ -93,8 +93,10 @@ xdac vdd vddd 0 iref dis iout t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 * latch outputs against their inputs
 .include $ROOT/benches/stimulus/latch_check.sp
 
-* KLU with the 1 TOhm shunt on every node, as in the power-up bench
-.option klu rshunt=1e12
+* KLU with the 1 TOhm shunt on every node, as in the power-up bench. At the usual reltol of
+* 1e-4 the step collapses at iref while the detector turns over on a slow ramp, so the bench
+* runs at a tenth of it.
+.option klu rshunt=1e12 reltol=1e-5
 
 .csparam full_vddd={vddd}
 
@@ -127,9 +129,7 @@ foreach microseconds 1 100 1000
 end
 
 * The rise starts from vddd at 0, holds it there for 5 us, takes it to the corner's value over
-* 1 ms and holds that for 30 us, so the latches have taken the code by the end. Run it at a
-* tenth of the usual reltol, since at 1e-4 the step collapses at iref as hold falls.
-option reltol=1e-5
+* 1 ms and holds that for 30 us, so the latches have taken the code by the end.
 let rise_start = 5e-6
 let rise_end = rise_start + 1e-3
 let stop_time = rise_end + 30e-6

@@ -63,11 +63,14 @@ xholdn hold present vss vss sg13_hv_nmos w=2u l=0.45u ng=1       ; keeps hold at
 * brownout
 * Near the trip the set devices still pull sw low beside the dump side that hold turns on, so
 * both switches of every cell conduct and the output stays near a quarter of the code. While
-* hold is high the cells are therefore turned off as in standby. vbp is lifted gently, so the
-* cells' drains do not kick iout, and the strap opens behind it.
-xliftp liftgate hold vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1       ; releases the lift at once
-xliftn liftgate hold vss vss sg13_hv_nmos w=0.3u l=10u ng=1      ; the lift's gate falls over tens of ns
-xlift vbp liftgate vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2        ; vbp to vdd within about 100 ns
+* vddd is missing the cells are therefore turned off as in standby. A current-limited pull-up
+* lifts vbp, so the cells' drains do not kick iout, and the strap opens behind it.
+* Give the lift an inverter of its own from missing. Its gates on present raised the power-up
+* peak by about 0.02 LSB, and a weak inverter from hold, as standby has from dis, made ngspice
+* stop with a timestep too small as hold fell in most 1 ms power-up runs.
+xliftp liftgate missing vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1     ; same as the first inverter
+xliftn liftgate missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xlift vbp liftgate vdd vdd sg13_hv_pmos w=2u l=1u ng=1           ; 110 to 240 uA, lifts vbp by 1 V in about 0.3 us
 xliftopen strapgate liftgate vdd vdd sg13_hv_pmos w=0.3u l=5u ng=1   ; about 5 uA against about 1 uA that closes the strap
 
 .ends isa_bias

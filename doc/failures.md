@@ -76,8 +76,12 @@ make agreement, run again on the array with its binary cells and replica drawn, 
 
 ## Output lit after the brownout trip
 
-Once the sense device was resized to trip at 0.83 to 0.97 V of vddd, a 1 ms fall at the typical corner left the output near 250 uA from the moment hold rose, at 0.884 V, until vddd reached 0.829 V, 46 us later. At the new trip the drivers' set devices are still on and pull sw low while hold pulls swb low, so both switches of every cell conduct. The old trip near 0.7 V hid this, because the set devices were then nearly off. isa_bias now lifts vbp and opens the strap while hold is high, as standby does, and the output is dark within 0.06 to 0.5 us of the trip at the typical corner.
+Once the sense device was resized to trip at 0.83 to 0.97 V of vddd, a 1 ms fall at the typical corner left the output near 250 uA from the moment hold rose, at 0.884 V, until vddd reached 0.829 V, 46 us later. At the new trip the drivers' set devices are still on and pull sw low while hold pulls swb low, so both switches of every cell conduct. The old trip near 0.7 V hid this, because the set devices were then nearly off. isa_bias now lifts vbp through a current-limited pull-up and opens the strap while vddd is missing, as standby does, and the output is dark within 0.12 to 0.72 us of the trip over the four corners.
 
-## Step collapse as hold falls on a slow vddd rise
+## Step collapse while the detector turns over on a slow ramp
 
-On the 1 ms vddd rise of the brownout bench, ngspice stopped with a timestep too small at iref as hold fell through about 3 V, at the typical and the slow corner. The old sense device did the same at its own release near 0.7 V. So did the circuit without the brownout lift, without the drivers or without the switches, with the power-up bench's reference, and with KLU or the default solver. It ran through on the schematic array, with the array's extracted capacitors removed, and with a reltol of 1e-5 or a trtol of 1. The brownout bench therefore runs its rise at reltol 1e-5. The power-up bench meets the same collapse in its 1 ms vdd-first case, in one of three samples at the typical corner and two of three at the latch corner, and still runs at 1e-4.
+On the 1 ms vddd ramps of the brownout bench, ngspice stopped with a timestep too small at iref while the detector turned over, on the rise at the typical and the slow corner and on one fall at the slow corner. The old sense device did the same at its own release near 0.7 V. So did the circuit without the brownout lift, without the drivers or without the switches, with the power-up bench's reference, and with KLU or the default solver. It ran through on the schematic array, without the array's extracted capacitors, and at a reltol of 1e-5 or a trtol of 1. The brownout bench runs at reltol 1e-5.
+
+## Power-up runs stopped by the brownout lift
+
+The first brownout lift took its gate from hold through a weak inverter, as standby takes enable from dis. The power-up bench then stopped with the same step collapse in its 1 ms vdd-first case in 7 of 12 runs over the four corners and three samples. Without the lift all 12 ran through. With the lift's gates on present they ran through too, but present's extra load to vdd raised the peak on the 1 us vdd-first ramp at the latch corner from 0.955 to 0.972 LSB. The lift now has an inverter of its own from missing, which runs all 12 through and gives 0.949 LSB on that ramp.
