@@ -31,8 +31,9 @@ xdac vdd vddd 0 iref dis iout t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 
 * KLU cuts the time of each step several times. It needs the 1 TOhm shunt on every node, or
 * Newton takes tens of iterations a step once the supplies are up. The shunt moves iout by
-* under 1 pA.
-.option klu rshunt=1e12
+* under 1 pA. At the usual reltol of 1e-4 the step can collapse at iref while the detector
+* turns over on the 1 ms ramps, as in the brownout bench, so this bench runs at a tenth of it.
+.option klu rshunt=1e12 reltol=1e-5
 
 .csparam full_vdd={vdd}
 .csparam full_vddd={vddd}

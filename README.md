@@ -53,6 +53,15 @@ Figures from `bash .ci/run` (make test) in a clean clone at commit 9f37ee9, whic
 | bias_start | at most 10 | 4.715 | us | 2 | met on the extracted array |
 | powerup_peak_lsb | at most 1 | 0.9515 | LSB | 12 | met on the extracted array |
 | latch_flip | at most 0.5 | 0.1036 | LSB | 1 | met on the extracted array |
+| dis_dark_ns | at most 200 |  | ns | 0 | not measured, pending |
+| dis_peak_lsb | at most 1 |  | LSB | 0 | not measured, pending |
+| en_settle_us | at most 10 |  | us | 0 | not measured, pending |
+| en_peak_lsb | at most 0.5 |  | LSB | 0 | not measured, pending |
+| standby_uw | at most 150 |  | uW | 0 | not measured, pending |
+| dis_open_lsb | at most 0.1 |  | LSB | 0 | not measured, pending |
+| brownout_trip_v | at least 0.8 |  | V | 0 | not measured, pending |
+| hold_release_v | at most 1 |  | V | 0 | not measured, pending |
+| brownout_dark_us | at most 1 |  | us | 0 | not measured, pending |
 | unary_matching | at most 0.25 | 0.1055 | LSB | 10 | met on the extracted array |
 | binary_matching | at most 0.25 | 0.06833 | LSB | 10 | met on the extracted array |
 <!-- results end -->

@@ -70,6 +70,9 @@ Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at co
 | Settling of the 511 to 512 step to 0.5 LSB into the load | settling | - | 8.587 | - | - | at most 20 | ns | transistors, extracted array |
 | Power of vdd and vddd, code alternating 0 and 1023 at 50 MHz | power | 6.091 | - | - | - | at most 8 | mW | transistors, extracted array |
 | Peak output above the settled code-0 current while the supplies come up | powerup_peak_lsb | 0.7865 | 0.7969 | 0.7575 | 0.9515 | at most 1 | LSB | transistors, extracted array |
+| vddd at which the output goes dark on a 1 ms fall from code 1023 | brownout_trip_v | - | - | - | - | at least 0.8 | V | transistors, schematic |
+| vddd at which hold falls on a 1 ms rise | hold_release_v | - | - | - | - | at most 1 | V | transistors, schematic |
+| Time from vddd passing the trip to the output at or under 1 LSB, falls of 1 us to 1 ms | brownout_dark_us | - | - | - | - | at most 1 | us | transistors, schematic |
 | Bias start-up from a reference current of zero | bias_start | - | 3.805 | 4.715 | - | at most 10 | us | transistors, extracted array |
 | Share of 200 draws with endpoint INL within 1.0 LSB over all 1024 codes | model_inl | 1 | 1 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
 | Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes | model_inl_stretch | 1 | 1 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
@@ -161,14 +164,14 @@ On a disable, the internal enable, dis inverted, falls over tens of nanoseconds,
 On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.2 uA, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. That last step shows at about 6 us in the plot below.
 
 <!-- standby begin -->
-From make standby at commit 6adfc77 (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+From make standby at commit 606bbc6 (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 
 | Parameter | Row | typ | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
 | Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 180 | 161 | 195 | at most 200 | ns |
 | Rise of the output above its value before the disable while it turns off, worse of codes 16 and 1023 | dis_peak_lsb | 0.491 | 0.447 | 0.627 | at most 1 | LSB |
-| Time from dis falling to the output within 0.5 LSB of its final value, worse of codes 16 and 1023 | en_settle_us | 6.39 | 6.69 | 5.81 | at most 10 | us |
-| Overshoot above the final current on enable after a 1 ms standby, worse of codes 16 and 1023 | en_peak_lsb | 0.219 | 0.32 | 0.134 | at most 0.5 | LSB |
+| Time from dis falling to the output within 0.5 LSB of its final value, worse of codes 16 and 1023 | en_settle_us | 6.38 | 6.69 | 5.8 | at most 10 | us |
+| Overshoot above the final current on enable after a 1 ms standby, worse of codes 16 and 1023 | en_peak_lsb | 0.22 | 0.321 | 0.134 | at most 0.5 | LSB |
 | Power of vdd and vddd with dis high, code 1023 | standby_uw | 112 | 102 | 123 | at most 150 | uW |
 | Output at code 1023 with dis left open | dis_open_lsb | 3.23e-07 | 6.49e-11 | 0.00433 | at most 0.1 | LSB |
 
