@@ -4,6 +4,7 @@ import numpy as np
 
 from .errors import MeasurementError
 from .linearity import NOMINAL_LSB
+from .settling import _trace
 
 FULL_SCALE_CODES = 1023
 
@@ -12,20 +13,6 @@ FULL_SCALE_TOLERANCE = 0.02
 
 # The rise must end back at the code-1023 current of the falls within this much
 CODE_TOLERANCE = 0.5 * NOMINAL_LSB
-
-
-def _trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
-        raise MeasurementError(f"time and signal must be 1-D of equal length, got {t.shape} and {v.shape}")
-    if t.size < 2:
-        raise MeasurementError("a trace needs at least two samples")
-    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
-        raise MeasurementError("NaN or infinite sample in the trace")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time does not increase from sample to sample")
-    return t, v
 
 
 def last_crossing(t, v, level, falling):
