@@ -145,7 +145,7 @@ curves: merged
 
 # Disable and enable around a 1 ms standby, standby power and an open dis pin at the three
 # corners. runs/standby.txt names the command and the commit, and runs/standby_trace.csv holds
-# the slow corner's edges at code 1023 for the datasheet.
+# each corner's edges at code 1023, of which the datasheet plots the slow corner's.
 STANDBY_OUT := build/standby
 STANDBY_COMMAND = $(SIGNOFF) sim $(CONFIG) standby standby_power dis_open --corner typ,slow,fast -j 3 --out $(STANDBY_OUT)
 

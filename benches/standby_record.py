@@ -25,7 +25,6 @@ BENCHES = (
 )
 
 # The datasheet's trace, sampled from the edge's instant of dis passing half its swing
-TRACE_CORNER = "slow"
 TRACE_CODE = 1023
 WINDOWS = (("disable", -50e-9, 350e-9, 2e-9), ("enable", -1e-6, 11e-6, 50e-9))
 
@@ -115,20 +114,22 @@ def main():
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in table]
     lines += [""] + notes
 
-    # trace of the slow corner at code 1023
-    trace = data.read_table(run_folder(arguments.out, "standby", TRACE_CORNER) / f"standby_{TRACE_CODE}.txt",
-                            ["time", "dis", "vbp", "iout"], min_rows=100)
-    rows = edge_windows(trace["time"], trace["dis"], trace["vbp"], trace["iout"] / NOMINAL_LSB)
-    trace_lines = [f"# make standby at commit {arguments.commit}, {TRACE_CORNER} corner, code {TRACE_CODE}, "
+    # traces at code 1023, one block a corner
+    trace_lines = [f"# make standby at commit {arguments.commit}, code {TRACE_CODE}, "
                    "time from dis passing half its swing at each edge",
-                   "edge,time_us,dis_v,vbp_v,iout_lsb"]
-    trace_lines += [f"{edge},{time:.3f},{dis:.4f},{vbp:.4f},{iout:.3f}" for edge, time, dis, vbp, iout in rows]
+                   "corner,edge,time_us,dis_v,vbp_v,iout_lsb"]
+    for corner in CORNERS:
+        trace = data.read_table(run_folder(arguments.out, "standby", corner) / f"standby_{TRACE_CODE}.txt",
+                                ["time", "dis", "vbp", "iout"], min_rows=100)
+        rows = edge_windows(trace["time"], trace["dis"], trace["vbp"], trace["iout"] / NOMINAL_LSB)
+        trace_lines += [f"{corner},{edge},{time:.3f},{dis:.4f},{vbp:.4f},{iout:.3f}"
+                        for edge, time, dis, vbp, iout in rows]
 
     arguments.runs.mkdir(parents=True, exist_ok=True)
     (arguments.runs / "standby.txt").write_text("\n".join(lines) + "\n")
     (arguments.runs / "standby_trace.csv").write_text("\n".join(trace_lines) + "\n")
     print("\n".join(lines))
-    print(f"wrote runs/standby_trace.csv, {len(rows)} rows")
+    print(f"wrote runs/standby_trace.csv, {len(trace_lines) - 2} rows")
 
 
 if __name__ == "__main__":

@@ -116,9 +116,9 @@ def standby():
     fig, panels = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=110)
     for axes, edge, title, scale, unit in ((panels[0], "disable", "Disable", 1e3, "ns"),
                                            (panels[1], "enable", "Enable", 1.0, "us")):
-        picked = [row for row in rows if row["edge"] == edge]
+        picked = [row for row in rows if row["corner"] == "slow" and row["edge"] == edge]
         if not picked:
-            sys.exit(f"standby_trace.csv has no {edge} rows")
+            sys.exit(f"standby_trace.csv has no {edge} rows at the slow corner")
         time = [float(row["time_us"]) * scale for row in picked]
         volts = axes.twinx()
         current, = axes.plot(time, [float(row["iout_lsb"]) for row in picked], color="C0", linewidth=1.2)

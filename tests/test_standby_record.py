@@ -70,8 +70,11 @@ def test_trace_windows_start_at_each_edge(tmp_path):
     fake_runs(tmp_path / "out")
     assert record(tmp_path / "out", tmp_path / "runs").returncode == 0
     lines = (tmp_path / "runs" / "standby_trace.csv").read_text().splitlines()
-    assert lines[0].startswith("# make standby at commit abc1234, slow corner, code 1023")
+    assert lines[0].startswith("# make standby at commit abc1234, code 1023")
+    assert lines[1] == "corner,edge,time_us,dis_v,vbp_v,iout_lsb"
     rows = [line.split(",") for line in lines[2:]]
+    assert [row[0] for row in rows[::442]] == ["typ", "slow", "fast"]
+    rows = [row[1:] for row in rows if row[0] == "slow"]
     disable = [row for row in rows if row[0] == "disable"]
     enable = [row for row in rows if row[0] == "enable"]
     assert len(disable) == 201 and len(enable) == 241

@@ -73,7 +73,7 @@ The dnl bench was planned at 30 s a run and went past it in the first record, be
 | make mc (benches mc and yield) | All 1024 codes on the transistors with the extracted array for 16 seeds at the slow corner, and the model's INL over 200 draws of the yield bench at the same corner | runs/mc.txt, runs/mc_codes.csv |
 | make sta | OpenSTA on the routed logic at the slow and fast libraries, setup, hold, recovery and removal, and the decoder's paths | runs/sta.txt |
 | make curves (benches fullscale_temp and fullscale_vout) | Full scale against temperature into the load and against a forced output voltage, three corners | runs/fullscale_temp.csv, runs/fullscale_vout.csv |
-| make standby (benches standby, standby_power and dis_open) | The standby benches at typ, slow and fast, extracted array, with the slow corner's disable and enable at code 1023 sampled for the datasheet | runs/standby.txt, runs/standby_trace.csv |
+| make standby (benches standby, standby_power and dis_open) | The standby benches at typ, slow and fast, extracted array, with each corner's disable and enable at code 1023 sampled, the slow corner's for the datasheet | runs/standby.txt, runs/standby_trace.csv |
 | make plots | The datasheet's plots from the records above | doc/*.png |
 | make crossings (benches zero, compliance and carry) | The crossings of the specification's ranges in signoff/crossings.toml, each at its own temperature, extracted array | runs/crossings.txt |
 | make gds | The array's GDS under build/, unary cells, binary cells and replica, with the worst vdd drop printed | printed only |
