@@ -164,7 +164,7 @@ On a disable, the internal enable, dis inverted, falls over tens of nanoseconds,
 On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.2 uA, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. That last step shows at about 6 us in the plot below.
 
 <!-- standby begin -->
-From make standby at commit 606bbc6 (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+From make standby at commit d7082ed (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 
 | Parameter | Row | typ | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
