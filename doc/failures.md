@@ -94,6 +94,14 @@ After a 1 ms standby the enable overshot by 2.9 LSB at the slow corner. Closing 
 
 With the copy held, the overshoot was still 1.0 LSB. During a 1 ms standby the cells' source nodes sink from 2.44 V to about 1.98 V at the slow corner. Charging them again as the cells turn on kicks vbc by about 20 mV through the cascodes' gate capacitance, and vbp by about 0.2 mV through the array's 394 fF from vbc. The cells now land about 3 % low while the timer runs and are then released, and the last step overshoots by about 1 % of itself (en_peak_lsb in runs/standby.txt).
 
+## Landing too deep for its last step
+
+The first landings sat 6 % and 8 % under the code, and the step from there to the code overshot 0.65 and 0.89 LSB at the slow corner, about 1 % of the step each time. The overshoot scales with the step, so the landing diode was made longer, 0.3 by 3 um, which lands about 3 % low and gives 0.32 LSB.
+
+## Kick capacitor on enable
+
+To shorten the dark time at the fast corner, a MIM from a fast inverter of dis to enable dropped enable towards the pull-up's threshold at once. The output then rose 48 LSB at the slow corner and 114 LSB at the fast corner as it turned off, since the pull-up's current no longer grew from zero. The capacitor was taken out again, and the dark time at the fast corner stays at 195 ns.
+
 ## Landing current kicked the held gate
 
 A landing current mirrored from the held gate and switched at its source kicked the held gate by 36 mV through its gate-source capacitance. The landing device is now a small diode on iref itself.
