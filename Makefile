@@ -143,9 +143,11 @@ curves: merged
 	@mkdir -p runs
 	$(PYTHON) benches/curves.py
 
-# Disable and enable around a 1 ms standby, standby power and an open dis pin at the three
-# corners. runs/standby.txt names the command and the commit, and runs/standby_trace.csv holds
-# each corner's edges at code 1023, of which the datasheet plots the slow corner's.
+# Disable and enable around a 1 ms standby and six short disables, standby power and an open
+# dis pin at the three corners. runs/standby.txt names the command and the commit and holds each
+# corner's figures after each disable width, and runs/standby_trace.csv holds each corner's
+# edges of the 1 ms disable and its 300 ns disable at code 1023, of which the datasheet plots the
+# slow corner's.
 STANDBY_OUT := build/standby
 STANDBY_COMMAND = $(SIGNOFF) sim $(CONFIG) standby standby_power dis_open --corner typ,slow,fast -j 3 --out $(STANDBY_OUT)
 

@@ -113,12 +113,16 @@ def linearity():
 
 def standby():
     rows, source = records("standby_trace.csv")
-    fig, panels = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=110)
-    for axes, edge, title, scale, unit in ((panels[0], "disable", "Disable", 1e3, "ns"),
-                                           (panels[1], "enable", "Enable", 1.0, "us")):
-        picked = [row for row in rows if row["corner"] == "slow" and row["edge"] == edge]
+    fig = plt.figure(figsize=(6.4, 5.4), dpi=110)
+    grid = fig.add_gridspec(2, 2)
+    panels = ((fig.add_subplot(grid[0, 0]), "1000000", "disable", "Start of a 1 ms disable", 1e3, "ns"),
+              (fig.add_subplot(grid[0, 1]), "1000000", "enable", "End of a 1 ms disable", 1.0, "us"),
+              (fig.add_subplot(grid[1, :]), "300", "disable", "A 300 ns disable", 1.0, "us"))
+    for axes, width, edge, title, scale, unit in panels:
+        picked = [row for row in rows
+                  if row["corner"] == "slow" and row["width_ns"] == width and row["edge"] == edge]
         if not picked:
-            sys.exit(f"standby_trace.csv has no {edge} rows at the slow corner")
+            sys.exit(f"standby_trace.csv has no {edge} rows of the {width} ns disable at the slow corner")
         time = [float(row["time_us"]) * scale for row in picked]
         volts = axes.twinx()
         current, = axes.plot(time, [float(row["iout_lsb"]) for row in picked], color="C0", linewidth=1.2)
@@ -126,12 +130,12 @@ def standby():
         vbp, = volts.plot(time, [float(row["vbp_v"]) for row in picked], color="C2", linewidth=1.0)
         axes.grid(True, linewidth=0.4, alpha=0.6)
         axes.set_title(title, fontsize=9)
-        axes.set_xlabel(f"Time from the dis edge ({unit})")
+        axes.set_xlabel(f"Time from dis {'rising' if edge == 'disable' else 'falling'} ({unit})")
         axes.set_ylabel("iout (LSB)")
         volts.set_ylabel("Voltage (V)")
         axes.set_ylim(-50, 1150)
         volts.set_ylim(-0.2, 4.0)
-    panels[1].legend((current, dis, vbp), ("iout", "dis", "vbp"), fontsize=7, loc="center right")
+    panels[2][0].legend((current, dis, vbp), ("iout", "dis", "vbp"), fontsize=7, loc="center right")
     save(fig, "standby.png", source)
 
 

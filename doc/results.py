@@ -439,18 +439,19 @@ STANDBY_FIGURES = [
     ("dis_dark_ns", "Time from dis rising to the output at or under 1 LSB, code 1023"),
     ("dis_peak_lsb", "Rise of the output above its value before the disable while it turns off, worse of codes 16 "
                      "and 1023"),
-    ("en_settle_us", "Time from dis falling to the output within 0.5 LSB of its final value, worse of codes 16 "
-                     "and 1023"),
-    ("en_peak_lsb", "Overshoot above the final current on enable after a 1 ms standby, worse of codes 16 and 1023"),
+    ("en_settle_us", "Time from dis falling to the output within 0.5 LSB of its final value, worst over disables "
+                     "of 20 ns to 1 ms at codes 16 and 1023"),
+    ("en_peak_lsb", "Overshoot above the final current on enable, worst over disables of 20 ns to 1 ms at codes 16 "
+                    "and 1023"),
     ("standby_uw", "Power of vdd and vddd with dis high, code 1023"),
     ("dis_open_lsb", "Output at code 1023 with dis left open"),
 ]
 STANDBY_CORNERS = ("typ", "slow", "fast")
-STANDBY_NOTE = re.compile(r"^(\w+) standby: code (\d+): .*, (-?[0-9.]+) LSB over on enable$")
+STANDBY_NOTE = re.compile(r"^(\w+) standby: code (\d+), 1 ms disable: .*, (-?[0-9.]+) LSB over on enable$")
 
 
 def standby_figures(path):
-    """The standby record's figures by corner, and its enable overshoot by corner and code."""
+    """The standby record's figures by corner, and its overshoot after the 1 ms standby by corner and code."""
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("# make standby at commit "):
         raise SystemExit(f"{path.name} does not open with the make standby command and commit")

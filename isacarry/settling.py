@@ -21,6 +21,10 @@ ZERO_CELSIUS = 273.15
 LOAD_SLOPE_FACTOR = 1.5
 LOAD_CAPACITANCE = 1.5e-12
 
+# Final window and its drift limit
+FINAL_WINDOW = 5e-6
+FINAL_DRIFT_LSB = 0.05
+
 MIN_SETTLE_WINDOW = 100e-9
 SLOPE_WINDOW = 5e-9
 SETTLED_FRACTION = 0.05
@@ -67,6 +71,19 @@ def mean(t, i, t_start, t_stop):
     """Time-weighted mean from t_start to t_stop, since SPICE steps are uneven."""
     times, currents = window(t, i, t_start, t_stop)
     return float(_integral(times, currents) / (t_stop - t_start))
+
+
+def final_current(t, i, t_stop, lsb):
+    """Mean over the final window up to t_stop, once the current has stopped moving."""
+    if not (math.isfinite(lsb) and lsb > 0):
+        raise MeasurementError(f"LSB {lsb} is not positive")
+    t_start = t_stop - FINAL_WINDOW
+    times, currents = window(t, i, t_start, t_stop)
+    drift = abs(currents[-1] - currents[0])
+    if drift > FINAL_DRIFT_LSB * lsb:
+        raise MeasurementError(f"still moving by {drift / lsb:.3g} LSB over the final {FINAL_WINDOW * 1e6:g} us "
+                               f"before {t_stop:.6g} s")
+    return mean(times, currents, t_start, t_stop)
 
 
 def settling_time(t, i, t_edge, band, t_stop=None):

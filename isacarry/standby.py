@@ -3,72 +3,130 @@
 import numpy as np
 
 from .errors import MeasurementError
-from .settling import _trace, mean, window
+from .settling import FINAL_WINDOW, _trace, final_current, mean, window
 
-# Before each edge, and at the end of the enable
+# Disables of the standby bench in the order of its trace, the 1 ms standby first
+WIDTHS = (1e-3, 20e-9, 100e-9, 300e-9, 1e-6, 3e-6, 10e-6)
+
+# A pulse of dis may differ from its planned width by 1 ns and 1 %
+WIDTH_TOLERANCE = 1e-9
+WIDTH_SHARE = 0.01
+
+# Before the disable, and ahead of the next pulse's edge
 PRE_WINDOW = 1e-6
-FINAL_WINDOW = 5e-6
-FINAL_DRIFT_LSB = 0.05
+EDGE_GUARD = 10e-9
 
 DARK_LSB = 1.0
 SETTLE_LSB = 0.5
 
-
-def crossing(t, v, level, t_start, rising):
-    """First time after t_start at which v passes level in the given direction, interpolated."""
-    t, v = _trace(t, v)
-    after = np.nonzero(t >= t_start)[0]
-    if after.size < 2:
-        raise MeasurementError(f"no samples after {t_start:.6g} s")
-    k0 = after[0]
-    above = v[k0:] > level
-    passed = np.nonzero(above[1:] & ~above[:-1])[0] if rising else np.nonzero(~above[1:] & above[:-1])[0]
-    if not passed.size:
-        raise MeasurementError(f"v does not {'rise' if rising else 'fall'} through {level:.6g} after {t_start:.6g} s")
-    k = k0 + passed[0]
-    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+# Each enable must bring the output back to its current before the first disable within this
+# much, so that a stuck output cannot pass for a settled one
+RETURN_LSB = 0.5
 
 
-def figures(t, dis, iout, vdd, lsb):
-    """Figures of one disable and the enable that follows, in s and LSB.
+def width_name(seconds):
+    """A width as the bench plans it, such as 300 ns, 1 us or 1 ms."""
+    for unit, scale in (("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
+        if seconds >= scale * (1 - 1e-9):
+            return f"{seconds / scale:.4g} {unit}"
+    return f"{seconds * 1e9:.4g} ns"
 
-    dis_dark_s runs from dis passing vdd/2 upwards to the instant after which
-    the output stays at or under 1 LSB until the enable. dis_peak_lsb is the
-    output's rise above its mean over the microsecond before the disable, up to
-    the enable. en_settle_s runs from dis passing vdd/2 downwards to the last
-    instant farther than 0.5 LSB from the final current, the mean over the last
-    5 us, and en_peak_lsb is the largest excess over that final current.
+
+def pulses(t, dis, level, widths):
+    """Rising and falling instants of each pulse of dis through level, checked against widths.
+
+    dis must start and end below level and hold one pulse for each planned
+    width, in the same order.
     """
-    t, iout = _trace(t, iout)
-    _, dis = _trace(t, dis)
-    if not (vdd > 0 and lsb > 0):
-        raise MeasurementError(f"vdd {vdd} V and lsb {lsb} A must be positive")
-    level = vdd / 2
-    t_disable = crossing(t, dis, level, t[0], rising=True)
-    t_enable = crossing(t, dis, level, t_disable, rising=False)
-    t_end = float(t[-1])
-    if t_end - t_enable < 2 * FINAL_WINDOW:
-        raise MeasurementError(f"trace ends {t_end - t_enable:.3g} s after the enable, too short to settle")
+    t, dis = _trace(t, dis)
+    high = dis > level
+    if high[0] or high[-1]:
+        raise MeasurementError(f"dis must start and end under {level:.6g} V")
+    changes = np.nonzero(high[1:] != high[:-1])[0]
+    instants = [float(t[k] + (level - dis[k]) * (t[k + 1] - t[k]) / (dis[k + 1] - dis[k])) for k in changes]
+    found = list(zip(instants[0::2], instants[1::2]))
+    if len(found) != len(widths):
+        raise MeasurementError(f"dis holds {len(found)} pulses, {len(widths)} planned")
+    for number, ((rise, fall), width) in enumerate(zip(found, widths), start=1):
+        if abs(fall - rise - width) > WIDTH_TOLERANCE + WIDTH_SHARE * width:
+            raise MeasurementError(f"pulse {number} of dis is {(fall - rise) * 1e9:.4g} ns wide, "
+                                   f"{width_name(width)} planned")
+    return found
 
+
+def disable(t, iout, t_disable, t_enable, lsb):
+    """Dark time in s and rise in LSB while the output turns off, and the current before.
+
+    The dark time runs from t_disable to the instant after which the output
+    stays at or under 1 LSB until t_enable. The rise is taken above the mean
+    over the microsecond before t_disable.
+    """
     before = mean(t, iout, t_disable - PRE_WINDOW, t_disable)
     times, off = window(t, iout, t_disable, t_enable)
     lit = np.nonzero(off > DARK_LSB * lsb)[0]
     dark = float(times[lit[-1] + 1] - t_disable) if lit.size and lit[-1] + 1 < times.size else 0.0
     if lit.size and (lit[-1] + 1 == times.size or dark > (t_enable - t_disable) / 2):
         raise MeasurementError("the output is still above 1 LSB in the second half of the standby")
-    peak_off = (float(np.max(off)) - before) / lsb
+    rise = (float(np.max(off)) - before) / lsb
+    return {"dis_dark_s": dark, "dis_peak_lsb": max(0.0, rise), "before_lsb": before / lsb}
 
-    _, end = window(t, iout, t_end - FINAL_WINDOW, t_end)
-    final = mean(t, iout, t_end - FINAL_WINDOW, t_end)
-    if abs(end[-1] - end[0]) > FINAL_DRIFT_LSB * lsb:
-        raise MeasurementError(f"still moving by {abs(end[-1] - end[0]) / lsb:.3g} LSB over the final window")
-    times, on = window(t, iout, t_enable, t_end)
+
+def enable(t, iout, t_enable, t_stop, lsb):
+    """Settling time in s and excess in LSB of the return from t_enable, against the final current at t_stop.
+
+    The settling time runs to the last sample farther than 0.5 LSB from the
+    final current, and the excess is the largest rise above it.
+    """
+    if t_stop - t_enable < 2 * FINAL_WINDOW:
+        raise MeasurementError(f"only {(t_stop - t_enable) * 1e6:.3g} us after the enable at {t_enable:.6g} s, "
+                               "too short to settle")
+    final = final_current(t, iout, t_stop, lsb)
+    times, on = window(t, iout, t_enable, t_stop)
     outside = np.nonzero(np.abs(on - final) > SETTLE_LSB * lsb)[0]
     settle = float(times[outside[-1]] - t_enable) if outside.size else 0.0
-    peak_on = max(0.0, (float(np.max(on)) - final) / lsb)
+    excess = (float(np.max(on)) - final) / lsb
+    return {"en_settle_s": settle, "en_peak_lsb": max(0.0, excess), "final_lsb": final / lsb}
 
-    return {"dis_dark_s": dark, "dis_peak_lsb": max(0.0, peak_off), "en_settle_s": settle,
-            "en_peak_lsb": peak_on, "before_lsb": before / lsb, "final_lsb": final / lsb}
+
+def figures(t, dis, iout, vdd, lsb, widths=WIDTHS):
+    """Figures of one code's trace, which holds a disable of each width, in s and LSB.
+
+    Each event runs from a pulse's fall to the next pulse, or to the end of the
+    trace, and must end at the current before the first pulse. The worst event
+    gives en_settle_s and en_peak_lsb. The dark time and the rise while turning
+    off come from the widest pulse.
+    """
+    t, iout = _trace(t, iout)
+    _, dis = _trace(t, dis)
+    if not (vdd > 0 and lsb > 0):
+        raise MeasurementError(f"vdd {vdd} V and lsb {lsb} A must be positive")
+    found = pulses(t, dis, vdd / 2, widths)
+
+    events = []
+    for number, ((rise, fall), width) in enumerate(zip(found, widths)):
+        stop = found[number + 1][0] - EDGE_GUARD if number + 1 < len(found) else float(t[-1])
+        try:
+            event = enable(t, iout, fall, stop, lsb)
+        except MeasurementError as error:
+            raise MeasurementError(f"{width_name(width)} disable: {error}") from None
+        events.append({"width_s": width, **event})
+
+    before = mean(t, iout, found[0][0] - PRE_WINDOW, found[0][0])
+    for event in events:
+        if abs(event["final_lsb"] * lsb - before) > RETURN_LSB * lsb:
+            raise MeasurementError(f"{width_name(event['width_s'])} disable: the output returns to "
+                                   f"{event['final_lsb']:.2f} LSB from {before / lsb:.2f} LSB before the first disable")
+
+    widest = int(np.argmax(widths))
+    rise, fall = found[widest]
+    result = disable(t, iout, rise, fall, lsb)
+    result.update({
+        "standby_s": widths[widest],
+        "en_settle_s": max(event["en_settle_s"] for event in events),
+        "en_peak_lsb": max(event["en_peak_lsb"] for event in events),
+        "events": events,
+    })
+    return result
 
 
 def combined(results, dark_code):

@@ -7,7 +7,8 @@ import pytest
 
 from isacarry import MeasurementError
 from isacarry.linearity import NOMINAL_LSB
-from isacarry.settling import glitch_area, load_tau, mean, remaining_error, settling_time, slot_settled, spike
+from isacarry.settling import (final_current, glitch_area, load_tau, mean, remaining_error, settling_time, slot_settled,
+                               spike)
 
 LSB = NOMINAL_LSB
 BAND = 0.5 * LSB
@@ -102,6 +103,27 @@ def test_nan_fails():
     i[7000] = float("nan")
     with pytest.raises(MeasurementError, match="NaN"):
         settling_time(t, i, EDGE, BAND)
+
+
+# Final current
+
+def test_final_current_is_the_mean_of_the_last_5_us():
+    t = np.linspace(0, 20e-6, 2001)
+    i = LEVEL + 0.04 * LSB * np.clip((t - 15e-6) / 5e-6, 0, 1)
+    assert final_current(t, i, 20e-6, LSB) == pytest.approx(LEVEL + 0.02 * LSB, rel=1e-9)
+
+
+def test_final_current_still_moving_fails():
+    t = np.linspace(0, 20e-6, 2001)
+    i = LEVEL + 0.06 * LSB * np.clip((t - 15e-6) / 5e-6, 0, 1)
+    with pytest.raises(MeasurementError, match="still moving by 0.06 LSB"):
+        final_current(t, i, 20e-6, LSB)
+
+
+def test_final_current_past_the_trace_fails():
+    t = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasurementError, match="window needs"):
+        final_current(t, np.full_like(t, LEVEL), 25e-6, LSB)
 
 
 # Glitch area

@@ -88,7 +88,7 @@ The other tools are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, O
 | `make picture` | Redraws doc/isa_unary_array.png from the GDS |
 | `make gradient` | Runs the dnl bench's boundary sweep at the typical corner on the extracted array under linear and bowl gradients of threshold, with the drawn order and a row-by-row order, and records boundary DNL and INL |
 | `make curves` | Runs full scale against temperature and against output voltage at the three corners and records both curves |
-| `make standby` | Runs the disable and enable transients, the standby power and the open dis pin at the three corners and records their figures and each corner's edges at code 1023 |
+| `make standby` | Runs the disable and enable transients, the standby power and the open dis pin at the three corners and records their figures, the enable after each disable width, and each corner's edges at code 1023 |
 | `make plots` | Redraws the datasheet's plots from the records under runs/ |
 | `make model` | Compares the Verilog-A cell model with the transistors at 32 codes on one draw at each corner and records the table |
 | `make mc` | Sweeps all 1024 codes on the transistors with the extracted array for 16 fixed seeds at the slow corner, and records each seed's DNL, INL and monotonicity beside the model's INL over its own draws |

@@ -16,7 +16,7 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | compliance | Analog core at code 1023, output forced to 0.5 and 1.8 V | fs_shift_lsb | 1 |
 | bias_step | Analog core at code 1023, reference current up 10 % at 1 us and back at 6 us | vbp_overshoot_pct, vbp_ringing_pct | 2 |
 | bias_start | Analog core at code 1023, reference current from zero at 1 us | start_us | 2 |
-| standby | Analog core at codes 1023 and 16, dis raised through 50 Ohm with 2 ns edges for 1 ms from 5 us, then 35 us after the enable | dis_dark_ns, dis_peak_lsb, en_settle_us, en_peak_lsb | 2 |
+| standby | Analog core at codes 1023 and 16, dis raised through 50 Ohm with 2 ns edges for 1 ms from 5 us, then for 20 ns, 100 ns, 300 ns, 1 us, 3 us and 10 us, each disable followed by 30 us enabled | dis_dark_ns, dis_peak_lsb, en_settle_us, en_peak_lsb | 2 |
 | standby_power | Analog core at code 1023 with dis held high, vdd and vddd power and the output over the last 5 us of 20 us | standby_uw | 2 |
 | dis_open | Analog core at code 1023 with dis connected to nothing, the output over the last 5 us of 20 us | dis_open_lsb | 2 |
 | powerup | Analog core at code 0, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held | powerup_peak_lsb | 12 |
@@ -73,7 +73,7 @@ The dnl bench was planned at 30 s a run and went past it in the first record, be
 | make mc (benches mc and yield) | All 1024 codes on the transistors with the extracted array for 16 seeds at the slow corner, and the model's INL over 200 draws of the yield bench at the same corner | runs/mc.txt, runs/mc_codes.csv |
 | make sta | OpenSTA on the routed logic at the slow and fast libraries, setup, hold, recovery and removal, and the decoder's paths | runs/sta.txt |
 | make curves (benches fullscale_temp and fullscale_vout) | Full scale against temperature into the load and against a forced output voltage, three corners | runs/fullscale_temp.csv, runs/fullscale_vout.csv |
-| make standby (benches standby, standby_power and dis_open) | The standby benches at typ, slow and fast, extracted array, with each corner's disable and enable at code 1023 sampled, the slow corner's for the datasheet | runs/standby.txt, runs/standby_trace.csv |
+| make standby (benches standby, standby_power and dis_open) | The standby benches at typ, slow and fast, extracted array, with the settling time and overshoot after each disable width, and each corner's 1 ms and 300 ns disables at code 1023 sampled, the slow corner's for the datasheet | runs/standby.txt, runs/standby_trace.csv |
 | make plots | The datasheet's plots from the records above | doc/*.png |
 | make crossings (benches zero, compliance and carry) | The crossings of the specification's ranges in signoff/crossings.toml, each at its own temperature, extracted array | runs/crossings.txt |
 | make gds | The array's GDS under build/, unary cells, binary cells and replica, with the worst vdd drop printed | printed only |
