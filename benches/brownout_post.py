@@ -26,11 +26,13 @@ def main():
         result = results["falls"][name]
         report.note(f"# {name} fall: dark {result['dark_s']*1e6:.4g} us after the trip, "
                     f"at {result['dark_v']:.4f} V of vddd")
-    report.note(f"# hold falls at {results['release_v']:.4f} V of vddd on the {SLOWEST} rise")
+    report.note(f"# hold falls at {results['release_v']:.4f} V of vddd on the {SLOWEST} rise, and the output "
+                f"returns to {results['return_lsb']:.2f} LSB, {results['return_peak_lsb']:.3f} LSB over it at its peak")
 
     report.figure("brownout_trip_v", results["trip_v"])
     report.figure("hold_release_v", results["release_v"])
     report.figure("brownout_dark_us", results["dark_s"] * 1e6)
+    report.figure("brownout_return_peak_lsb", results["return_peak_lsb"])
 
 
 if __name__ == "__main__":

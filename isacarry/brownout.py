@@ -1,10 +1,10 @@
-"""Trip, release and dark time of the brownout guard from vddd ramps at code 1023."""
+"""Trip, release, dark time and return of the brownout guard from vddd ramps at code 1023."""
 
 import numpy as np
 
 from .errors import MeasurementError
 from .linearity import NOMINAL_LSB
-from .settling import _trace
+from .settling import _trace, final_current
 
 FULL_SCALE_CODES = 1023
 
@@ -63,10 +63,12 @@ def fall(table, trip_v):
 
 
 def figures(falls, slowest, rise):
-    """Trip, release and worst dark time from the fall tables by name and the rise table.
+    """Trip, release, worst dark time and return peak from the fall tables by name and the rise table.
 
     The trip that the dark times count from is the vddd at which hold rises on
-    the slowest fall, the detector's quasi-static trip.
+    the slowest fall, the detector's quasi-static trip. The return's peak is
+    the output's largest excess over its final current on the rise, the mean
+    over the last 5 us.
     """
     if slowest not in falls:
         raise MeasurementError(f"no fall named {slowest} among {sorted(falls)}")
@@ -77,13 +79,15 @@ def figures(falls, slowest, rise):
     # Back at the code after the rise
     release_v = vddd_at(rise, hold_crossing(rise, rising=False))
     code_current = start_current(falls[slowest])
-    end_current = float(rise["iout"][-1])
+    end_current = final_current(rise["time"], rise["iout"], float(rise["time"][-1]), NOMINAL_LSB)
     if abs(end_current - code_current) > CODE_TOLERANCE:
         raise MeasurementError(f"the rise ends at {end_current*1e6:.3f} uA against "
                                f"{code_current*1e6:.3f} uA before the falls")
     wrong = float(rise["faults"][-1])
     if wrong > 0.5:
         raise MeasurementError(f"{wrong:.0f} latch outputs wrong at the end of the rise")
+    return_peak = (float(np.max(rise["iout"])) - end_current) / NOMINAL_LSB
 
     return {"hold_trip_v": trip_v, "trip_v": results[slowest]["dark_v"], "release_v": release_v,
-            "worst": worst, "dark_s": results[worst]["dark_s"], "falls": results}
+            "worst": worst, "dark_s": results[worst]["dark_s"], "falls": results,
+            "return_lsb": end_current / NOMINAL_LSB, "return_peak_lsb": return_peak}

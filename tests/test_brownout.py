@@ -43,14 +43,21 @@ def fall_table(ramp, dark_delay, hold_edge=10e-9):
     return {"time": t, "vdd": np.full_like(t, VDD), "vddd": vddd, "hold": hold, "iout": iout}
 
 
-def rise_table(hold_edge=100e-6, end_current=CODE_CURRENT, faults=0):
-    """vddd rising over 1 ms from 0, hold falling through vdd/2 at RELEASE."""
+def rise_table(hold_edge=100e-6, end_current=CODE_CURRENT, faults=0, bump_lsb=0.0, creep_lsb=0.0):
+    """vddd rising over 1 ms from 0, hold falling through vdd/2 at RELEASE.
+
+    The output returns to end_current as hold falls, with a Gaussian bump of
+    bump_lsb 5 us later, and creeps by creep_lsb over the last 30 us.
+    """
     ramp = 1e-3
     released = START + ramp * RELEASE / FULL_VDDD
-    t = grid(START + ramp + 30e-6, released)
+    end = START + ramp + 30e-6
+    t = np.unique(np.concatenate([grid(end, released), np.arange(released, released + 20e-6, 10e-9)]))
     vddd = np.interp(t, [0, START, START + ramp], [0, 0, FULL_VDDD])
     hold = VDD * np.clip(0.5 - (t - released) / hold_edge, 0, 1)
     iout = np.where(t < released, 0.003e-6, end_current)
+    iout = iout + bump_lsb * NOMINAL_LSB * np.exp(-((t - released - 5e-6) / 1e-6) ** 2)
+    iout = iout + creep_lsb * NOMINAL_LSB * np.clip((t - end + 30e-6) / 30e-6, 0, 1)
     return {"time": t, "vdd": np.full_like(t, VDD), "vddd": vddd, "hold": hold, "iout": iout,
             "faults": np.full_like(t, faults)}
 
@@ -117,6 +124,19 @@ def test_figures_of_known_falls_and_rise():
     assert results["dark_s"] == pytest.approx(0.4e-6, abs=2e-9)
 
 
+def test_return_peak_over_the_final_current():
+    results = brownout.figures(falls(DELAYS), SLOWEST, rise_table(bump_lsb=0.3))
+    assert results["return_peak_lsb"] == pytest.approx(0.3, abs=1e-3)
+    assert results["return_lsb"] == pytest.approx(CODE_CURRENT / NOMINAL_LSB, rel=1e-9)
+    flat = brownout.figures(falls(DELAYS), SLOWEST, rise_table())
+    assert flat["return_peak_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_rise_still_moving_at_its_end_has_no_figures():
+    with pytest.raises(MeasurementError, match="still moving by 0.0833 LSB"):
+        brownout.figures(falls(DELAYS), SLOWEST, rise_table(creep_lsb=0.5))
+
+
 @pytest.mark.parametrize("worst", ["1us", "1000us"])
 def test_worst_dark_time_in_either_order(worst):
     delays = {name: 0.1e-6 for name in RAMPS}
@@ -173,12 +193,15 @@ def run_folder(tmp_path):
     return tmp_path
 
 
-def test_post_prints_the_three_figures(run_post, run_folder):
+def test_post_prints_the_four_figures(run_post, run_folder):
+    write_table(run_folder / "brownout_rise_1000us.txt", rise_table(bump_lsb=0.3))
     result = run_post("brownout_post.py")
     assert result.returncode == 0, result.stderr
-    assert set(result.figures) == {"brownout_trip_v", "hold_release_v", "brownout_dark_us"}
+    assert set(result.figures) == {"brownout_trip_v", "hold_release_v", "brownout_dark_us",
+                                   "brownout_return_peak_lsb"}
     assert result.figures["hold_release_v"] == pytest.approx(RELEASE, abs=1e-3)
     assert result.figures["brownout_dark_us"] == pytest.approx(0.4, abs=0.002)
+    assert result.figures["brownout_return_peak_lsb"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_post_fails_without_a_fall(run_post, run_folder):
