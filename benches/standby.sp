@@ -2,8 +2,9 @@ Isacarry analog core, disable and enable around a 1 ms standby and six short dis
 
 .include ../cells/isa_dac.sp
 
-* KLU with a 1 TOhm shunt on every node, as in the powerup bench
-.option klu rshunt=1e12
+* KLU with a 1 TOhm shunt on every node, and reltol 1e-5, as in the powerup bench. At the usual
+* reltol of 1e-4 the step collapses at iref as the strap closes after the 1 ms disable.
+.option klu rshunt=1e12 reltol=1e-5
 
 * supplies
 vdd vdd 0 {vdd}
@@ -40,6 +41,7 @@ xdac vdd vddd 0 iref dis iout t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save v(dis) v(xdac.vbp) i(vsense)
 
 * The standby and the quiet times step far longer than the edges, which the step control

@@ -9,14 +9,39 @@
 * mirror's crossover on the iref node.
 xstrap iref strapgate vbp vdd sg13_hv_pmos w=200u l=0.4u ng=20      ; about 80 Ohm at ss, -40 C, 3.0 V
 
-* standby
+* standby request
 * dis is pulled up, so an open pin disables. In standby the strap opens and vbp is pulled to
 * vdd, which turns every cell off whatever its latch holds, while the reference, the copy and
-* the vbc branch keep running.
+* the vbc branch keep running. A lost vddd asks for standby as dis does, so the return from a
+* brownout runs the same enable sequence.
 xdispullupa dispullup vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1    ; two long devices in series keep
 xdispullupb dis vss dispullup vdd sg13_hv_pmos w=0.3u l=10u ng=1    ; the pin's current at 0.9 to 2.5 uA
-xenablep enable dis vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xenablen enable dis vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+xdisfollow vdd dis cap_cmim w=16u l=16u                             ; about 0.4 pF against about 60 fF to vss
+
+* minimum standby
+* Stretch every request to about 1 us after it ends, so that the strap is open, vbp is at vdd
+* and the copy has settled on iref before the enable sequence starts. The copy is then held at
+* a settled value, however short the pulse on dis. The stretch is charged at once and drained
+* by a copy of iref, so it waits while the opening strap lifts iref. It rests at vss, where gmin
+* pulls it too. Resting at vdd on a weak device, it let Newton jump between modes as gmin
+* stepped, and the operating point failed.
+xrunp1 runmid dis vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xrunp2 run missing runmid vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xrunn1 run dis vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xrunn2 run missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xstretchset stretch run vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1        ; charges it within a few ns
+xstretchdrain stretch sequencebias vss vss sg13_hv_nmos w=1u l=2u ng=1   ; about 1 uA while iref runs
+xstretchcap stretch vss cap_cmim w=18u l=18u                           ; about 0.5 pF, drains in about 1 us
+xstretchlowp stretchlow stretch vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xstretchlown stretchlow stretch vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xstandbyp1 standby run vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1           ; standby at once on a request
+xstandbyp2 standby stretchlow vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1    ; and until the stretch has drained
+xstandbyn1 standby run standbylow vss sg13_hv_nmos w=1u l=0.45u ng=1
+xstandbyn2 standbylow stretchlow vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* enable falls slowly from standby
+xenablep enable standby vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xenablen enable standby vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 xenableslow enable vss cap_cmim w=12u l=12u                        ; with the long pull-down, falls at about 50 mV/ns
 
 * Lift vbp gently, then open the strap. Each cell's source sits near the edge of saturation,
@@ -27,21 +52,25 @@ xenableslow enable vss cap_cmim w=12u l=12u                        ; with the lo
 xstandby vbp enable vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4          ; vbp to vdd within about 100 ns
 xopenp strapgate enable vdd vdd sg13_hv_pmos w=0.3u l=5u ng=1       ; about 5 uA, opens over about 100 ns
 
-* Close the strap over about a microsecond at about 1 uA, mirrored from the copy's gate. The
-* current has its own mirror, because the current source's drain jumps by volts at each edge
-* and its gate charge would kick the vbc sink.
+* sequence currents
+* One unit finger copies iref for the closing current, the timer and the stretch. Mirrored
+* from the held copy, the closing and timer currents stopped when the copy was caught off, and
+* the sequence locked. The closing device stays apart from the vbc sink, because its drain jumps
+* by volts at each edge and its gate charge would kick vbc.
+xsequencecopy sequencebias iref vdd vdd sg13_hv_pmos w=1.4u l=4.65u ng=1   ; one unit finger, about 1 uA
+xsequencediode sequencebias sequencebias vss vss sg13_hv_nmos w=1u l=2u ng=1
+
+* Close the strap over about a microsecond at about 1 uA.
 xclosen strapgate enable closing vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xclosingcopy closingbias copygate vdd vdd sg13_hv_pmos w=1.4u l=4.65u ng=1   ; one unit finger, about 1 uA
-xclosingdiode closingbias closingbias vss vss sg13_hv_nmos w=1u l=2u ng=1
-xclosing closing closingbias vss vss sg13_hv_nmos w=1u l=2u ng=1        ; matches the diode
+xclosing closing sequencebias vss vss sg13_hv_nmos w=1u l=2u ng=1        ; matches the diode
 
 * enable timer
-* The timer falls from vdd at about 0.2 V/us once enable rises. The cells land low until it
+* The timer falls from vdd at about 0.3 V/us once enable rises. The cells land low until it
 * passes about 2 V, and the copy's gate is held until it passes about 1 V, once iref has
 * settled again.
 xtimercharge timer enable vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1        ; charged in standby
 xtimerdrain timer enable timerlow vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xtimercurrent timerlow closingbias vss vss sg13_hv_nmos w=0.3u l=4u ng=1    ; about 0.2 uA
+xtimercurrent timerlow sequencebias vss vss sg13_hv_nmos w=0.3u l=2u ng=1    ; about 0.3 uA
 xtimercap timer vss cap_cmim w=26u l=26u                               ; about 1 pF
 
 * Land the cells about 3 % low while the timer is above about 2 V. The cells' source nodes

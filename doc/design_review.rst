@@ -165,8 +165,31 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - The sense device is sized to outrun the pull-up about 0.25 V above threshold, so hold rises near 0.85 to 1.0 V over the corners and still below the 1.08 V that the logic is specified from. The trip and the release become rows at every corner, on falls of 1 us, 100 us and 1 ms. At the higher trip the drivers' set devices still conduct beside the hold devices, so while vddd is missing the bias also turns the cells off through vbp, as standby does (doc/failures.md).
      - Rows brownout_trip_v (at least 0.8 V), hold_release_v (at most 1.0 V) and brownout_dark_us (at most 1 us) at every corner.
      - In |signoff run| the output went dark on the 1 ms fall at a vddd of no less than |worst brownout_trip_v| V and hold fell on the 1 ms rise at no more than |worst hold_release_v| V, over the four corners, and on the three falls the output was dark within |worst brownout_dark_us| us of vddd passing the trip. powerup_peak_lsb stayed at |worst powerup_peak_lsb| LSB.
+   * - R25
+     - vdd up, code 1023 held in the register, vddd dips and comes back over 1 ms. The enable timer charged only while dis was high, so the return closed the strap through the bare path, with the copy following iref and no landing. The brownout bench's rise peaked 0.20 to 0.83 LSB over the final current over the four corners.
+     - Serious
+     - A lost vddd asks for standby as dis does, through the same request gate, so the return from a brownout runs the stretch, the timer, the copy hold and the landing (doc/failures.md).
+     - Row brownout_return_peak_lsb, at most 0.5 LSB at every corner, from the brownout bench's 1 ms rise at code 1023.
+     - In |signoff run| the peak over the final current was |worst brownout_return_peak_lsb| LSB at worst over the four corners.
+   * - R29
+     - Code 1023, dis high for 300 ns, fast corner. The opening strap lifted iref and the copy followed it, and the timer was already charged at enable, so the copy hold caught the copy's gate near vdd. The closing current and the timer's current were mirrored from that held gate and stopped, and the output stayed dark.
+     - Critical
+     - Every request for standby is stretched to about 1 us after it ends, so the strap is open, vbp is at vdd and the copy has settled on iref before the enable sequence starts, and the copy is held only at a settled value. The closing current comes from two long devices and the timer's current from a copy of iref, so neither mirrors the held gate (doc/failures.md).
+     - en_peak_lsb and en_settle_us as the worst over disables of 20 ns, 100 ns, 300 ns, 1 us, 3 us, 10 us and 1 ms at codes 16 and 1023, at the slow and fast corners.
+     - In |signoff run| the worst overshoot over the widths was |worst en_peak_lsb| LSB and the output was back within 0.5 LSB of its code within |worst en_settle_us| us of dis falling.
+   * - R30
+     - dis open, driver inputs high, vddd up first, then vdd over 1 us: iout peaked at 5.9 to 14 LSB. The review took the cause to be the pin's weak pull-up, which lets enable stay high until dis catches up.
+     - Serious
+     - A capacitor from vdd to dis makes the pin follow vdd from the first instant of a ramp, so standby holds vbp at vdd throughout. The peak did not move, because it is displacement current from the cells' junction and overlap capacitances, which the switches steer to iout while the latches follow their inputs. Standby turns off the sources and cannot steer the switches, so the row stays open in signoff/pending until the driver can be steered to the dump in standby. Holding rst_n low while vddd comes up, as the datasheet asks, keeps every switch on the dump side (doc/failures.md).
+     - Row dis_open_powerup_peak_lsb, at most 1 LSB at every corner, both supply orders, ramps of 1 us, 100 us and 1 ms, from the dis_open bench.
+     - Unmet. In |signoff run| the worst peak was |worst dis_open_powerup_peak_lsb| LSB, on the 1 us ramp with vddd first.
 
 Blocks in the drawn array
 -------------------------
 
 The binary cells and the reference replica of isa_bias are drawn in the array (R23 and the first step beyond the specification), yet each block keeps one file. The drawn leaf that signoff lists is isa_unary_array, and its schematic, cells/isa_unary_array.sp, holds the 63 unary cells and the two halves of the replica and includes cells/isa_binary.sp for its one instance of isa_binary. LVS therefore compares the whole drawn leaf with one schematic, the binary cells stay in a file of their own that their planted fault patches, and signoff finds isa_binary in the array's own files without listing it as a block, since a listed parent would hide its child's layout. cells/isa_bias.sp keeps the half-current copy, the vbc branch, the strap switch from iref to vbp with the standby circuit, and the missing-vddd detector, and is still simulated as a schematic.
+
+Disable time and the rise while turning off
+-------------------------------------------
+
+dis_dark_ns and dis_peak_lsb both meet their limits with less than 20 % margin at the fast corner (R28), and the two pull against each other through the speed at which vbp is lifted. In the fast corner's disable trace in runs/standby_trace.csv, vbp is within 10 mV of vdd 70 ns after dis rises, with the output at about 13 LSB. From there the output falls as 1/t, which is the subthreshold discharge of the cells' internal nodes and of iout through the cascodes and the output switches, and that tail alone takes about 120 ns to reach 1 LSB. A faster lift of vbp would shorten only the first 70 ns, and it raises the output as it turns off, because each cell's drain follows vbp and the cascode passes that charge into iout. A kick capacitor that did this raised the output by tens of LSB (doc/failures.md). At reltol 1e-5 the rise while turning off reads about 0.82 LSB at the fast corner, with the enable sequence of this design and with the one before it alike, where the earlier runs at reltol 1e-4 read 0.63 LSB. Steering the switches to the dump in standby would take the tail and the rise out of iout, but every driver would need the standby signal, and that belongs with the driver's redesign. We keep the edge as it is and hold it to both rows.

@@ -321,6 +321,9 @@ CHARACTERISTICS = [
     ("brownout_trip_v", "vddd at which the output goes dark on a 1 ms fall from code 1023"),
     ("hold_release_v", "vddd at which hold falls on a 1 ms rise"),
     ("brownout_dark_us", "Time from vddd passing the trip to the output at or under 1 LSB, falls of 1 us to 1 ms"),
+    ("brownout_return_peak_lsb", "Peak over the final current after vddd returns over 1 ms, code 1023"),
+    ("dis_open_powerup_peak_lsb", "Peak output with dis open through a power-up in either order, ramps of 1 us to 1 ms, "
+                                  "driver inputs high"),
     ("bias_start", "Bias start-up from a reference current of zero"),
     ("model_inl", "Share of 200 draws with endpoint INL within 1.0 LSB over all 1024 codes"),
     ("model_inl_stretch", "Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes"),

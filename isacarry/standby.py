@@ -71,11 +71,28 @@ def disable(t, iout, t_disable, t_enable, lsb):
     return {"dis_dark_s": dark, "dis_peak_lsb": max(0.0, rise), "before_lsb": before / lsb}
 
 
-def enable(t, iout, t_enable, t_stop, lsb):
+def turn_off(t, iout, t_disable, t_stop, lsb):
+    """First instant after t_disable at which the output is at or under 1 LSB, and its rise before then.
+
+    A short disable may still be turning the output off when dis falls, so its
+    rise is taken up to that instant, above the mean over the microsecond
+    before t_disable. The instant is None when the output never goes dark
+    before t_stop, and the rise is then taken over the whole interval.
+    """
+    before = mean(t, iout, t_disable - PRE_WINDOW, t_disable)
+    times, off = window(t, iout, t_disable, t_stop)
+    dark = np.nonzero(off <= DARK_LSB * lsb)[0]
+    if dark.size:
+        return float(times[dark[0]]), max(0.0, (float(np.max(off[:dark[0] + 1])) - before) / lsb)
+    return None, max(0.0, (float(np.max(off)) - before) / lsb)
+
+
+def enable(t, iout, t_enable, t_stop, lsb, t_peak=None):
     """Settling time in s and excess in LSB of the return from t_enable, against the final current at t_stop.
 
     The settling time runs to the last sample farther than 0.5 LSB from the
-    final current, and the excess is the largest rise above it.
+    final current, and the excess is the largest rise above it from t_peak,
+    which defaults to t_enable.
     """
     if t_stop - t_enable < 2 * FINAL_WINDOW:
         raise MeasurementError(f"only {(t_stop - t_enable) * 1e6:.3g} us after the enable at {t_enable:.6g} s, "
@@ -84,7 +101,8 @@ def enable(t, iout, t_enable, t_stop, lsb):
     times, on = window(t, iout, t_enable, t_stop)
     outside = np.nonzero(np.abs(on - final) > SETTLE_LSB * lsb)[0]
     settle = float(times[outside[-1]] - t_enable) if outside.size else 0.0
-    excess = (float(np.max(on)) - final) / lsb
+    _, returning = window(t, iout, max(t_enable, t_peak if t_peak is not None else t_enable), t_stop)
+    excess = (float(np.max(returning)) - final) / lsb
     return {"en_settle_s": settle, "en_peak_lsb": max(0.0, excess), "final_lsb": final / lsb}
 
 
@@ -93,8 +111,10 @@ def figures(t, dis, iout, vdd, lsb, widths=WIDTHS):
 
     Each event runs from a pulse's fall to the next pulse, or to the end of the
     trace, and must end at the current before the first pulse. The worst event
-    gives en_settle_s and en_peak_lsb. The dark time and the rise while turning
-    off come from the widest pulse.
+    gives en_settle_s and en_peak_lsb. A disable shorter than the turn-off is
+    still turning the output off when dis falls, so its excess over the final
+    current is taken from the instant the output is dark, and its rise before
+    then counts towards dis_peak_lsb. The dark time comes from the widest pulse.
     """
     t, iout = _trace(t, iout)
     _, dis = _trace(t, dis)
@@ -106,10 +126,11 @@ def figures(t, dis, iout, vdd, lsb, widths=WIDTHS):
     for number, ((rise, fall), width) in enumerate(zip(found, widths)):
         stop = found[number + 1][0] - EDGE_GUARD if number + 1 < len(found) else float(t[-1])
         try:
-            event = enable(t, iout, fall, stop, lsb)
+            dark, rise_lsb = turn_off(t, iout, rise, stop, lsb)
+            event = enable(t, iout, fall, stop, lsb, t_peak=dark)
         except MeasurementError as error:
             raise MeasurementError(f"{width_name(width)} disable: {error}") from None
-        events.append({"width_s": width, **event})
+        events.append({"width_s": width, "off_peak_lsb": rise_lsb, **event})
 
     before = mean(t, iout, found[0][0] - PRE_WINDOW, found[0][0])
     for event in events:
@@ -120,6 +141,7 @@ def figures(t, dis, iout, vdd, lsb, widths=WIDTHS):
     widest = int(np.argmax(widths))
     rise, fall = found[widest]
     result = disable(t, iout, rise, fall, lsb)
+    result["dis_peak_lsb"] = max([result["dis_peak_lsb"]] + [event["off_peak_lsb"] for event in events])
     result.update({
         "standby_s": widths[widest],
         "en_settle_s": max(event["en_settle_s"] for event in events),

@@ -242,3 +242,45 @@ def test_post_fails_on_a_garbled_trace(run_post, run_folder):
     assert result.returncode != 0
     assert result.figures == {}
     assert "line 71" in result.stderr
+
+
+def kicked_trace(widths, kick_lsb, overshoot_lsb):
+    """A kick of kick_lsb 10 to 40 ns after each rise of dis, dark from 50 ns, and a return from 2 us
+    after the fall that overshoots by overshoot_lsb 5 us later."""
+    edges = []
+    start = LEAD
+    for width in widths:
+        edges.append((start, start + width))
+        start += width + QUIET
+    end = start
+    t = np.unique(np.concatenate([np.arange(0, end, 5e-9), [end]]))
+    corners = [(0.0, 0.0)]
+    for rise, fall in edges:
+        corners += [(rise, 0.0), (rise + EDGE, VDD), (fall, VDD), (fall + EDGE, 0.0)]
+    corners.append((end + 1, 0.0))
+    dis = np.interp(t, *zip(*corners))
+    iout = np.full_like(t, float(LEVEL))
+    for rise, fall in edges:
+        since = t - rise
+        iout[(since >= 10e-9) & (since < 40e-9)] = LEVEL + kick_lsb
+        iout[(since >= 40e-9) & (t < fall + 2e-6)] = 0.0
+        back = t - (fall + 2e-6)
+        ramp = back >= 0
+        iout[ramp] = LEVEL * (1 - np.exp(-back[ramp] / 0.3e-6)) + overshoot_lsb * np.exp(-((back[ramp] - 5e-6) / 0.5e-6) ** 2)
+    return t, dis, iout * LSB
+
+
+def test_kick_of_a_short_disable_counts_as_turning_off():
+    widths = (100e-6, 20e-9)
+    t, dis, iout = kicked_trace(widths, kick_lsb=0.6, overshoot_lsb=0.2)
+    result = standby.figures(t, dis, iout, VDD, LSB, widths=widths)
+    assert result["dis_peak_lsb"] == pytest.approx(0.6, abs=0.01)
+    assert result["en_peak_lsb"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_larger_kick_of_the_short_disable_is_the_worst():
+    widths = (100e-6, 20e-9)
+    small = standby.figures(*kicked_trace(widths, kick_lsb=0.3, overshoot_lsb=0.1), VDD, LSB, widths=widths)
+    large = standby.figures(*kicked_trace(widths, kick_lsb=0.9, overshoot_lsb=0.1), VDD, LSB, widths=widths)
+    assert small["dis_peak_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert large["dis_peak_lsb"] == pytest.approx(0.9, abs=0.01)

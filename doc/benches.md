@@ -31,6 +31,8 @@ The corner latch, which signoff/isacarry.toml adds for the latch's hardest flip,
 
 The planted fault tests/faults/dis_pulldown.patch reruns the whole dis_open bench at the slow and fast corners of dis_open_lsb, power-up cases included, which takes about 3 minutes of CPU time a corner.
 
+The standby bench runs at reltol 1e-5, since at 1e-4 the step collapses at iref as the strap closes (doc/failures.md). A run took about 10 minutes at the fast corner with `signoff sim` while this enable sequence was designed, with six runs sharing the machine, so its time-out is 30 minutes.
+
 ## Run times
 
 `make times` runs every bench above but array at the slow corner at once, one ngspice thread each, and records each run's CPU and wall time in runs/bench_times.csv. The table and the CI time below are generated from the records by doc/results.py.

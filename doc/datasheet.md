@@ -32,7 +32,7 @@ The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermome
 | vss | ground | | Common ground and the dump of the steered current |
 | iref | input | vdd | Reference current of 15.625 uA, sunk from the pin by a cascoded reference |
 | iout | output | vdd | DAC current into the next stage, 0.5 to 1.8 V |
-| dis | input | vdd | Standby, active high, driven to 0 or vdd. Pulled up inside, so an open pin disables |
+| dis | input | vdd | Standby, active high, driven to 0 or vdd. Pulled up inside by about 1 uA and coupled to vdd by about 0.4 pF, so an open pin disables from the first instant of a vdd ramp. A pulse of any width disables for at least about 1 us |
 | code[9:0] | input | vddd | Code, sampled on the rising edge of clk |
 | clk | input | vddd | Clock, at most 50 MHz |
 | rst_n | input | vddd | Asynchronous reset, active low, clears both registers to code 0. Hold it low while vddd comes up, since the registers' flip-flops power up in any state |
@@ -152,16 +152,16 @@ Isacarry has three modes. In normal operation the output follows the code. In st
 | Mode | Entered when | Output | Bias |
 |---|---|---|---|
 | Normal | dis low and vddd valid | the code, as under Operation | running |
-| Standby | dis high or open | dark | reference, copy and vbc branch running, vbp held at vdd |
+| Standby | dis high or open, and about 1 us after dis falls | dark | reference, copy and vbc branch running, vbp held at vdd |
 | Brownout | vddd below the detector's trip with vdd up, dis either way | dark | reference, copy and vbc branch running, vbp held at vdd, hold high |
 
 ### Standby
 
 The pin dis lies in the vdd domain and takes 3.3 V CMOS levels. Two long PMOS devices in series pull it up inside, so that a module that leaves its TX disable line open keeps the laser dark. In normal operation a PMOS switch of about 80 Ohm, the strap, joins the reference's gate node to the cells' vbp line. While dis is high that switch is open and a pull-up holds vbp at vdd, so every cell is off whatever its latch holds. The reference, the half-current copy and the vbc branch keep running, so vbc and the reference's own gate stay at their operating points.
 
-On a disable, the internal enable, dis inverted, falls over tens of nanoseconds, so the pull-up on vbp turns on gently, and the strap switch opens behind it. A fast step on vbp would couple through each cell's gate-drain capacitance and its cascode into iout, and the output would rise before it falls.
+A request for standby comes from dis or from a lost vddd (see Brownout), and every request is stretched to last at least about 1 us, however short the pulse on dis. The internal enable falls over tens of nanoseconds once a request begins, so the pull-up on vbp turns on gently, and the strap switch opens behind it. A fast step on vbp would couple through each cell's gate-drain capacitance and its cascode into iout, and the output would rise before it falls. By the end of the stretch the strap is open, vbp is at vdd and the half-current copy has settled on the reference again, so every return starts from the same state.
 
-On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.2 uA, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. That last step shows at about 6 us in the plot below.
+On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.3 uA from a copy of the reference, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. The whole return takes 5 to 7 us from the end of the stretch, and a disable of any width is followed by the same return.
 
 <!-- standby begin -->
 From make standby at commit d7082ed (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
@@ -186,7 +186,7 @@ The plot shows dis, vbp and iout at code 1023 at the slow corner for a disable a
 
 ### Brownout
 
-The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. If vddd falls below the detector's trip while vdd stays up, hold rises and the hold device of each driver pulls swb low. Near the trip the drivers' set devices still conduct, so both switches of a cell would pass current and the output would stay near a quarter of the code. While vddd is missing the bias therefore also turns the cells off as standby does, with a current-limited pull-up on vbp and the strap opened behind it. When vddd returns, hold falls once vddd passes the release, below the 1.08 V from which the logic is specified, and the strap closes again. The detector's sense device is sized to outrun its pull-up about 0.25 V above its threshold, so that hold rises while vddd is still near the logic's lowest supply and not only once it has nearly gone.
+The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. If vddd falls below the detector's trip while vdd stays up, hold rises and the hold device of each driver pulls swb low. Near the trip the drivers' set devices still conduct, so both switches of a cell would pass current and the output would stay near a quarter of the code. While vddd is missing the bias therefore also turns the cells off as standby does, with a current-limited pull-up on vbp and the strap opened behind it. A lost vddd also asks for standby, as dis does. When vddd returns, hold falls once vddd passes the release, below the 1.08 V from which the logic is specified, and the output comes back to its code through the same stretch and enable sequence as after a standby, from below and without overshoot. The detector's sense device is sized to outrun its pull-up about 0.25 V above its threshold, so that hold rises while vddd is still near the logic's lowest supply and not only once it has nearly gone.
 
 The flip-flops of the registers may lose their state below the logic's rated supply, so rst_n is held low while vddd recovers, as at power-up. The guard is judged at every corner by three rows, whose figures are in the table of electrical characteristics.
 
@@ -198,9 +198,11 @@ The flip-flops of the registers may lose their state below the logic's rated sup
 
 ## Power-up
 
-isa_bias detects a missing vddd and drives hold to vdd until vddd is valid, and each driver holds swb low while hold is high. Every latch therefore settles on the dump side, whatever the order of the supplies. The flip-flops of the input and output registers power up in any state, so rst_n must be held low while vddd comes up. The output then stays near the code-0 current until the reset has loaded code 0 and the first valid code is clocked in. The powerup bench keeps dis low, where hold alone keeps the cells off, and ramps vdd and vddd in both orders over 1 us, 100 us and 1 ms with three fixed-seed mismatch samples at every corner, and the peak in the table above is the largest. The peak comes on the 1 us ramps, from the switch gates rising with vdd.
+isa_bias detects a missing vddd and drives hold to vdd until vddd is valid, and each driver holds swb low while hold is high. Every latch therefore settles on the dump side, whatever the order of the supplies. The flip-flops of the input and output registers power up in any state, so rst_n must be held low while vddd comes up. The output then stays near the code-0 current until the reset has loaded code 0 and the first valid code is clocked in. A missing vddd also holds the bias in standby, so vbp is at vdd and the cells are off until vddd is valid. The powerup bench keeps dis low and ramps vdd and vddd in both orders over 1 us, 100 us and 1 ms with three fixed-seed mismatch samples at every corner, and the peak in the table above is the largest. The peak comes on the 1 us ramps, from the switch gates rising with vdd.
 
 If vddd drops while vdd stays up, the detector raises hold again, as described under Brownout.
+
+With dis left open, the pin follows vdd from the first instant of a ramp through a capacitor inside the IP, so the bias is in standby as vdd rises. The cells' sources are then off, but the switches are not. If vddd is up first and the register outputs are high, every switch steers to iout while vdd ramps, and the junction and overlap capacitances of the cells' internal nodes charge from vdd into iout. On a 1 us vdd ramp this displacement current is the figure of dis_open_powerup_peak_lsb in the table of electrical characteristics, which misses its 1 LSB limit, and it scales with the ramp rate. Holding rst_n low while vddd comes up keeps the register outputs low and every switch on the dump side, which avoids it.
 
 ## Device stress
 

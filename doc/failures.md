@@ -121,3 +121,27 @@ On the 1 ms vddd ramps of the brownout bench, ngspice stopped with a timestep to
 ## Power-up runs stopped by the brownout lift
 
 The first brownout lift took its gate from hold through a weak inverter, as standby takes enable from dis. The power-up bench then stopped with the same step collapse in its 1 ms vdd-first case in 7 of 12 runs over the four corners and three samples. Without the lift all 12 ran through. With the lift's gates on present they ran through too, but present's extra load to vdd raised the peak on the 1 us vdd-first ramp at the latch corner from 0.955 to 0.972 LSB. The lift now has an inverter of its own from missing, which runs all 12 through and gives 0.949 LSB on that ramp.
+
+## Short disable locked the output dark
+
+A 300 ns disable at code 1023 left the output under 15 LSB 25 us after dis fell at the fast corner. While the strap opened, the pull-up on vbp lifted iref to about 3.3 V, and the copy followed it. The timer was already charged when enable returned, so the copy hold caught the copy's gate there. The closing current and the timer's discharge current were mirrored from that held gate and stopped, vbc rose past 3 V, the replica's cascode turned off and the reference pulled iref to 0.1 V. Every request for standby is now stretched to about 1 us after it ends, so the copy has settled on iref before it is held, and neither current is mirrored from the held gate.
+
+## Enable skipped on a return from brownout
+
+After a 1 ms vddd rise at code 1023 the output peaked 0.83 LSB over its final current at the latch corner, since the timer, the copy hold and the landing acted on dis alone. A lost vddd now asks for standby as dis does, and the return runs the whole sequence.
+
+## Operating point lost with a stretch resting at vdd
+
+The first stretch was charged by a weak current and rested at vdd in normal operation, and a second version took that current from iref. With the benches' ideal reference both made ngspice's gmin and source stepping fail at the latch corner, and the transient operating point failed in the brownout bench. Under a large gmin the weak node sat near vss, so the circuit stood in standby, and it jumped to normal operation as gmin fell. The stretch is now charged at once on a request and drained by a weak current, so it rests at vss, where gmin pulls it too.
+
+## Timestep too small at iref after the 1 ms disable
+
+With the closing current mirrored from iref, and again with the timer's current mirrored from iref and the closing current from two long devices, the standby bench stopped with a timestep too small at iref as the strap closed after the 1 ms disable, at the slow and the fast corner. A pull-down that snapped the stretch to vss once it passed its threshold made the stop come earlier, at the end of a 300 ns disable. The standby bench now runs at reltol 1e-5, as the powerup and brownout benches do.
+
+## Stretch and closing current from long devices
+
+With the stretch drained and the strap closed by currents from two long devices, a 20 ns disable overshot by 53.7 LSB on its return at the fast corner, and dis_peak_lsb rose from 0.60 to 0.82 LSB there. The long devices gave about 6 uA at that corner, so the stretch ended 0.33 us after dis fell, before the copy had settled, and the stronger closing current held the strap closed longer while vbp was lifted. One unit finger now copies iref for the closing current, the timer and the stretch. The stretch then waits while the opening strap lifts iref, and the three currents keep the reference's spread.
+
+## Open dis at power-up, vddd first
+
+With dis open, every driver input high and vddd up before a 1 us vdd ramp, the output peaked at 5.9 to 14 LSB. A follow capacitor from vdd to dis now holds dis, standby and vbp at vdd from the first instant of the ramp, and the peak did not move (13.94 LSB at the latch corner, with vbp within 2 mV of vdd throughout). The peak is displacement current: every cell steers to iout, since the latches follow their inputs, and the n-well junctions and gate overlaps of the cells' internal nodes and switches charge from vdd at 3.6 V/us into iout. Standby turns the cells' sources off but cannot steer the switches. The row stays open in signoff/pending.
