@@ -153,9 +153,11 @@ STANDBY_COMMAND = $(SIGNOFF) sim $(CONFIG) standby standby_power dis_open --corn
 
 .PHONY: standby
 
+# signoff sim exits non-zero on an unmet row as well as on a failed run, and an unmet row is
+# recorded too, so the record script judges the run: it fails on any figure that is missing.
 standby: setup merged
 	@mkdir -p build runs
-	$(STANDBY_COMMAND) > $(STANDBY_OUT).log 2>&1 || { tail -20 $(STANDBY_OUT).log; exit 1; }
+	$(STANDBY_COMMAND) > $(STANDBY_OUT).log 2>&1 || tail -20 $(STANDBY_OUT).log
 	$(PYTHON) benches/standby_record.py $(STANDBY_OUT) --command "$(STANDBY_COMMAND)" --commit "$(RECORD_COMMIT)" \
 	  --log $(STANDBY_OUT).log
 

@@ -59,9 +59,11 @@ Figures from `bash .ci/run` (make test) in a clean clone at commit 5cd4e68, whic
 | en_peak_lsb | at most 0.5 | 0.3209 | LSB | 2 | met on the extracted array |
 | standby_uw | at most 150 | 123.4 | uW | 2 | met on the extracted array |
 | dis_open_lsb | at most 0.1 | 0.004332 | LSB | 2 | met on the extracted array |
+| dis_open_powerup_peak_lsb | at most 1 |  | LSB | 0 | not measured, pending |
 | brownout_trip_v | at least 0.8 | 0.8337 | V | 4 | met on the extracted array |
 | hold_release_v | at most 1 | 0.9675 | V | 4 | met on the extracted array |
 | brownout_dark_us | at most 1 | 0.7227 | us | 4 | met on the extracted array |
+| brownout_return_peak_lsb | at most 0.5 |  | LSB | 0 | not measured, pending |
 | unary_matching | at most 0.25 | 0.08344 | LSB | 10 | met on the extracted array |
 | binary_matching | at most 0.25 | 0.04713 | LSB | 10 | met on the extracted array |
 <!-- results end -->

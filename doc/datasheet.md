@@ -73,6 +73,8 @@ Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at co
 | vddd at which the output goes dark on a 1 ms fall from code 1023 | brownout_trip_v | 0.8836 | 0.9174 | 0.8337 | 0.9663 | at least 0.8 | V | transistors, extracted array |
 | vddd at which hold falls on a 1 ms rise | hold_release_v | 0.8857 | 0.9193 | 0.8358 | 0.9675 | at most 1 | V | transistors, extracted array |
 | Time from vddd passing the trip to the output at or under 1 LSB, falls of 1 us to 1 ms | brownout_dark_us | 0.6633 | 0.5886 | 0.7227 | 0.4681 | at most 1 | us | transistors, extracted array |
+| Peak over the final current after vddd returns over 1 ms, code 1023 | brownout_return_peak_lsb | - | - | - | - | at most 0.5 | LSB | transistors, extracted array |
+| Peak output with dis open through a power-up in either order, ramps of 1 us to 1 ms, driver inputs high | dis_open_powerup_peak_lsb | - | - | - | - | at most 1 | LSB | transistors, extracted array |
 | Bias start-up from a reference current of zero | bias_start | - | 3.925 | 4.825 | - | at most 10 | us | transistors, extracted array |
 | Share of 200 draws with endpoint INL within 1.0 LSB over all 1024 codes | model_inl | 1 | 1 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
 | Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes | model_inl_stretch | 1 | 0.995 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
@@ -164,25 +166,25 @@ A request for standby comes from dis or from a lost vddd (see Brownout), and eve
 On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.3 uA from a copy of the reference, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. The whole return takes 5 to 7 us from the end of the stretch, and a disable of any width is followed by the same return.
 
 <!-- standby begin -->
-From make standby at commit d7082ed (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+From make standby at commit 5edfe14 (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 
 | Parameter | Row | typ | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 180 | 161 | 195 | at most 200 | ns |
-| Rise of the output above its value before the disable while it turns off, worse of codes 16 and 1023 | dis_peak_lsb | 0.491 | 0.447 | 0.627 | at most 1 | LSB |
-| Time from dis falling to the output within 0.5 LSB of its final value, worse of codes 16 and 1023 | en_settle_us | 6.38 | 6.69 | 5.8 | at most 10 | us |
-| Overshoot above the final current on enable after a 1 ms standby, worse of codes 16 and 1023 | en_peak_lsb | 0.22 | 0.321 | 0.134 | at most 0.5 | LSB |
-| Power of vdd and vddd with dis high, code 1023 | standby_uw | 112 | 102 | 123 | at most 150 | uW |
-| Output at code 1023 with dis left open | dis_open_lsb | 3.23e-07 | 6.49e-11 | 0.00433 | at most 0.1 | LSB |
+| Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 174 | 160 | 192 | at most 200 | ns |
+| Rise of the output above its value before the disable while it turns off, worse of codes 16 and 1023 | dis_peak_lsb | 0.655 | 0.624 | 0.818 | at most 1 | LSB |
+| Time from dis falling to the output within 0.5 LSB of its final value, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_settle_us | 6.96 | 6.92 | 6.52 | at most 10 | us |
+| Overshoot above the final current on enable, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_peak_lsb | 0.134 | 0.159 | 0.134 | at most 0.5 | LSB |
+| Power of vdd and vddd with dis high, code 1023 | standby_uw | 116 | 105 | 128 | at most 150 | uW |
+| Output at code 1023 with dis left open | dis_open_lsb | 0.00344 | 0.00296 | 0.00433 | at most 0.1 | LSB |
 
-Over the three corners the output is dark within 195 ns of dis rising and back at its code within 6.69 us of dis falling, where an SFP module must darken its laser within 10 us of TX disable and bring it back within 1 ms.
+Over the three corners the output is dark within 192 ns of dis rising and back at its code within 6.96 us of dis falling, where an SFP module must darken its laser within 10 us of TX disable and bring it back within 1 ms.
 <!-- standby end -->
 
 The rows of the standby mode judge the slow and the fast corner, and standby_uw the typical and the fast corner. The typical column is given for reference. Standby power is that of the reference, the copy, the vbc branch, the detector and the pull-ups.
 
 ![Disable and enable at code 1023, slow corner](standby.png)
 
-The plot shows dis, vbp and iout at code 1023 at the slow corner for a disable and for the enable that follows a 1 ms standby, from runs/standby_trace.csv. Time runs from dis passing half its swing.
+The plot shows dis, vbp and iout at code 1023 at the slow corner for the start and the end of a 1 ms disable and for a 300 ns disable, which the IP stretches to its minimum standby, from runs/standby_trace.csv. Time runs from dis passing half its swing.
 
 ### Brownout
 
