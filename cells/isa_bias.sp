@@ -23,21 +23,20 @@ xdisfollow vdd dis cap_cmim w=16u l=16u                             ; about 0.4 
 * and the copy has settled on iref before the enable sequence starts. The copy is then held at
 * a settled value, however short the pulse on dis. The stretch is charged at once and drained
 * by a copy of iref, so it waits while the opening strap lifts iref. It rests at vss, where gmin
-* pulls it too. Resting at vdd on a weak device, it let Newton jump between modes as gmin
-* stepped, and the operating point failed.
-xrunp1 runmid dis vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xrunp2 run missing runmid vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xrunn1 run dis vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xrunn2 run missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xstretchset stretch run vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1        ; charges it within a few ns
+* pulls it too, and it is set from inverters of dis and missing, which are high with every node
+* at zero, so gmin stepping starts out of standby. Resting at vdd on a weak device, the stretch
+* made the operating point fail, and set from a gate of both requests it made each code of the
+* dnl bench take over twice as long.
+xdisbp disb dis vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xdisbn disb dis vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xstretchsetdis stretch disb vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1       ; charges it within a few ns
+xstretchsetmissing stretch liftgate vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1  ; liftgate is missing inverted
 xstretchdrain stretch sequencebias vss vss sg13_hv_nmos w=1u l=2u ng=1   ; about 1 uA while iref runs
 xstretchcap stretch vss cap_cmim w=18u l=18u                           ; about 0.5 pF, drains in about 1 us
 xstretchlowp stretchlow stretch vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xstretchlown stretchlow stretch vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xstandbyp1 standby run vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1           ; standby at once on a request
-xstandbyp2 standby stretchlow vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1    ; and until the stretch has drained
-xstandbyn1 standby run standbylow vss sg13_hv_nmos w=1u l=0.45u ng=1
-xstandbyn2 standbylow stretchlow vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xstandbyp standby stretchlow vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xstandbyn standby stretchlow vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * enable falls slowly from standby
 xenablep enable standby vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1

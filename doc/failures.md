@@ -145,3 +145,7 @@ With the stretch drained and the strap closed by currents from two long devices,
 ## Open dis at power-up, vddd first
 
 With dis open, every driver input high and vddd up before a 1 us vdd ramp, the output peaked at 5.9 to 14 LSB. A follow capacitor from vdd to dis now holds dis, standby and vbp at vdd from the first instant of the ramp, and the peak did not move (13.94 LSB at the latch corner, with vbp within 2 mV of vdd throughout). The peak is displacement current: every cell steers to iout, since the latches follow their inputs, and the n-well junctions and gate overlaps of the cells' internal nodes and switches charge from vdd at 3.6 V/us into iout. Standby turns the cells' sources off but cannot steer the switches. The row stays open in signoff/pending.
+
+## Slow operating points with the stretch set through a gate of both requests
+
+In the first CI run of the stretched sequence, each run of the dnl bench took about 18 minutes against under 2 before, because every code's operating point starts gmin stepping from zero. The stretch was set through a gate of dis and missing and the standby gate took that gate's output too, both low with every node at zero, so the bias sat in standby through most of the gmin ladder and flipped late. The stretch is now set from inverters of dis and missing, which are high at zero, and standby follows the stretch alone. In a scratch timing of one slow-corner dnl run, the operating points then came as fast as with the sequence before this one.
