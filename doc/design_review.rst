@@ -168,13 +168,13 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R25
      - vdd up, code 1023 held in the register, vddd dips and comes back over 1 ms. The enable timer charged only while dis was high, so the return closed the strap through the bare path, with the copy following iref and no landing. The brownout bench's rise peaked 0.20 to 0.83 LSB over the final current over the four corners.
      - Serious
-     - A lost vddd asks for standby as dis does, through the same request gate, so the return from a brownout runs the stretch, the timer, the copy hold and the landing (doc/failures.md).
+     - A lost vddd asks for standby as dis does, by setting the same stretch, so the return from a brownout runs the stretch, the timer, the copy hold and the landing (doc/failures.md).
      - Row brownout_return_peak_lsb, at most 0.5 LSB at every corner, from the brownout bench's 1 ms rise at code 1023.
      - In |signoff run| the peak over the final current was |worst brownout_return_peak_lsb| LSB at worst over the four corners.
    * - R29
      - Code 1023, dis high for 300 ns, fast corner. The opening strap lifted iref and the copy followed it, and the timer was already charged at enable, so the copy hold caught the copy's gate near vdd. The closing current and the timer's current were mirrored from that held gate and stopped, and the output stayed dark.
      - Critical
-     - Every request for standby is stretched to about 1 us after it ends, so the strap is open, vbp is at vdd and the copy has settled on iref before the enable sequence starts, and the copy is held only at a settled value. The closing current comes from two long devices and the timer's current from a copy of iref, so neither mirrors the held gate (doc/failures.md).
+     - Every request for standby is stretched to about 1 us after it ends, so the strap is open, vbp is at vdd and the copy has settled on iref before the enable sequence starts, and the copy is held only at a settled value. The closing current, the timer's current and the stretch's drain come from one unit finger on iref, so none of them mirrors the held gate, and the stretch waits while the opening strap lifts iref (doc/failures.md).
      - en_peak_lsb and en_settle_us as the worst over disables of 20 ns, 100 ns, 300 ns, 1 us, 3 us, 10 us and 1 ms at codes 16 and 1023, at the slow and fast corners.
      - In |signoff run| the worst overshoot over the widths was |worst en_peak_lsb| LSB and the output was back within 0.5 LSB of its code within |worst en_settle_us| us of dis falling.
    * - R30
