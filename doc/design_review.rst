@@ -192,4 +192,4 @@ The binary cells and the reference replica of isa_bias are drawn in the array (R
 Disable time and the rise while turning off
 -------------------------------------------
 
-dis_dark_ns and dis_peak_lsb both meet their limits with less than 20 % margin at the fast corner (R28), and the two pull against each other through the speed at which vbp is lifted. In the fast corner's disable trace in runs/standby_trace.csv (make standby at commit 5edfe14), vbp is within 10 mV of vdd 86 ns after dis rises, with the output at about 6 LSB, and the output takes another 104 ns to fall to 1 LSB. That tail is the subthreshold discharge of the cells' internal nodes and of iout through the cascodes and the output switches, which falls off roughly as 1/t. A faster lift of vbp would shorten only the first 86 ns, and it raises the output as it turns off, because each cell's drain follows vbp and the cascode passes that charge into iout. A kick capacitor that did this raised the output by tens of LSB (doc/failures.md). The record reads 0.82 LSB for the rise while turning off at the fast corner, where the earlier records at reltol 1e-4 read 0.63 LSB. A scratch run of a 3 us disable at the fast corner at reltol 1e-5, not recorded under runs/, gave 0.82 LSB with the enable sequence before this one too, so the difference comes from the tighter tolerance and not from the new sequence. Steering the switches to the dump in standby would take the tail and the rise out of iout, but every driver would need the standby signal, and that belongs with the driver's redesign. We keep the edge as it is and hold it to both rows.
+dis_dark_ns and dis_peak_lsb both meet their limits with less than 20 % margin at the fast corner (R28), and the two pull against each other through the speed at which vbp is lifted. In the fast corner's disable trace in runs/standby_trace.csv (make standby at commit f7d8f97), vbp is within 10 mV of vdd 86 ns after dis rises, with the output at about 6 LSB, and the output takes another 106 ns to fall to 1 LSB. That tail is the subthreshold discharge of the cells' internal nodes and of iout through the cascodes and the output switches, which falls off roughly as 1/t. A faster lift of vbp would shorten only the first 86 ns, and it raises the output as it turns off, because each cell's drain follows vbp and the cascode passes that charge into iout. A kick capacitor that did this raised the output by tens of LSB (doc/failures.md). The record reads 0.82 LSB for the rise while turning off at the fast corner, where the earlier records at reltol 1e-4 read 0.63 LSB. A scratch run of a 3 us disable at the fast corner at reltol 1e-5, not recorded under runs/, gave 0.82 LSB with the enable sequence before this one too, so the difference comes from the tighter tolerance and not from the new sequence. Steering the switches to the dump in standby would take the tail and the rise out of iout, but every driver would need the standby signal, and that belongs with the driver's redesign. We keep the edge as it is and hold it to both rows.

@@ -166,18 +166,18 @@ A request for standby comes from dis or from a lost vddd (see Brownout), and eve
 On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.3 uA from a copy of the reference, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. The whole return takes 5 to 7 us from the end of the stretch, and a disable of any width is followed by the same return.
 
 <!-- standby begin -->
-From make standby at commit 5edfe14 (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+From make standby at commit f7d8f97 (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 
 | Parameter | Row | typ | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 174 | 160 | 192 | at most 200 | ns |
-| Rise of the output above its value before the disable while it turns off, worse of codes 16 and 1023 | dis_peak_lsb | 0.655 | 0.624 | 0.818 | at most 1 | LSB |
-| Time from dis falling to the output within 0.5 LSB of its final value, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_settle_us | 6.96 | 6.92 | 6.52 | at most 10 | us |
-| Overshoot above the final current on enable, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_peak_lsb | 0.134 | 0.159 | 0.134 | at most 0.5 | LSB |
+| Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 174 | 161 | 193 | at most 200 | ns |
+| Rise of the output above its value before the disable while it turns off, worse of codes 16 and 1023 | dis_peak_lsb | 0.671 | 0.615 | 0.817 | at most 1 | LSB |
+| Time from dis falling to the output within 0.5 LSB of its final value, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_settle_us | 6.93 | 6.82 | 6.48 | at most 10 | us |
+| Overshoot above the final current on enable, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_peak_lsb | 0.128 | 0.158 | 0.134 | at most 0.5 | LSB |
 | Power of vdd and vddd with dis high, code 1023 | standby_uw | 116 | 105 | 128 | at most 150 | uW |
-| Output at code 1023 with dis left open | dis_open_lsb | 0.00344 | 0.00296 | 0.00433 | at most 0.1 | LSB |
+| Output at code 1023 with dis left open | dis_open_lsb | 3.23e-07 | 0.00293 | 0.00433 | at most 0.1 | LSB |
 
-Over the three corners the output is dark within 192 ns of dis rising and back at its code within 6.96 us of dis falling, where an SFP module must darken its laser within 10 us of TX disable and bring it back within 1 ms.
+Over the three corners the output is dark within 193 ns of dis rising and back at its code within 6.93 us of dis falling, where an SFP module must darken its laser within 10 us of TX disable and bring it back within 1 ms.
 <!-- standby end -->
 
 The rows of the standby mode judge the slow and the fast corner, and standby_uw the typical and the fast corner. The typical column is given for reference. Standby power is that of the reference, the copy, the vbc branch, the detector and the pull-ups.
