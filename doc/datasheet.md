@@ -163,7 +163,7 @@ The pin dis lies in the vdd domain and takes 3.3 V CMOS levels. Two long PMOS de
 
 A request for standby comes from dis or from a lost vddd (see Brownout), and every request is stretched to last at least about 1 us, however short the pulse on dis. The internal enable falls over tens of nanoseconds once a request begins, so the pull-up on vbp turns on gently, and the strap switch opens behind it. A fast step on vbp would couple through each cell's gate-drain capacitance and its cascode into iout, and the output would rise before it falls. By the end of the stretch the strap is open, vbp is at vdd and the half-current copy has settled on the reference again, so every return starts from the same state.
 
-On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.3 uA from a copy of the reference, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. The whole return takes 5 to 7 us from the end of the stretch, and a disable of any width is followed by the same return.
+On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.3 uA from a copy of the reference, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. A disable of any width is followed by the same return, whose time at each corner is in the table below.
 
 <!-- standby begin -->
 From make standby at commit f7d8f97 (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
