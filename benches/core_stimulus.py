@@ -50,6 +50,14 @@ def latch_check():
     return lines
 
 
+def park_check():
+    lines = [GENERATED, "* switches not parked at the dump, counted on node unparked", ""]
+    terms = [f"u(v(vdd)/2-v({switch})) + u(v({dump})-v(vdd)/2)" for _, switch, dump in cells()]
+    lines.append(f"bunparked unparked 0 v = {terms[0]}")
+    lines += [f"+ + {term}" for term in terms[1:]]
+    return lines
+
+
 def static_codes():
     """Code 0 and the func codes, for the static agreement run."""
     codes = (0,) + tuple(slot.code for slot in schedule.func_slots())
@@ -62,7 +70,7 @@ def static_codes():
 def main():
     OUTPUT_FOLDER.mkdir(exist_ok=True)
     for name, lines in (("core_inputs.sp", core_inputs()), ("latch_check.sp", latch_check()),
-                        ("static_codes.sp", static_codes())):
+                        ("park_check.sp", park_check()), ("static_codes.sp", static_codes())):
         path = OUTPUT_FOLDER / name
         path.write_text("\n".join(lines) + "\n")
         print(path)

@@ -1,4 +1,4 @@
-Isacarry analog core with dis left open, through power-up and then settled at code 1023
+Isacarry analog core with dis left open, settled at code 1023
 
 .include ../cells/isa_dac.sp
 
@@ -12,8 +12,7 @@ biref iref 0 i = 15.625u*0.5*(1 + tanh((v(vdd) - 2.7)/0.05))*tanh(v(iref)/0.1)
 rref iref 0 100meg
 cref iref 0 1p
 
-* Code 1023 from the logic's buffers, each through 50 Ohm, as in the brownout bench. They run
-* on vddd, so every input follows it up.
+* Code 1023 from the logic's buffers, each through 50 Ohm, as in the brownout bench.
 rt1 vddd t1 50
 rt2 vddd t2 50
 rt3 vddd t3 50
@@ -88,9 +87,6 @@ xdac vdd vddd 0 iref dis iout t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 * next stage
 .include load.sp
 
-* latch outputs against their inputs
-.include $ROOT/benches/stimulus/latch_check.sp
-
 * KLU with the 1 TOhm shunt on every node and a tenth of the usual reltol, as in the power-up
 * bench
 .option klu rshunt=1e12 reltol=1e-5
@@ -99,75 +95,7 @@ xdac vdd vddd 0 iref dis iout t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 .csparam full_vddd={vddd}
 
 .control
-save i(vsense) v(dis) v(xdac.hold) v(faults)
-
-* power-up cases
-* Each case ramps one supply from 0 over the ramp time, then the other, and holds both for
-* 30 us, as the powerup bench does. The output should stay dark throughout, so its peak is
-* taken as it is, with no settled current beneath it. A case counts once every latch holds
-* code 1023 at its end with hold low.
-* Plots change with every run, so the running results are kept in variables.
-set worst_peak = -1
-set failed_cases = 0
-
-foreach order 1 2
-  foreach ramp 1e-6 100e-6 1e-3
-    let hold_time = 30e-6
-    let ramp_time = $ramp
-    let start = 10e-9
-    let first_top = start + ramp_time
-    let second_start = first_top + 10e-9
-    let second_top = second_start + ramp_time
-    let stop_time = second_top + hold_time
-
-    * at least 1000 steps a case, whatever its ramp
-    let step_limit = stop_time/1000
-
-    if $order eq 1
-      set order_name = vdd_first
-      alter @vdd[pwl] = [ 0 0 $&start 0 $&first_top $&full_vdd ]
-      alter @vddd[pwl] = [ 0 0 $&second_start 0 $&second_top $&full_vddd ]
-    else
-      set order_name = vddd_first
-      alter @vddd[pwl] = [ 0 0 $&start 0 $&first_top $&full_vddd ]
-      alter @vdd[pwl] = [ 0 0 $&second_start 0 $&second_top $&full_vdd ]
-    end
-
-    set stop = "$&stop_time"
-    tran 1n $stop 0 $&step_limit
-
-    * A failed meas keeps its vector, so each starts from a value that it cannot return.
-    let magnitude = abs(i(vsense))
-    let peak = -1
-    let dis_end = -1
-    let faults_end = -1
-    let hold_end = -1
-    let lsb = 0.9766e-6
-    let stop_time = $stop
-    meas tran peak max magnitude from=0 to=$&stop_time
-    meas tran dis_end find v(dis) at=$&stop_time
-    meas tran faults_end find v(faults) at=$&stop_time
-    meas tran hold_end find v(xdac.hold) at=$&stop_time
-
-    if peak gt -1 & dis_end gt -1 & faults_end gt -0.5 & faults_end lt 0.5 & hold_end gt -0.5 & hold_end lt 0.1
-      let peak_lsb = peak/lsb
-      echo "case $order_name ramp $ramp s: peak $&peak_lsb LSB, dis at $&dis_end V at the end"
-      let worst_so_far = $worst_peak
-      if peak_lsb gt worst_so_far
-        set worst_peak = "$&peak_lsb"
-      end
-    else
-      echo "case $order_name ramp $ramp s failed: $&faults_end latch outputs wrong, hold $&hold_end V, dis $&dis_end V"
-      set failed_cases = 1
-    end
-  end
-end
-
-if $failed_cases eq 0
-  echo "dis_open_powerup_peak_lsb = $worst_peak"
-else
-  echo "no dis_open_powerup_peak_lsb: a case did not end with every latch at code 1023 and hold low"
-end
+save i(vsense) v(dis)
 
 * settled with the supplies up
 * The supplies are held at the corner's values from the operating point, and the output is

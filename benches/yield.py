@@ -35,7 +35,7 @@ def cell_deck(header, netlist):
         *model_deck.ENABLED,
         "",
         "* bias and current cells",
-        "xbias vdd vddd 0 iref dis vbp vbc hold isa_bias",
+        "xbias vdd vddd 0 iref dis vbp vbc hold run park isa_bias",
         f"xarray vdd vbp vbc iref {unary} {binary} isa_unary_array",
         "",
         "* drains held through one ammeter each",

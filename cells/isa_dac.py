@@ -13,6 +13,7 @@ BINARY_CASCODE_WIRE = "8f"
 GATE_WIRE = "15f"
 BIAS_WIRE = "50f"
 HOLD_WIRE = "150f"
+PARK_WIRE = "150f"
 DISABLE_WIRE = "50f"
 
 
@@ -32,17 +33,17 @@ def main():
         f".subckt isa_dac vdd vddd vss iref dis iout {thermometer} {binary}",
         "",
         "* bias and current cells",
-        "xbias vdd vddd vss iref dis vbp vbc hold isa_bias",
+        "xbias vdd vddd vss iref dis vbp vbc hold run park isa_bias",
         f"xunary vdd vbp vbc iref {cascode_unary} {cascode_binary} isa_unary_array",
         "",
         "* drivers and steering switches, unary cells",
     ]
     for k in range(1, UNARY + 1):
-        lines.append(f"xdu{k} vdd vddd vss t{k} hold swu{k} swbu{k} isa_driver")
+        lines.append(f"xdu{k} vdd vddd vss t{k} hold run park swu{k} swbu{k} isa_driver")
         lines.append(f"xsu{k} vdd vss cu{k} swu{k} swbu{k} iout isa_switch")
     lines += ["", "* drivers and steering switches, binary cells"]
     for k in range(BINARY):
-        lines.append(f"xdb{k} vdd vddd vss b{k} hold swb{k} swbb{k} isa_driver")
+        lines.append(f"xdb{k} vdd vddd vss b{k} hold run park swb{k} swbb{k} isa_driver")
         lines.append(f"xsb{k} vdd vss cb{k} swb{k} swbb{k} iout isa_switch")
 
     lines += [
@@ -52,6 +53,8 @@ def main():
         f"cw_vbp vbp vdd {BIAS_WIRE}",
         f"cw_vbc vbc vdd {BIAS_WIRE}",
         f"cw_hold hold vss {HOLD_WIRE}",
+        f"cw_run run vss {PARK_WIRE}",
+        f"cw_park park vss {PARK_WIRE}",
         f"cw_dis dis vss {DISABLE_WIRE}",
     ]
     for k in range(1, UNARY + 1):

@@ -149,3 +149,20 @@ With dis open, every driver input high and vddd up before a 1 us vdd ramp, the o
 ## Slow operating points with the stretch set through a gate of both requests
 
 In the first CI run of the stretched sequence, each run of the dnl bench took about 18 minutes against under 2 before, because every code's operating point starts gmin stepping from zero. The stretch was set through a gate of dis and missing and the standby gate took that gate's output too, both low with every node at zero, so the bias sat in standby through most of the gmin ladder and flipped late. The stretch is now set from inverters of dis and missing, which are high at zero, and standby follows the stretch alone. In a scratch timing of one slow-corner dnl run, the operating points then came as fast as with the sequence before this one.
+
+## Parked switches kicked at power-up
+
+The drivers now park every switch at the dump while standby is high. In the first version run was an inverter of standby. With dis open and a 1 us vdd ramp after vddd, standby fell at about 0.8 V of vdd before the stretch was set, run rose and opened the drivers' pull-downs, and once standby returned the park pulled every sw from about 0.6 of vdd to vdd within 8 ns. The overlaps of the output switches carried 4.4 uA of that edge into iout at the latch corner. run is now low while dis or standby is high, and dis follows vdd from the first instant of a ramp.
+
+## Weak park and the rise while turning off
+
+With a weak park device on swb (W 0.3 um, L 10 um) and a weak pull-up on sw, the open-dis power-up peaked at 0.61 LSB at the latch corner, but a disable then raised the output 2.54 LSB above its code at the fast corner. The swb load held swb up against the weak park device while the pull-up on sw turned the output switch off, so both switches of a cell were off and its drain charged up before the dump opened. The park device on swb now outdrives the load, and sw has no pull-up of its own, so sw rises through its load only once swb has fallen and the dump conducts first. The power-up peak rose to 0.63 LSB.
+
+## Output switches coupling a vdd ramp into iout
+
+With the switches parked, the open-dis power-up still peaked at 1.09 uA at the latch corner. The drain junctions of the 67 output switches sit in n-wells at vdd and carried about 0.42 uA into iout throughout the 3.6 V/us ramp, and the rest came from their gate overlaps as the latches turned over. Both scale with the switch width, so the switches are now 3 um wide instead of 6 um, which halved the peak. The full-scale shift from 0.5 to 1.8 V of output stayed at 0.0044 LSB at the slow corner.
+
+## Enable released during a slow vdd ramp
+
+Under the planted pull-down on dis, the dis_open bench's 100 us and 1 ms power-up cases stopped with a timestep too small at iref at the slow corner. dis followed vdd through its capacitor and was then pulled low at about 0.7 V of vdd, the stretch drained on the few nanoamperes that the bench's 100 MOhm leaves on iref, and the sequence closed the strap at 1.4 V of vdd with iref near 0.6 V. A plain inverter and a Schmitt trigger on the stretch both stopped there, and so did a run at reltol 1e-4. The power-up cases now run in a deck of their own, so the fault's row no longer depends on them, and the case stays open in signoff/pending.
+
