@@ -13,7 +13,8 @@ from isacarry.records import revision  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("func", "power", "carry", "walk", "dnl", "zero", "tc", "compliance", "bias_step", "bias_start", "powerup",
-           "standby", "standby_power", "dis_open", "brownout", "model", "yield", "logic", "flow")
+           "standby", "standby_power", "dis_open", "dis_open_powerup",
+           "brownout", "model", "yield", "logic", "flow")
 
 # benches that run once, at no corner
 ONCE = ("logic", "flow")

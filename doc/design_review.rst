@@ -180,9 +180,9 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R30
      - dis open, driver inputs high, vddd up first, then vdd over 1 us: iout peaked at 5.9 to 14 LSB. The review took the cause to be the pin's weak pull-up, which lets enable stay high until dis catches up.
      - Serious
-     - A capacitor from vdd to dis makes the pin follow vdd from the first instant of a ramp, so standby holds vbp at vdd throughout. The peak did not move, because it is displacement current from the cells' junction and overlap capacitances, which the switches steer to iout while the latches follow their inputs. Standby turns off the sources and cannot steer the switches, so the row stays open in signoff/pending until the driver can be steered to the dump in standby. Holding rst_n low while vddd comes up, as the datasheet asks, keeps every switch on the dump side (doc/failures.md).
-     - Row dis_open_powerup_peak_lsb, at most 1 LSB at every corner, both supply orders, ramps of 1 us, 100 us and 1 ms, from the dis_open bench.
-     - Unmet. In |signoff run| the worst peak was |worst dis_open_powerup_peak_lsb| LSB, on the 1 us ramp with vddd first.
+     - A capacitor from vdd to dis makes the pin follow vdd from the first instant of a ramp, so standby holds vbp at vdd throughout. That alone left the peak at 13.9 LSB, because it is displacement current from the cells' junction and overlap capacitances, which the switches steered to iout while the latches followed their inputs. Every driver therefore has a park device on its dump side and a device that opens its pull-downs, driven from isa_bias by park and run while dis or standby is high, so every switch rests on the dump in standby. The output switches are 3 um wide instead of 6 um, which halves what their drain junctions and overlaps couple from a vdd ramp into iout (doc/failures.md).
+     - Row dis_open_powerup_peak_lsb, at most 1 LSB at every corner, both supply orders, ramps of 1 us, 100 us and 1 ms, from the dis_open_powerup bench.
+     - In |signoff run| the worst peak was |worst dis_open_powerup_peak_lsb| LSB.
 
 Blocks in the drawn array
 -------------------------

@@ -291,6 +291,7 @@ def times_table():
               "dnl": "2 min, planned again", "zero": "1 min", "tc": "1 min", "compliance": "1 min",
               "bias_step": "none in the plan", "bias_start": "none in the plan", "powerup": "none in the plan",
               "standby": "none in the plan", "standby_power": "none in the plan", "dis_open": "none in the plan",
+              "dis_open_powerup": "none in the plan",
               "brownout": "none in the plan",
               "model": "2 min", "yield": "1 s", "logic": "1 min", "flow": "8 min"}
     spent = dict(line.split() for line in (RUNS / "signoff" / "time.txt").read_text().splitlines())

@@ -18,7 +18,8 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | bias_start | Analog core at code 1023, reference current from zero at 1 us | start_us | 2 |
 | standby | Analog core at codes 1023 and 16, dis raised through 50 Ohm with 2 ns edges for 1 ms from 5 us, then for 20 ns, 100 ns, 300 ns, 1 us, 3 us and 10 us, each disable followed by 30 us enabled | dis_dark_ns, dis_peak_lsb, en_settle_us, en_peak_lsb | 2 |
 | standby_power | Analog core at code 1023 with dis held high, vdd and vddd power and the output over the last 5 us of 20 us | standby_uw | 2 |
-| dis_open | Analog core with dis connected to nothing and every driver input tied to vddd, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held, and the output over the last 5 us of 20 us with the supplies up | dis_open_powerup_peak_lsb, dis_open_lsb | 4 |
+| dis_open | Analog core at code 1023 with dis connected to nothing, the output over the last 5 us of 20 us with the supplies up | dis_open_lsb | 2 |
+| dis_open_powerup | Analog core with dis connected to nothing and every driver input tied to vddd, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held, every switch checked parked at the end | dis_open_powerup_peak_lsb | 4 |
 | brownout | Analog core at code 1023 with vdd up and every driver input tied to vddd, vddd falling over 1 us, 100 us and 1 ms, then rising over 1 ms and held 30 us | brownout_trip_v, hold_release_v, brownout_dark_us, brownout_return_peak_lsb | 4 |
 | powerup | Analog core at code 0, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held | powerup_peak_lsb | 12 |
 | model (command) | One deck on one draw: the cells' currents and conductances read inside the core at code 1023, the core at 32 codes (0, 33 to 1023) and the Verilog-A model at the same codes into its own copy of the load | inl_error_lsb, fs_check | 9 |
@@ -27,9 +28,9 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | flow (command) | The stock OpenROAD flow of isa_logic on sg13g2_stdcell at 20 ns with 5 % derate, routed, timed at the kit's slow and fast libraries | period_ns, derate_pct, setup_slack_ns, hold_slack_ns, route_violations, logic_power_mw | 1 |
 | array | Bias and the extracted array alone, the drains of every unary and binary cell held at 1.0 V (signoff/array.toml) | cell_departure_lsb, binary_departure_lsb | 10 |
 
-The corner latch, which signoff/isacarry.toml adds for the latch's hardest flip, runs the func, powerup, dis_open and brownout benches for their rows there, and the zero and tc benches for rows that name no corner. With the drawn array in signoff/isacarry.toml, every bench simulates its extracted netlist, with each device's fingers merged into one instance by layout/merge_fingers.py.
+The corner latch, which signoff/isacarry.toml adds for the latch's hardest flip, runs the func, powerup, dis_open_powerup and brownout benches for their rows there, and the zero and tc benches for rows that name no corner. With the drawn array in signoff/isacarry.toml, every bench simulates its extracted netlist, with each device's fingers merged into one instance by layout/merge_fingers.py.
 
-The planted fault tests/faults/dis_pulldown.patch reruns the whole dis_open bench at the slow and fast corners of dis_open_lsb, power-up cases included, which takes about 3 minutes of CPU time a corner.
+The planted fault tests/faults/dis_pulldown.patch reruns the dis_open bench at the slow and fast corners of dis_open_lsb. The power-up cases with dis open have a deck of their own, since under the fault they stopped with a timestep too small (doc/failures.md).
 
 The standby bench runs at reltol 1e-5, since at 1e-4 the step collapses at iref as the strap closes (doc/failures.md). A run took about 10 minutes at the fast corner with `signoff sim` while this enable sequence was designed, with six runs sharing the machine, so its time-out is 30 minutes.
 

@@ -11,7 +11,8 @@ The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermome
         |
    isa_logic            input register, 6-to-63 thermometer decoder, output register
         |  therm[62:0], bin[3:0] through kit buffers at vddd
-   isa_driver x67       level-shifting latch, 0 to vdd gate drive, falling edge first
+   isa_driver x67       level-shifting latch, 0 to vdd gate drive, falling edge first,
+        |               parked at the dump in standby
         |  sw, swb
    isa_switch x67       PMOS pair, out side to iout, dump side to vss
         |  cascode drains
@@ -19,7 +20,7 @@ The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermome
         |               and the reference replica of isa_bias, drawn as one array
         |  vbp, vbc (decoupled to vdd)
    isa_bias             <- iref, 15.625 uA sunk by the reference
-                        <- dis, standby
+                        <- dis, standby; run and park to the drivers
         iout --> next stage, a diode-connected NMOS mirror input
 ```
 
@@ -154,12 +155,14 @@ Isacarry has three modes. In normal operation the output follows the code. In st
 | Mode | Entered when | Output | Bias |
 |---|---|---|---|
 | Normal | dis low and vddd valid | the code, as under Operation | running |
-| Standby | dis high or open, and about 1 us after dis falls | dark | reference, copy and vbc branch running, vbp held at vdd |
-| Brownout | vddd below the detector's trip with vdd up, dis either way | dark | reference, copy and vbc branch running, vbp held at vdd, hold high |
+| Standby | dis high or open, and about 1 us after dis falls | dark, every switch parked at the dump | reference, copy and vbc branch running, vbp held at vdd |
+| Brownout | vddd below the detector's trip with vdd up, dis either way | dark, every switch parked at the dump | reference, copy and vbc branch running, vbp held at vdd, hold high |
 
 ### Standby
 
 The pin dis lies in the vdd domain and takes 3.3 V CMOS levels. Two long PMOS devices in series pull it up inside, so that a module that leaves its TX disable line open keeps the laser dark. In normal operation a PMOS switch of about 80 Ohm, the strap, joins the reference's gate node to the cells' vbp line. While dis is high that switch is open and a pull-up holds vbp at vdd, so every cell is off whatever its latch holds. The reference, the half-current copy and the vbc branch keep running, so vbc and the reference's own gate stay at their operating points.
+
+Standby also parks every switch pair at the dump. Two lines from isa_bias reach all 67 drivers. park turns on a device in each driver that pulls the dump side's gate low, so the dump conducts within a few nanoseconds of dis rising, and run then falls over tens of nanoseconds and opens the drivers' pull-downs, after which each latch rests with its output switch off whatever its input holds. The output is therefore dark well before vbp reaches vdd, and the cells' internal nodes discharge into the dump and not into iout. On an enable the pull-downs close again while the cells are still off, and each latch takes up its input before the strap closes.
 
 A request for standby comes from dis or from a lost vddd (see Brownout), and every request is stretched to last at least about 1 us, however short the pulse on dis. The internal enable falls over tens of nanoseconds once a request begins, so the pull-up on vbp turns on gently, and the strap switch opens behind it. A fast step on vbp would couple through each cell's gate-drain capacitance and its cascode into iout, and the output would rise before it falls. By the end of the stretch the strap is open, vbp is at vdd and the half-current copy has settled on the reference again, so every return starts from the same state.
 
@@ -188,7 +191,7 @@ The plot shows dis, vbp and iout at code 1023 at the slow corner for the start a
 
 ### Brownout
 
-The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. If vddd falls below the detector's trip while vdd stays up, hold rises and the hold device of each driver pulls swb low. Near the trip the drivers' set devices still conduct, so both switches of a cell would pass current and the output would stay near a quarter of the code. While vddd is missing the bias therefore also turns the cells off as standby does, with a current-limited pull-up on vbp and the strap opened behind it. A lost vddd also asks for standby, as dis does. When vddd returns, hold falls once vddd passes the release, below the 1.08 V from which the logic is specified, and the output comes back to its code through the same stretch and enable sequence as after a standby, from below and without overshoot. The detector's sense device is sized to outrun its pull-up about 0.25 V above its threshold, so that hold rises while vddd is still near the logic's lowest supply and not only once it has nearly gone.
+The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. If vddd falls below the detector's trip while vdd stays up, hold rises and the hold device of each driver pulls swb low. Near the trip the drivers' set devices still conduct, so hold alone would leave both switches of a cell on and the output near a quarter of the code. While vddd is missing the bias therefore also turns the cells off as standby does, with a current-limited pull-up on vbp and the strap opened behind it. A lost vddd also asks for standby, as dis does, so the drivers' pull-downs open and every switch is parked at the dump. When vddd returns, hold falls once vddd passes the release, below the 1.08 V from which the logic is specified, and the output comes back to its code through the same stretch and enable sequence as after a standby, from below and without overshoot. The detector's sense device is sized to outrun its pull-up about 0.25 V above its threshold, so that hold rises while vddd is still near the logic's lowest supply and not only once it has nearly gone.
 
 The flip-flops of the registers may lose their state below the logic's rated supply, so rst_n is held low while vddd recovers, as at power-up. The guard is judged at every corner by three rows, whose figures are in the table of electrical characteristics.
 
@@ -204,7 +207,7 @@ isa_bias detects a missing vddd and drives hold to vdd until vddd is valid, and 
 
 If vddd drops while vdd stays up, the detector raises hold again, as described under Brownout.
 
-With dis left open, the pin follows vdd from the first instant of a ramp through a capacitor inside the IP, so the bias is in standby as vdd rises. The cells' sources are then off, but the switches are not. If vddd is up first and the register outputs are high, every switch steers to iout while vdd ramps, and the junction and overlap capacitances of the cells' internal nodes charge from vdd into iout. On a 1 us vdd ramp this displacement current is the figure of dis_open_powerup_peak_lsb in the table of electrical characteristics, which misses its 1 LSB limit, and it scales with the ramp rate. Holding rst_n low while vddd comes up keeps the register outputs low and every switch on the dump side, which avoids it.
+With dis left open, the pin follows vdd from the first instant of a ramp through a capacitor inside the IP, so the bias is in standby and the switches are parked at the dump as vdd rises, whatever the register outputs hold. What reaches iout is displacement current from the n-well junctions and overlaps of the output switches, which charge from vdd, and the turning over of the latches into their parked state. Its peak over both orders and the three ramps is dis_open_powerup_peak_lsb in the table of electrical characteristics, and it scales with the ramp rate.
 
 ## Device stress
 
