@@ -192,4 +192,4 @@ The binary cells and the reference replica of isa_bias are drawn in the array (R
 Disable time and the rise while turning off
 -------------------------------------------
 
-dis_dark_ns and dis_peak_lsb both meet their limits with less than 20 % margin at the fast corner (R28), and the two pull against each other through the speed at which vbp is lifted. In the fast corner's disable trace in runs/standby_trace.csv (make standby at commit f7d8f97), vbp is within 10 mV of vdd 86 ns after dis rises, with the output at about 6 LSB, and the output takes another 106 ns to fall to 1 LSB. That tail is the subthreshold discharge of the cells' internal nodes and of iout through the cascodes and the output switches, which falls off roughly as 1/t. A faster lift of vbp would shorten only the first 86 ns, and it raises the output as it turns off, because each cell's drain follows vbp and the cascode passes that charge into iout. A kick capacitor that did this raised the output by tens of LSB (doc/failures.md). The record reads 0.82 LSB for the rise while turning off at the fast corner, where the earlier records at reltol 1e-4 read 0.63 LSB. A scratch run of a 3 us disable at the fast corner at reltol 1e-5, not recorded under runs/, gave 0.82 LSB with the enable sequence before this one too, so the difference comes from the tighter tolerance and not from the new sequence. Steering the switches to the dump in standby would take the tail and the rise out of iout, but every driver would need the standby signal, and that belongs with the driver's redesign. We keep the edge as it is and hold it to both rows.
+dis_dark_ns and dis_peak_lsb met their limits with less than 20 % margin while standby turned off the cells through vbp alone (R28). The output then fell only as fast as the pull-up lifted vbp, and a faster lift raised the output as it turned off, because each cell's drain follows vbp and the cascode passes that charge into iout. Standby now also parks every switch at the dump. park turns the dump side on within a few nanoseconds, and run opens the drivers' pull-downs over tens of nanoseconds, so the output switches let go behind the dump. In make standby at commit f38833c (runs/standby.txt) the output is dark within 49 ns at worst over the three corners, against 200 ns, and rises at most 0.31 LSB above its code while it turns off, against 1 LSB. With run falling in about 2 ns, the channel charge of the 134 opening pull-downs pulled every sw below vss and raised the output by 4.6 LSB at the fast corner (doc/failures.md), so run's pull-down is kept weak.

@@ -75,7 +75,7 @@ Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at co
 | vddd at which hold falls on a 1 ms rise | hold_release_v | 0.8857 | 0.9193 | 0.8358 | 0.9675 | at most 1 | V | transistors, extracted array |
 | Time from vddd passing the trip to the output at or under 1 LSB, falls of 1 us to 1 ms | brownout_dark_us | 0.6633 | 0.5886 | 0.7227 | 0.4681 | at most 1 | us | transistors, extracted array |
 | Peak over the final current after vddd returns over 1 ms, code 1023 | brownout_return_peak_lsb | - | - | - | - | at most 0.5 | LSB | transistors, extracted array |
-| Peak output with dis open through a power-up in either order, ramps of 1 us to 1 ms, driver inputs high | dis_open_powerup_peak_lsb | - | - | - | - | at most 1 | LSB | transistors, extracted array |
+| Peak output with dis open through a power-up in either order, ramps of 1 us to 1 ms, driver inputs high | dis_open_powerup_peak_lsb | - | - | - | - | at most 1 | LSB | transistors, schematic |
 | Bias start-up from a reference current of zero | bias_start | - | 3.925 | 4.825 | - | at most 10 | us | transistors, extracted array |
 | Share of 200 draws with endpoint INL within 1.0 LSB over all 1024 codes | model_inl | 1 | 1 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
 | Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes | model_inl_stretch | 1 | 0.995 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
@@ -169,18 +169,18 @@ A request for standby comes from dis or from a lost vddd (see Brownout), and eve
 On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.3 uA from a copy of the reference, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. A disable of any width is followed by the same return, whose time at each corner is in the table below.
 
 <!-- standby begin -->
-From make standby at commit f7d8f97 (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+From make standby at commit f38833c (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 
 | Parameter | Row | typ | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 174 | 161 | 193 | at most 200 | ns |
-| Rise of the output above its value before the disable while it turns off, worse of codes 16 and 1023 | dis_peak_lsb | 0.671 | 0.615 | 0.817 | at most 1 | LSB |
-| Time from dis falling to the output within 0.5 LSB of its final value, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_settle_us | 6.93 | 6.82 | 6.48 | at most 10 | us |
-| Overshoot above the final current on enable, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_peak_lsb | 0.128 | 0.158 | 0.134 | at most 0.5 | LSB |
-| Power of vdd and vddd with dis high, code 1023 | standby_uw | 116 | 105 | 128 | at most 150 | uW |
-| Output at code 1023 with dis left open | dis_open_lsb | 3.23e-07 | 0.00293 | 0.00433 | at most 0.1 | LSB |
+| Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 42.9 | 37.8 | 49 | at most 200 | ns |
+| Rise of the output above its value before the disable while it turns off, worse of codes 16 and 1023 | dis_peak_lsb | 0.306 | 0.288 | 0.282 | at most 1 | LSB |
+| Time from dis falling to the output within 0.5 LSB of its final value, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_settle_us | 6.98 | 7.07 | 6.48 | at most 10 | us |
+| Overshoot above the final current on enable, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_peak_lsb | 0.134 | 0.158 | 0.134 | at most 0.5 | LSB |
+| Power of vdd and vddd with dis high, code 1023 | standby_uw | 116 | 105 | 127 | at most 150 | uW |
+| Output at code 1023 with dis left open | dis_open_lsb | 2.49e-05 | -5.69e-08 | 0.00251 | at most 0.1 | LSB |
 
-Over the three corners the output is dark within 193 ns of dis rising and back at its code within 6.93 us of dis falling, where an SFP module must darken its laser within 10 us of TX disable and bring it back within 1 ms.
+Over the three corners the output is dark within 49 ns of dis rising and back at its code within 7.07 us of dis falling, where an SFP module must darken its laser within 10 us of TX disable and bring it back within 1 ms.
 <!-- standby end -->
 
 The rows of the standby mode judge the slow and the fast corner, and standby_uw the typical and the fast corner. The typical column is given for reference. Standby power is that of the reference, the copy, the vbc branch, the detector and the pull-ups.

@@ -144,7 +144,7 @@ With the stretch drained and the strap closed by currents from two long devices,
 
 ## Open dis at power-up, vddd first
 
-With dis open, every driver input high and vddd up before a 1 us vdd ramp, the output peaked at 5.9 to 14 LSB. A follow capacitor from vdd to dis now holds dis, standby and vbp at vdd from the first instant of the ramp, and the peak did not move (13.94 LSB at the latch corner, with vbp within 2 mV of vdd throughout). The peak is displacement current: every cell steers to iout, since the latches follow their inputs, and the n-well junctions and gate overlaps of the cells' internal nodes and switches charge from vdd at 3.6 V/us into iout. Standby turns the cells' sources off but cannot steer the switches. The row stays open in signoff/pending.
+With dis open, every driver input high and vddd up before a 1 us vdd ramp, the output peaked at 5.9 to 14 LSB. A follow capacitor from vdd to dis now holds dis, standby and vbp at vdd from the first instant of the ramp, and the peak did not move (13.94 LSB at the latch corner, with vbp within 2 mV of vdd throughout). The peak is displacement current: every cell steers to iout, since the latches follow their inputs, and the n-well junctions and gate overlaps of the cells' internal nodes and switches charge from vdd at 3.6 V/us into iout. Standby turned the cells' sources off but could not steer the switches, so the drivers are now parked at the dump in standby (below).
 
 ## Slow operating points with the stretch set through a gate of both requests
 
@@ -157,6 +157,10 @@ The drivers now park every switch at the dump while standby is high. In the firs
 ## Weak park and the rise while turning off
 
 With a weak park device on swb (W 0.3 um, L 10 um) and a weak pull-up on sw, the open-dis power-up peaked at 0.61 LSB at the latch corner, but a disable then raised the output 2.54 LSB above its code at the fast corner. The swb load held swb up against the weak park device while the pull-up on sw turned the output switch off, so both switches of a cell were off and its drain charged up before the dump opened. The park device on swb now outdrives the load, and sw has no pull-up of its own, so sw rises through its load only once swb has fallen and the dump conducts first. The power-up peak rose to 0.63 LSB.
+
+## Pull-downs opened at once
+
+With run driven by a strong gate, the drivers' pull-downs opened within about 2 ns of dis rising. Their channel charge pulled each set device's source and every sw about 40 mV below vss, the output switches conducted harder and the cells' drains discharged into iout, so the output rose 4.6 LSB above its code before it fell, at the fast corner. park now rises at once and run falls over about 70 ns through a weak pull-down, so the dump conducts first and the pull-downs let go slowly. The rise became 0.28 LSB there and the output was dark within 49 ns.
 
 ## Output switches coupling a vdd ramp into iout
 
