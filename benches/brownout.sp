@@ -128,12 +128,14 @@ foreach microseconds 1 100 1000
   wrdata brownout_fall_{$microseconds}us.txt vdd vddd hold iout
 end
 
-* The rise starts from vddd at 0, holds it there for 5 us, takes it to the corner's value over
-* 1 ms and holds that for 30 us, so the latches have taken the code by the end.
-let rise_start = 5e-6
+* The rise starts from the brownout that a 1 us fall leaves, holds vddd at 0 for 20 us, takes it
+* to the corner's value over 1 ms and holds that for 30 us, so the latches have taken the code
+* by the end. An operating point with vddd at 0 failed gmin and source stepping at the slow
+* corner once the drivers parked in standby.
+let rise_start = 22e-6
 let rise_end = rise_start + 1e-3
 let stop_time = rise_end + 30e-6
-alter @vddd[pwl] = [ 0 0 $&rise_start 0 $&rise_end $&full_vddd ]
+alter @vddd[pwl] = [ 0 $&full_vddd 1e-6 $&full_vddd 2e-6 0 $&rise_start 0 $&rise_end $&full_vddd ]
 set stop = "$&stop_time"
 tran 1n $stop 0 5u
 let vdd = v(vdd)

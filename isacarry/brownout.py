@@ -68,13 +68,18 @@ def figures(falls, slowest, rise):
     The trip that the dark times count from is the vddd at which hold rises on
     the slowest fall, the detector's quasi-static trip. The return's peak is
     the output's largest excess over its final current on the rise, the mean
-    over the last 5 us.
+    over the last 5 us, counted from the last sample with vddd at zero.
     """
     if slowest not in falls:
         raise MeasurementError(f"no fall named {slowest} among {sorted(falls)}")
     trip_v = vddd_at(falls[slowest], hold_crossing(falls[slowest], rising=True))
     results = {name: fall(table, trip_v) for name, table in falls.items()}
     worst = max(results, key=lambda name: results[name]["dark_s"])
+
+    # The rise may open with vddd falling from its full value, so it is read from its last zero
+    if np.any(rise["vddd"] <= 0.0):
+        start = float(rise["time"][np.flatnonzero(rise["vddd"] <= 0.0)[-1]])
+        rise = {name: values[rise["time"] >= start] for name, values in rise.items()}
 
     # Back at the code after the rise
     release_v = vddd_at(rise, hold_crossing(rise, rising=False))

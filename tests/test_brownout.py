@@ -132,6 +132,21 @@ def test_return_peak_over_the_final_current():
     assert flat["return_peak_lsb"] == pytest.approx(0, abs=1e-9)
 
 
+def test_rise_read_from_the_brownout_that_a_fall_leaves():
+    # The deck opens the rise at the code with hold low, then drops vddd before the rise
+    plain = rise_table(bump_lsb=0.3)
+    lead = np.arange(0, START / 2, 0.1e-6)
+    opened = {name: np.concatenate([np.full_like(lead, values[0]), values[1:]]) for name, values in plain.items()}
+    opened["time"] = np.concatenate([lead, plain["time"][1:] + START / 2])
+    opened["vddd"][:len(lead)] = FULL_VDDD
+    opened["hold"][:len(lead)] = 0.0
+    opened["iout"][:len(lead)] = CODE_CURRENT + 2 * NOMINAL_LSB
+    results = brownout.figures(falls(DELAYS), SLOWEST, opened)
+    reference = brownout.figures(falls(DELAYS), SLOWEST, plain)
+    assert results["return_peak_lsb"] == pytest.approx(reference["return_peak_lsb"], abs=1e-6)
+    assert results["release_v"] == pytest.approx(reference["release_v"], abs=1e-6)
+
+
 def test_rise_still_moving_at_its_end_has_no_figures():
     with pytest.raises(MeasurementError, match="still moving by 0.0833 LSB"):
         brownout.figures(falls(DELAYS), SLOWEST, rise_table(creep_lsb=0.5))

@@ -170,3 +170,7 @@ With the switches parked, the open-dis power-up still peaked at 1.09 uA at the l
 
 Under the planted pull-down on dis, the dis_open bench's 100 us and 1 ms power-up cases stopped with a timestep too small at iref at the slow corner. dis followed vdd through its capacitor and was then pulled low at about 0.7 V of vdd, the stretch drained on the few nanoamperes that the bench's 100 MOhm leaves on iref, and the sequence closed the strap at 1.4 V of vdd with iref near 0.6 V. A plain inverter and a Schmitt trigger on the stretch both stopped there, and so did a run at reltol 1e-4. The power-up cases now run in a deck of their own, so the fault's row no longer depends on them, and the case stays open in signoff/pending.
 
+## Brownout rise without an operating point
+
+In the first clean-clone CI run with the parked drivers, the brownout bench's rise case lost its operating point at the slow corner. With vddd at 0 from the start, dynamic and true gmin stepping and source stepping all failed, and the transient fallback stopped at dis. Taking park and run off the drivers, or widening the switches again, did not bring the operating point back in scratch runs. The rise case now starts at the full vddd of the falls, drops it to 0 over 1 us and holds it there for 20 us before the 1 ms rise, and its peak is taken from the last sample with vddd at 0.
+
