@@ -20,7 +20,7 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | standby_power | Analog core at code 1023 with dis held high, vdd and vddd power and the output over the last 5 us of 20 us | standby_uw | 2 |
 | dis_open | Analog core at code 1023 with dis connected to nothing, the output over the last 5 us of 20 us with the supplies up | dis_open_lsb | 2 |
 | dis_open_powerup | Analog core with dis connected to nothing and every driver input tied to vddd, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held, every switch checked parked at the end | dis_open_powerup_peak_lsb | 4 |
-| brownout | Analog core at code 1023 with vdd up and every driver input tied to vddd, vddd falling over 1 us, 100 us and 1 ms, then rising over 1 ms and held 30 us | brownout_trip_v, hold_release_v, brownout_dark_us, brownout_return_peak_lsb | 4 |
+| brownout | Analog core at code 1023 with vdd up and every driver input tied to vddd, vddd falling over 1 us, 100 us and 1 ms, then, after a 1 us fall and 20 us at 0, rising over 1 ms and held 30 us | brownout_trip_v, hold_release_v, brownout_dark_us, brownout_return_peak_lsb | 4 |
 | powerup | Analog core at code 0, vdd then vddd and vddd then vdd, each ramped over 1 us, 100 us and 1 ms, then 30 us held | powerup_peak_lsb | 12 |
 | model (command) | One deck on one draw: the cells' currents and conductances read inside the core at code 1023, the core at 32 codes (0, 33 to 1023) and the Verilog-A model at the same codes into its own copy of the load | inl_error_lsb, fs_check | 9 |
 | yield (command) | The cell data of the run's draw from a deck of the bias and the extracted array with its binary cells, then the compiled model over all 1024 codes | inl_lsb, inl_pass, inl_half_pass, monotonic | 600 |
