@@ -59,28 +59,28 @@ The error is the mirror's and is not trimmed.
 The figures come from the sign-off run recorded in runs/signoff/. Each says whether it comes from the transistors with the array extracted, from the schematic or from the model, and the table's opening sentence says which parts of the array that run had drawn. The figures of the standby mode are given with the modes below.
 
 <!-- characteristics begin -->
-Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit 5cd4e68, which ended SIGNOFF PASS. A figure on the extracted array was simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
+Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit 12d02ac, which ended SIGNOFF PASS. A figure on the extracted array was simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
 
 | Parameter | Row | typ | slow | fast | latch | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Worst segment-boundary DNL, 10 fixed-seed mismatch samples a corner | boundary_dnl | 0.1444 | 0.162 | 0.1299 | - | at most 0.5 | LSB | transistors, extracted array |
-| Worst endpoint INL over the func bench's codes, whole DAC with its logic | function | 0.07955 | 0.08342 | 0.0758 | 0.09937 | at most 0.5 | LSB | transistors, extracted array |
-| Output current at code 0 and 95 C | zero_code | 0.0006777 | 0.0002333 | 0.004462 | 0.001951 | at most 0.1 | LSB | transistors, extracted array |
-| Full-scale gain TC from -40 to 95 C, against the bench reference | gain_tc | 0.08095 | 0.08587 | 0.09726 | 0.07627 | at most 30 | ppm/C | transistors, extracted array |
-| Full-scale shift with the output forced from 0.5 to 1.8 V | compliance | - | 0.004751 | - | - | at most 0.5 | LSB | transistors, extracted array |
-| Settling of the 511 to 512 step to 0.5 LSB into the load | settling | - | 8.588 | - | - | at most 20 | ns | transistors, extracted array |
-| Power of vdd and vddd, code alternating 0 and 1023 at 50 MHz | power | 6.1 | - | - | - | at most 8 | mW | transistors, extracted array |
-| Peak output above the settled code-0 current while the supplies come up | powerup_peak_lsb | 0.7855 | 0.797 | 0.7593 | 0.9575 | at most 1 | LSB | transistors, extracted array |
-| vddd at which the output goes dark on a 1 ms fall from code 1023 | brownout_trip_v | 0.8836 | 0.9174 | 0.8337 | 0.9663 | at least 0.8 | V | transistors, extracted array |
+| Worst segment-boundary DNL, 10 fixed-seed mismatch samples a corner | boundary_dnl | 0.1427 | 0.1608 | 0.1277 | - | at most 0.5 | LSB | transistors, extracted array |
+| Worst endpoint INL over the func bench's codes, whole DAC with its logic | function | 0.09118 | 0.09588 | 0.08771 | 0.1118 | at most 0.5 | LSB | transistors, extracted array |
+| Output current at code 0 and 95 C | zero_code | 0.0003529 | 0.0001183 | 0.00232 | 0.001019 | at most 0.1 | LSB | transistors, extracted array |
+| Full-scale gain TC from -40 to 95 C, against the bench reference | gain_tc | 0.08015 | 0.0837 | 0.1003 | 0.0755 | at most 30 | ppm/C | transistors, extracted array |
+| Full-scale shift with the output forced from 0.5 to 1.8 V | compliance | - | 0.004371 | - | - | at most 0.5 | LSB | transistors, extracted array |
+| Settling of the 511 to 512 step to 0.5 LSB into the load | settling | - | 7.443 | - | - | at most 20 | ns | transistors, extracted array |
+| Power of vdd and vddd, code alternating 0 and 1023 at 50 MHz | power | 6.063 | - | - | - | at most 8 | mW | transistors, extracted array |
+| Peak output above the settled code-0 current while the supplies come up | powerup_peak_lsb | 0.5451 | 0.5773 | 0.5094 | 0.6791 | at most 1 | LSB | transistors, extracted array |
+| vddd at which the output goes dark on a 1 ms fall from code 1023 | brownout_trip_v | 0.8847 | 0.918 | 0.8362 | 0.9675 | at least 0.8 | V | transistors, extracted array |
 | vddd at which hold falls on a 1 ms rise | hold_release_v | 0.8857 | 0.9193 | 0.8358 | 0.9675 | at most 1 | V | transistors, extracted array |
-| Time from vddd passing the trip to the output at or under 1 LSB, falls of 1 us to 1 ms | brownout_dark_us | 0.6633 | 0.5886 | 0.7227 | 0.4681 | at most 1 | us | transistors, extracted array |
-| Peak over the final current after vddd returns over 1 ms, code 1023 | brownout_return_peak_lsb | - | - | - | - | at most 0.5 | LSB | transistors, extracted array |
-| Peak output with dis open through a power-up in either order, ramps of 1 us to 1 ms, driver inputs high | dis_open_powerup_peak_lsb | - | - | - | - | at most 1 | LSB | transistors, schematic |
+| Time from vddd passing the trip to the output at or under 1 LSB, falls of 1 us to 1 ms | brownout_dark_us | 0.4869 | 0.4781 | 0.426 | 0.3287 | at most 1 | us | transistors, extracted array |
+| Peak over the final current after vddd returns over 1 ms, code 1023 | brownout_return_peak_lsb | 0.1759 | 0.1578 | 0.1751 | 0.167 | at most 0.5 | LSB | transistors, extracted array |
+| Peak output with dis open through a power-up in either order, ramps of 1 us to 1 ms, driver inputs high | dis_open_powerup_peak_lsb | 0.4906 | 0.5163 | 0.4194 | 0.6208 | at most 1 | LSB | transistors, extracted array |
 | Bias start-up from a reference current of zero | bias_start | - | 3.925 | 4.825 | - | at most 10 | us | transistors, extracted array |
 | Share of 200 draws with endpoint INL within 1.0 LSB over all 1024 codes | model_inl | 1 | 1 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
 | Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes | model_inl_stretch | 1 | 0.995 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
 | Every one of 200 draws monotonic over all 1024 codes (1 if so) | model_monotonic | 1 | 1 | 1 | - | at least 1 |  | model, cell data from the transistors with the extracted array |
-| Model INL against the transistors' at 32 codes on one draw | model_agreement | 3.671e-05 | 3.937e-06 | 0.00213 | - | at most 0.1 | LSB | model, cell data from the transistors with the extracted array |
+| Model INL against the transistors' at 32 codes on one draw | model_agreement | 1.994e-05 | 6.177e-06 | 0.001147 | - | at most 0.1 | LSB | model, cell data from the transistors with the extracted array |
 <!-- characteristics end -->
 
 The stretch row of gain TC, 15 ppm/C, is met as well. The INL rows over 200 draws come from the Verilog-A cell model (model/isa_cell.va), whose cells take their currents and output conductances from the transistors of the run's own draw, and the model's agreement with the transistors is the last row.
@@ -138,14 +138,14 @@ A full-scale step (code 0 to 1023) gives the largest spike, because all 67 switc
 The power row counts vdd and vddd of the transistor circuit with dis low and the code alternating between 0 and 1023 on every clock at 50 MHz. The logic runs in d_cosim and draws nothing there, so its power is taken from the OpenROAD flow's report at the flow's default switching activity.
 
 <!-- power begin -->
-From `bash .ci/run` (make test) in a clean clone at commit 5cd4e68, which ended SIGNOFF PASS.
+From `bash .ci/run` (make test) in a clean clone at commit 12d02ac, which ended SIGNOFF PASS.
 
 | Part | Power | Source |
 |---|---|---|
-| Transistor circuit, code alternating 0 and 1023 at 50 MHz, typical, 3.3 V | 6.1 mW | power bench |
+| Transistor circuit, code alternating 0 and 1023 at 50 MHz, typical, 3.3 V | 6.06 mW | power bench |
 | Transistor circuit, static at code 1023 | 3.42 mW | power bench |
 | Logic, worse of the slow and fast corners | 0.354 mW | flow report |
-| Total, switching | 6.45 mW | sum |
+| Total, switching | 6.42 mW | sum |
 <!-- power end -->
 
 ## Modes
@@ -222,7 +222,7 @@ The picture comes from make picture at commit ea12256. The whole array is at the
 The current sources are drawn as one array by layout/isa_unary_array.py with the kit's PCells, an 8 by 8 grid of cell slots in a ring of dummies. The 63 unary cells take 63 slots on a common-centroid switching sequence whose pairs are point-symmetric about the centre, so that a linear gradient cancels pair by pair. A slot is about twelve times wider than it is tall, so the pairs are taken one from each column distance in turn, which keeps the error of a bowl-shaped gradient from building up along the code. The slot next to the centre holds the binary cells, 15 unit fingers and one dummy finger, so that a linear gradient moves the binary sum least against any unary cell. Within the slot b1, b2 and b3 are placed symmetric about its centre, and the four binary cascodes stand in a line from the slot's cascode place into its routing channel. The reference replica of isa_bias, 16 unit fingers and a cascode carrying iref, takes two slots of the dummy ring with 8 fingers each, point-symmetric about the centre, so that a linear gradient leaves the mirror ratio as drawn. The array passes DRC and LVS in its own sign-off, whose matching rows are in the README.
 
 <!-- drop begin -->
-In `bash .ci/run` (make test) in a clean clone at commit 5cd4e68, which ended SIGNOFF PASS, make gds printed a worst vdd drop of 0.0868 mV from the pin to a cell's source, under the 0.2 mV that the straps are sized for.
+In `bash .ci/run` (make test) in a clean clone at commit 12d02ac, which ended SIGNOFF PASS, make gds printed a worst vdd drop of 0.0868 mV from the pin to a cell's source, under the 0.2 mV that the straps are sized for.
 <!-- drop end -->
 
 The extraction holds capacitance only and the kit's mismatch has no spatial term, so no bench sees a gradient across the array. make gradient therefore reads each source device's centroid from the GDS, the binary slot and the replica's two slots included, and gives each source of the merged extracted netlist the threshold shift of the gradient there. Since signoff takes no voltage source into an extracted netlist, the shift enters as the current change it makes, a multiplier m of 1 - (gm/Id) times the shift. The dnl bench's static boundary sweep then runs at the typical corner without mismatch under a linear gradient of 2 mV/mm in x, one of 2 mV/mm in y (about 1 C/mm of thermal gradient) and a bowl rising to 2 mV at 1 mm from the centre, each with the drawn switching order and with a row-by-row order of the same slots. The table gives the worst boundary DNL and the worst INL at the boundary codes for each case.
