@@ -192,4 +192,4 @@ The binary cells and the reference replica of isa_bias are drawn in the array (R
 Disable time and the rise while turning off
 -------------------------------------------
 
-dis_dark_ns and dis_peak_lsb met their limits with less than 20 % margin while standby turned off the cells through vbp alone (R28). The output then fell only as fast as the pull-up lifted vbp, and a faster lift raised the output as it turned off, because each cell's drain follows vbp and the cascode passes that charge into iout. Standby now also parks every switch at the dump. park turns the dump side on within a few nanoseconds, and run opens the drivers' pull-downs over tens of nanoseconds, so the output switches let go behind the dump. In make standby at commit f38833c (runs/standby.txt) the output is dark within 49 ns at worst over the three corners, against 200 ns, and rises at most 0.31 LSB above its code while it turns off, against 1 LSB. With run falling in about 2 ns, the channel charge of the 134 opening pull-downs pulled every sw below vss and raised the output by 4.6 LSB at the fast corner (doc/failures.md), so run's pull-down is kept weak.
+dis_dark_ns and dis_peak_lsb met their limits with less than 20 % margin while standby turned off the cells through vbp alone (R28). The output then fell only as fast as the pull-up lifted vbp, and a faster lift raised the output as it turned off, because each cell's drain follows vbp and the cascode passes that charge into iout. Standby now also parks every switch at the dump. park turns the dump side on within a few nanoseconds, and run opens the drivers' pull-downs over tens of nanoseconds, so the output switches let go behind the dump. In make standby at commit f38833c (runs/standby.txt) the output is dark within |standby fast dis_dark_ns| ns at worst over the three corners, at the fast corner, against 200 ns, and rises at most |standby typ dis_peak_lsb| LSB above its code while it turns off, at the typical corner, against 1 LSB. In a signoff sim run at the fast corner made during the design and not recorded under runs/, with run falling in about 2 ns, the channel charge of the 134 opening pull-downs pulled every sw below vss and raised the output by 4.6 LSB at the fast corner (doc/failures.md), so run's pull-down is kept weak.
