@@ -265,12 +265,27 @@ def worst(row, values):
     return (max(values) if "max" in row else min(values)) if values else None
 
 
+def margin(row, value):
+    """How far the worst value sits inside the row's limit, in % of the limit."""
+    if value is None:
+        return ""
+    shares = []
+    for key, sign in (("max", 1), ("min", -1)):
+        if key in row:
+            if row[key] == 0:
+                return "zero limit"
+            shares.append(sign * (row[key] - value) / abs(row[key]) * 100)
+    return f"{min(shares) + 0.0:.0f} %".replace("-0 %", "0 %")
+
+
 def results_table(run):
     recorded, netlists = recorded_values()
 
     lines = [f"Figures from {run}, as recorded in runs/signoff/. A status on the extracted array means "
-             f"that the run simulated {array_words(signoff_array_parts())}.", "",
-             "| Row | Limit | Worst | Unit | Runs | Status |", "|---|---|---|---|---|---|"]
+             f"that the run simulated {array_words(signoff_array_parts())}. The margin is how far the worst "
+             f"value sits inside its limit, in % of the limit, and a row whose limit is zero has none "
+             f"to give. doc/design_review.rst, Thin margins, takes up every row under 20 %.", "",
+             "| Row | Limit | Worst | Unit | Margin | Runs | Status |", "|---|---|---|---|---|---|---|"]
     for row in spec_rows():
         values = recorded.get(row["name"], [])
         value = worst(row, values)
@@ -278,7 +293,8 @@ def results_table(run):
                              for key in ("max", "min") if key in row)
         shown = f"{value:.4g}" if value is not None else ""
         netlist = " and ".join(NETLISTS.get(name, name) for name in sorted(netlists.get(row["name"], [])))
-        lines.append(f"| {row['name']} | {limit} | {shown} | {row.get('unit', '')} | {len(values)} "
+        lines.append(f"| {row['name']} | {limit} | {shown} | {row.get('unit', '')} | {margin(row, value)} "
+                     f"| {len(values)} "
                      f"| {status(row, value, netlist)} |")
     return "\n".join(lines)
 
