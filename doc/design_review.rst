@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R8
      - With gates swinging 0 to vdd, a crossing at vdd/2 leaves both switches off and c flies up.
      - Serious
-     - The driver's weak latch loads make the falling edge lead by about 0.5 ns.
+     - The driver's weak latch loads let the rising edge trail the falling one, by about 3.3 ns at the slow corner, so the switch that turns on conducts before the other lets go.
      - The carry bench at the slow corner (rows switch_overlap and cascode_excursion).
      - both_off_ns |carry slow both_off_ns| and c_excursion_v |carry slow c_excursion_v| V in the sign-off run.
    * - R9
@@ -132,9 +132,9 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R19
      - With capacitance-only extraction and no spatial mismatch term the array's row cannot see the placement, and the array holds no N+ area outside a well for LU.b.
      - Serious
-     - The array's row is described as the extracted array's matching. Common-centroid order and vdd and vbp straps sized for a drop under 0.2 mV make the layout immune by construction, and layout/rules.py measures LU.b and the wide-metal spacing on the GDS.
+     - The array's row is described as the extracted array's matching. A common-centroid order cancels a linear gradient pair by pair, the vdd and vbp straps are sized for a drop under 0.2 mV, and layout/rules.py measures LU.b and the wide-metal spacing on the GDS. A gradient still leaves a small error, which make gradient measures.
      - The drop that make gds prints, tests/test_rules.py, and the rule script on the array in CI.
-     - make gds printed a worst vdd drop of |gds array vdd_drop_mv| mV from the pin to a source contact in the sign-off run, and vbp carries no DC current. The rule script finds each planted violation in pytest, and on the array it reports that no N+ area lies outside a well and that every wide-metal rule is met. unary_matching is in the README's results table. What the switching order buys against gradients is recorded by make gradient in runs/gradient.txt, whose table is in the datasheet's layout section.
+     - make gds printed a worst vdd drop of |gds array vdd_drop_mv| mV from the pin to a source contact in the sign-off run, and vbp carries no DC current. The rule script finds each planted violation in pytest, and on the array it reports that no N+ area lies outside a well and that every wide-metal rule is met. unary_matching is in the README's results table. Under a linear gradient of 2 mV/mm in x the drawn order leaves |gradient x drawn inl_boundary_lsb| LSB of INL at the boundaries, against |gradient x raster inl_boundary_lsb| LSB for a row-by-row order, and under one in y |gradient y drawn inl_boundary_lsb| LSB against |gradient y raster inl_boundary_lsb| LSB, from |gradient run| (runs/gradient.txt).
    * - R20
      - A layout fault whose build runs the array's sign-off fails inside the build and never counts as caught.
      - Serious
@@ -162,7 +162,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R24
      - The detector's sense device outruns its pull-up only about 0.1 V above threshold, so at ff and 95 C hold rises near 0.70 V. With vddd falling over 100 us from code 1023, the output stays up for about 8 us after vddd passes 0.8 V, and for about 85 us on a 1 ms fall, while the logic below its rated supply may already have lost its code. The check recorded with the review used a 1 us fall alone.
      - Serious
-     - The sense device is sized to outrun the pull-up about 0.25 V above threshold, so hold rises near 0.85 to 1.0 V over the corners and still below the 1.08 V that the logic is specified from. The trip and the release become rows at every corner, on falls of 1 us, 100 us and 1 ms. At the higher trip the drivers' set devices still conduct beside the hold devices, so while vddd is missing the bias also turns the cells off through vbp, as standby does (doc/failures.md).
+     - The sense device is sized to outrun the pull-up about 0.25 V above threshold, so hold rises between about 0.83 and 0.97 V of vddd over the corners, still below the 1.08 V that the logic is specified from. The trip and the release become rows at every corner, on falls of 1 us, 100 us and 1 ms. At the higher trip the drivers' set devices still conduct beside the hold devices, so while vddd is missing the bias also turns the cells off through vbp, as standby does (doc/failures.md).
      - Rows brownout_trip_v (at least 0.8 V), hold_release_v (at most 1.0 V) and brownout_dark_us (at most 1 us) at every corner.
      - In |signoff run| the output went dark on the 1 ms fall at a vddd of no less than |worst brownout_trip_v| V and hold fell on the 1 ms rise at no more than |worst hold_release_v| V, over the four corners, and on the three falls the output was dark within |worst brownout_dark_us| us of vddd passing the trip. powerup_peak_lsb stayed at |worst powerup_peak_lsb| LSB.
    * - R25
@@ -193,3 +193,16 @@ Disable time and the rise while turning off
 -------------------------------------------
 
 dis_dark_ns and dis_peak_lsb met their limits with less than 20 % margin while standby turned off the cells through vbp alone (R28). The output then fell only as fast as the pull-up lifted vbp, and a faster lift raised the output as it turned off, because each cell's drain follows vbp and the cascode passes that charge into iout. Standby now also parks every switch at the dump. park turns the dump side on within a few nanoseconds, and run opens the drivers' pull-downs over tens of nanoseconds, so the output switches let go behind the dump. In make standby at commit f38833c (runs/standby.txt) the output is dark within |standby fast dis_dark_ns| ns at worst over the three corners, at the fast corner, against 200 ns, and rises at most |standby typ dis_peak_lsb| LSB above its code while it turns off, at the typical corner, against 1 LSB. In a signoff sim run at the fast corner made during the design and not recorded under runs/, with run falling in about 2 ns, the channel charge of the 134 opening pull-downs pulled every sw below vss and raised the output by 4.6 LSB at the fast corner (doc/failures.md), so run's pull-down is kept weak.
+
+Thin margins
+------------
+
+The README's results table gives each row's margin, how far its worst value in the sign-off run sits inside its limit, in % of the limit. The rows below sit under 20 %, and each paragraph shows what limits it.
+
+model_inl (|margin model_inl|), model_inl_stretch (|margin model_inl_stretch|) and model_monotonic (|margin model_monotonic|) count the share of 200 model draws that meet a bound. A share cannot pass 1, so these rows can gain no more than 5 % over their 0.95 limit, and none over model_monotonic's 1, however good the circuit. Their margin lies in the draws themselves. The largest endpoint INL over every draw of the sign-off run was |largest yield inl_lsb| LSB, against the 1.0 LSB that model_inl counts and the 0.5 LSB of its stretch row.
+
+clock_period and timing_derate are the period and the derate at which the flow times the logic, so each meets its limit exactly. Their margin lies in the slack, |worst setup_slack| ns of setup and |worst hold_slack| ns of hold in the sign-off run, each after 100 ps of clock uncertainty. The hold path is the direct one from the input register's code_q[9] to the output register's therm[31] at the fast library (runs/sta.txt), which no decoding delays.
+
+brownout_trip_v (|margin brownout_trip_v|) and hold_release_v (|margin hold_release_v|) sit near opposite edges of the window from 0.8 to 1.0 V. The trip is lowest at the fast corner and the release highest at the latch corner. The detector compares vddd with the threshold of one sg13_hv_nmos and its pull-up, so its trip moves with that threshold over process and -40 to 95 C, which spans about 0.13 V of the 0.2 V window. The window's centre already lies at the centre of that spread, so neither edge can gain without the other losing. A trip set by a reference in place of a threshold would spread less, but the detector must act while vddd and iref are both absent at power-up, so it would need a reference of its own on vdd, with its own start-up and several microamperes of standby current. We keep the threshold detector.
+
+standby_uw (|margin standby_uw|) is worst at the fast corner, at 3.6 V. A scratch run of the standby_power bench at that corner, with a 0 V source in each vdd branch of isa_bias and not recorded under runs/, found 35.3 uA from vdd. Of it 15.6 uA is the reference current through the replica, 7.9 uA the half-current copy and 8.0 uA the vbc branch, 1.6 uA the detector's pull-up, 1.1 uA the stretch held against its drain and 1.0 uA the sequence copy, with 0.26 uA from vddd. The reference, the copy and the vbc branch keep running in standby so that an enable returns without overshoot (R21), and they draw 89 % of the total. Running the copy and the vbc branch at a quarter of the reference would save about 29 uW but double the impedance of vbc, which the 2.4 pF of decoupling holds through the cascodes' edges. The stretch's 4 uW could be saved by opening its drain while a request holds it, which would still leave the row under 20 %.

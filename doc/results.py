@@ -359,9 +359,8 @@ def characteristics_table(run):
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0].rstrip(",")
             values.setdefault((record["row"], corner), []).append(float(record["value"]))
-    lines = [f"Worst figure at each corner in {run}. A figure on the extracted array was simulated on "
-             f"{array_words(signoff_array_parts())}. Corners typ, slow and fast are the specification's, "
-             "and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). "
+    lines = ["Each figure is the worst at its corner. Corners typ, slow and fast are the specification's, "
+             "and latch pairs sf, 3.6 V and -40 C with vddd at 1.08 V, where the latch's flip is hardest. "
              "A dash marks a corner where the row does not run.", "",
              "| Parameter | Row | " + " | ".join(CORNERS) + " | Limit | Unit | Netlist |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
@@ -381,6 +380,7 @@ def characteristics_table(run):
         else:
             netlist = "transistors, schematic"
         lines.append(f"| {parameter} | {name} | " + " | ".join(cells) + f" | {limit} | {row.get('unit', '')} | {netlist} |")
+    lines += ["", f"Run: the sign-off run (runs/signoff/values.csv), on {array_words(signoff_array_parts())}."]
     return "\n".join(lines)
 
 
@@ -392,8 +392,7 @@ def glitch_table():
         corner, _, pairs = rest.partition(": ")
         if bench in ("carry", "func") and corner in ("typ", "slow", "fast") and pairs:
             figures[(bench, corner)] = dict(pair.split("=") for pair in pairs.split(", "))
-    lines = [f"From {comment(path)} (runs/glitch.txt), simulated on {array_words(record_array_parts(path))}.", "",
-             "| Figure | typ | slow | fast | Unit |", "|---|---|---|---|---|"]
+    lines = ["| Figure | typ | slow | fast | Unit |", "|---|---|---|---|---|"]
     for label, bench, name, unit in (("Glitch area of the 511 to 512 carry", "carry", "glitch_fc", "fC"),
                                      ("Largest spike of the 511 to 512 carry", "carry", "spike_lsb", "LSB"),
                                      ("Largest spike of the func run, at 0 to 1023", "func", "spike_lsb", "LSB")):
@@ -404,6 +403,7 @@ def glitch_table():
                 raise SystemExit(f"runs/glitch.txt lacks {bench} {corner} {name}")
             cells.append(f"{float(value):.3g}")
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+    lines += ["", f"Run: runs/glitch.txt, on {array_words(record_array_parts(path))}."]
     return "\n".join(lines)
 
 
@@ -426,11 +426,11 @@ def linearity_summary():
              "Within 0.5 LSB", "Monotonic"]
     values = lines[header[0] + 1].split()
     values = values[:4] + [" ".join(values[4:6]), " ".join(values[6:8]), " ".join(values[8:])]
-    return "\n".join([f"From {comment(path)} (runs/mc.txt), simulated on {array_words(record_array_parts(path))}.", "",
-                      " ".join(sentences), "",
-                      "The model's INL over the yield bench's own 200 draws at the same corner:", "",
+    return "\n".join([" ".join(sentences), "",
+                      "The model's INL over 200 draws of its own at the same corner is spread as follows.", "",
                       "| " + " | ".join(names) + " |", "|" + "---|" * len(names),
-                      "| " + " | ".join(values) + " |"])
+                      "| " + " | ".join(values) + " |", "",
+                      f"Run: runs/mc.txt, slow corner, on {array_words(record_array_parts(path))}."])
 
 
 def fullscale_sentence():
@@ -441,16 +441,16 @@ def fullscale_sentence():
         raise SystemExit(f"{path.name} lacks code 1023 at 1.0 V at some corner")
     nominal = 1023 * 1000 / 1024
     errors = [100 * (current / nominal - 1) for current in currents.values()]
-    return (f"At code 1023 with the output forced to 1.0 V, {comment(path).split(',')[0]} (runs/fullscale_vout.csv) measured "
+    return (f"At code 1023 with the output forced to 1.0 V the output is "
             f"{currents['slow']:.2f} uA at the slow corner, {currents['typ']:.2f} uA at typical and "
             f"{currents['fast']:.2f} uA at the fast corner, {min(errors):.2f} to {max(errors):.2f} % from the "
-            f"nominal {nominal:.2f} uA.")
+            f"nominal {nominal:.2f} uA (runs/fullscale_vout.csv).")
 
 
 def curves_sentence():
     path = RUNS / "fullscale_temp.csv"
-    return (f"The curves come from {comment(path).split(',')[0]} (runs/fullscale_temp.csv and runs/fullscale_vout.csv), "
-            f"code 1023 at the three corners simulated on {array_words(record_array_parts(path))}.")
+    return (f"Run: runs/fullscale_temp.csv and runs/fullscale_vout.csv, code 1023 at the three corners, on "
+            f"{array_words(record_array_parts(path))}.")
 
 
 # Standby record
@@ -506,19 +506,14 @@ def standby_table():
     path = RUNS / "standby.txt"
     figures, _ = standby_figures(path)
     rows = {row["name"]: row for row in spec_rows()}
-    lines = [f"From {comment(path)} (runs/standby.txt), simulated on {array_words(record_array_parts(path))}.", "",
-             "| Parameter | Row | typ | slow | fast | Limit | Unit |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Parameter | Row | typ | slow | fast | Limit | Unit |", "|---|---|---|---|---|---|---|"]
     for name, parameter in STANDBY_FIGURES:
         row = rows[name]
         limit = " and ".join(f"{'at most' if key == 'max' else 'at least'} {row[key]:g}"
                              for key in ("max", "min") if key in row)
         cells = [f"{figures[corner][name]:.3g}" for corner in STANDBY_CORNERS]
         lines.append(f"| {parameter} | {name} | " + " | ".join(cells) + f" | {limit} | {row.get('unit', '')} |")
-    dark = max(figures[corner]["dis_dark_ns"] for corner in STANDBY_CORNERS)
-    back = max(figures[corner]["en_settle_us"] for corner in STANDBY_CORNERS)
-    lines += ["", f"Over the three corners the output is dark within {dark:.3g} ns of dis rising and back at its code "
-              f"within {back:.3g} us of dis falling, where an SFP module must darken its laser within 10 us of TX "
-              "disable and bring it back within 1 ms."]
+    lines += ["", f"Run: runs/standby.txt, on {array_words(record_array_parts(path))}."]
     return "\n".join(lines)
 
 
@@ -561,8 +556,7 @@ def gradient_table():
         print("doc/results.py: runs/gradient.txt is missing, so the datasheet says so", file=sys.stderr)
         return "The gradient record, runs/gradient.txt, is not made yet. make gradient writes it."
     figures = gradient_figures(path)
-    lines = [f"From {comment(path)} (runs/gradient.txt), at the typical corner without mismatch.", "",
-             "| Gradient | Switching order | Boundary DNL (LSB) | INL at the boundaries (LSB) |", "|---|---|---|---|"]
+    lines = ["| Gradient | Switching order | Boundary DNL (LSB) | INL at the boundaries (LSB) |", "|---|---|---|---|"]
     for gradient, order in sorted(figures, key=lambda key: (list(GRADIENTS).index(key[0]), list(ORDERS).index(key[1]))):
         dnl, inl = figures[(gradient, order)]
         lines.append(f"| {GRADIENTS[gradient]} | {ORDERS[order]} | {dnl:.3g} | {inl:.3g} |")
@@ -575,9 +569,10 @@ def gradient_table():
     dnl_cost = abs(figures[("bowl", "drawn")][0] - figures[plain][0])
     inl_cost = abs(figures[("bowl", "drawn")][1] - figures[plain][1])
     verdict = "within" if dnl_cost <= 0.1 and inl_cost <= 0.25 else "past"
-    lines += ["", f"The bowl moves the drawn order's boundary DNL by {dnl_cost:.3g} LSB and its INL by {inl_cost:.3g} LSB "
-              f"against the run without gradient, {verdict} the 0.1 and 0.25 LSB beyond which the slots' "
-              "16 fingers are to be folded into rows."]
+    lines += ["", f"Run: runs/gradient.txt, typical corner without mismatch, on {array_words(record_array_parts(path))}.",
+              "", f"The bowl moves the drawn order's boundary DNL by {dnl_cost:.3g} LSB and its INL by {inl_cost:.3g} LSB "
+              f"against the case without gradient, {verdict} the 0.1 and 0.25 LSB beyond which the slots' "
+              "16 fingers would be folded into rows."]
     return "\n".join(lines)
 
 
@@ -593,12 +588,12 @@ def power_table(run):
     core = figures[("power", "power_mw")]
     logic = figures[("flow", "logic_power_mw")]
     return "\n".join([
-        f"From {run}.", "",
         "| Part | Power | Source |", "|---|---|---|",
         f"| Transistor circuit, code alternating 0 and 1023 at 50 MHz, typical, 3.3 V | {core:.3g} mW | power bench |",
         f"| Transistor circuit, static at code 1023 | {figures[('power', 'static_power_mw')]:.3g} mW | power bench |",
         f"| Logic, worse of the slow and fast corners | {logic:.3g} mW | flow report |",
-        f"| Total, switching | {core + logic:.3g} mW | sum |"])
+        f"| Total, switching | {core + logic:.3g} mW | sum |", "",
+        f"Run: the sign-off run (runs/signoff/figures.csv), on {array_words(signoff_array_parts())}."])
 
 
 # Substitutions for the review table
@@ -627,6 +622,10 @@ def substitutions(run):
             lines.append(f".. |standby {corner} {name}| replace:: {value:.3g}")
     for (corner, code), value in sorted(overshoots.items()):
         lines.append(f".. |standby {corner} code {code} en_peak_lsb| replace:: {value:.3g}")
+    gradient = RUNS / "gradient.txt"
+    lines.append(f".. |gradient run| replace:: {comment(gradient)}")
+    for (name, order), values in sorted(gradient_figures(gradient).items()):
+        lines.append(f".. |gradient {name} {order} inl_boundary_lsb| replace:: {values[1]:.3g}")
     reset = RUNS / "reset_fast.txt"
     values = [FIGURE.fullmatch(line.strip()) for line in record_lines(reset)]
     values = [match for match in values if match]
@@ -644,6 +643,16 @@ def substitutions(run):
         value = worst(row, recorded.get(row["name"], []))
         if value is not None:
             lines.append(f".. |worst {row['name']}| replace:: {value:.3g}")
+            lines.append(f".. |margin {row['name']}| replace:: {margin(row, value)}")
+
+    # the largest of each yield figure over the run's draws
+    largest = {}
+    with open(RUNS / "signoff" / "figures.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["bench"] == "yield":
+                largest[record["name"]] = max(largest.get(record["name"], float("-inf")), float(record["value"]))
+    for name, value in sorted(largest.items()):
+        lines.append(f".. |largest yield {name}| replace:: {value:.3g}")
 
     # crossings, the worst of each figure and the latch verdicts
     path = RUNS / "crossings.txt"
@@ -692,8 +701,8 @@ def main():
     replace_between(datasheet, "<!-- gradient begin -->", "<!-- gradient end -->", gradient_table())
     replace_between(datasheet, "<!-- standby begin -->", "<!-- standby end -->", standby_table())
     replace_between(datasheet, "<!-- drop begin -->", "<!-- drop end -->",
-                    f"In {run}, make gds printed a worst vdd drop of {drop_figure()} mV from the pin to a "
-                    "cell's source, under the 0.2 mV that the straps are sized for.")
+                    f"The worst vdd drop from the pin to a cell's source is {drop_figure()} mV, under "
+                    "the 0.2 mV that the straps are sized for (the sign-off run, runs/signoff/figures.csv).")
 
 
 if __name__ == "__main__":

@@ -40,26 +40,24 @@ The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermome
 
 ## Operation
 
-The code is sampled by the input register, decoded, and presented by the output register, so a new code reaches the drivers two clock edges after it is applied. Each driver is a cross-coupled hv latch set and reset from the 1.2 V domain. It swings its switch gates between 0 and vdd, and its falling edge leads the rising one, so one switch of a pair conducts before the other lets go and the cascode drain does not fly up at a crossing.
+The code is sampled by the input register, decoded, and presented by the output register, so a new code reaches the drivers two clock edges after it is applied. Each driver is a cross-coupled hv latch set and reset from the 1.2 V domain. It swings its switch gates between 0 and vdd, and its rising edge trails the falling one, so one switch of a pair conducts before the other lets go and the cascode drain does not fly up at a crossing.
 
 The output current is
 
 I(iout) = code x 0.9766 uA
 
-with the bench reference at 15.625 uA. The gain follows the reference current, and the figures below are relative to it.
+with the reference at 15.625 uA. The gain follows the reference current, and the figures below are relative to it. The error is the mirror's and is not trimmed.
 
 <!-- fullscale begin -->
-At code 1023 with the output forced to 1.0 V, make curves at commit 2638506 (runs/fullscale_vout.csv) measured 1000.19 uA at the slow corner, 1000.43 uA at typical and 1000.68 uA at the fast corner, 0.12 to 0.17 % from the nominal 999.02 uA.
+At code 1023 with the output forced to 1.0 V the output is 1000.19 uA at the slow corner, 1000.43 uA at typical and 1000.68 uA at the fast corner, 0.12 to 0.17 % from the nominal 999.02 uA (runs/fullscale_vout.csv).
 <!-- fullscale end -->
-
-The error is the mirror's and is not trimmed.
 
 ## Electrical characteristics
 
-The figures come from the sign-off run recorded in runs/signoff/. Each says whether it comes from the transistors with the array extracted, from the schematic or from the model, and the table's opening sentence says which parts of the array that run had drawn. The figures of the standby mode are given with the modes below.
+The figures of the standby mode are given with the modes below.
 
 <!-- characteristics begin -->
-Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at commit 12d02ac, which ended SIGNOFF PASS. A figure on the extracted array was simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. Corners typ, slow and fast are the specification's, and latch is the project's corner for the latch's hardest flip (sf, 3.6 V, vddd 1.08 V, -40 C). A dash marks a corner where the row does not run.
+Each figure is the worst at its corner. Corners typ, slow and fast are the specification's, and latch pairs sf, 3.6 V and -40 C with vddd at 1.08 V, where the latch's flip is hardest. A dash marks a corner where the row does not run.
 
 | Parameter | Row | typ | slow | fast | latch | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -81,72 +79,11 @@ Worst figure at each corner in `bash .ci/run` (make test) in a clean clone at co
 | Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes | model_inl_stretch | 1 | 0.995 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
 | Every one of 200 draws monotonic over all 1024 codes (1 if so) | model_monotonic | 1 | 1 | 1 | - | at least 1 |  | model, cell data from the transistors with the extracted array |
 | Model INL against the transistors' at 32 codes on one draw | model_agreement | 1.994e-05 | 6.177e-06 | 0.001147 | - | at most 0.1 | LSB | model, cell data from the transistors with the extracted array |
+
+Run: the sign-off run (runs/signoff/values.csv), on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 <!-- characteristics end -->
 
 The stretch row of gain TC, 15 ppm/C, is met as well. The INL rows over 200 draws come from the Verilog-A cell model (model/isa_cell.va), whose cells take their currents and output conductances from the transistors of the run's own draw, and the model's agreement with the transistors is the last row.
-
-## Linearity
-
-Static linearity over all 1024 codes is swept on the transistors for 16 fixed-seed mismatch draws at the slow corner by make mc, one operating point a code. INL is the endpoint INL. The plot shows the range of INL and DNL at each code over the draws, from runs/mc_codes.csv.
-
-![INL and DNL over the seeds](linearity.png)
-
-<!-- linearity begin -->
-From make mc at commit 9a9d33c: signoff sim signoff/isacarry.toml mc --corner slow --samples 16 -j 8 --out build/mc (runs/mc.txt), simulated on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
-
-Worst DNL over 16 seeds is 0.1503 LSB, at seed 2. Worst boundary DNL over 16 seeds is 0.1503 LSB, at seed 2. Worst INL over 16 seeds is 0.3294 LSB, at seed 14. 16 of 16 seeds are monotonic.
-
-The model's INL over the yield bench's own 200 draws at the same corner:
-
-| Draws | Median abs INL (LSB) | 95th percentile (LSB) | Largest (LSB) | Within 1.0 LSB | Within 0.5 LSB | Monotonic |
-|---|---|---|---|---|---|---|
-| 200 | 0.2412 | 0.3900 | 0.5055 | 100.0 % | 99.5 % | 200 of 200 |
-<!-- linearity end -->
-
-## Full scale against temperature and output voltage
-
-![Full scale against temperature](fullscale_temperature.png)
-
-![Full scale against output voltage](fullscale_output.png)
-
-<!-- curves begin -->
-The curves come from make curves at commit 2638506 (runs/fullscale_temp.csv and runs/fullscale_vout.csv), code 1023 at the three corners simulated on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
-<!-- curves end -->
-
-The current against temperature flows into the next stage, and the current against output voltage is taken with the output forced.
-
-## Dynamic behaviour
-
-![Carry at the slow corner](carry.png)
-
-The 511 to 512 carry at the slow corner is shown above, from runs/carry_trace.csv. The switch gates swing 0 to vdd, and their gate-drain capacitance couples each edge into iout, which gives a short dip and an overshoot before the output settles. The glitch area and spikes at each corner are given below.
-
-<!-- glitch begin -->
-From make glitch at commit 2638506 (runs/glitch.txt), simulated on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
-
-| Figure | typ | slow | fast | Unit |
-|---|---|---|---|---|
-| Glitch area of the 511 to 512 carry | 6.07 | 3.46 | 7.86 | fC |
-| Largest spike of the 511 to 512 carry | 11.2 | 10.1 | 11.9 | LSB |
-| Largest spike of the func run, at 0 to 1023 | 238 | 129 | 368 | LSB |
-<!-- glitch end -->
-
-A full-scale step (code 0 to 1023) gives the largest spike, because all 67 switch pairs change at once. Both spikes are measured in the current into the next stage. A reduced gate swing would shrink them and is left for a later mode.
-
-## Power
-
-The power row counts vdd and vddd of the transistor circuit with dis low and the code alternating between 0 and 1023 on every clock at 50 MHz. The logic runs in d_cosim and draws nothing there, so its power is taken from the OpenROAD flow's report at the flow's default switching activity.
-
-<!-- power begin -->
-From `bash .ci/run` (make test) in a clean clone at commit 12d02ac, which ended SIGNOFF PASS.
-
-| Part | Power | Source |
-|---|---|---|
-| Transistor circuit, code alternating 0 and 1023 at 50 MHz, typical, 3.3 V | 6.06 mW | power bench |
-| Transistor circuit, static at code 1023 | 3.42 mW | power bench |
-| Logic, worse of the slow and fast corners | 0.354 mW | flow report |
-| Total, switching | 6.42 mW | sum |
-<!-- power end -->
 
 ## Modes
 
@@ -166,11 +103,9 @@ Standby also parks every switch pair at the dump. Two lines from isa_bias reach 
 
 A request for standby comes from dis or from a lost vddd (see Brownout), and every request is stretched to last at least about 1 us, however short the pulse on dis. The internal enable falls over tens of nanoseconds once a request begins, so the pull-up on vbp turns on gently, and the strap switch opens behind it. A fast step on vbp would couple through each cell's gate-drain capacitance and its cascode into iout, and the output would rise before it falls. By the end of the stretch the strap is open, vbp is at vdd and the half-current copy has settled on the reference again, so every return starts from the same state.
 
-On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.3 uA from a copy of the reference, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. A disable of any width is followed by the same return, whose time at each corner is in the table below.
+On an enable, the strap switch's gate falls over about a microsecond, and the closed loop then takes vbp down from vdd, so the output rises to its code from below. The charge that vbp releases lifts iref for a few microseconds. A timer, about 1 pF discharged at about 0.3 uA from a copy of the reference, therefore holds the copy's gate while it runs, so that vbc stays put. While the timer is above about 2 V a small diode on iref supplies a share of the reference current, so the replica and the cells land about 3 % low, and the last 3 % comes from below once the diode lets go. A disable of any width is followed by the same return.
 
 <!-- standby begin -->
-From make standby at commit f38833c (runs/standby.txt), simulated on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
-
 | Parameter | Row | typ | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
 | Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 42.9 | 37.8 | 49 | at most 200 | ns |
@@ -180,10 +115,10 @@ From make standby at commit f38833c (runs/standby.txt), simulated on the array w
 | Power of vdd and vddd with dis high, code 1023 | standby_uw | 116 | 105 | 127 | at most 150 | uW |
 | Output at code 1023 with dis left open | dis_open_lsb | 2.49e-05 | -5.69e-08 | 0.00251 | at most 0.1 | LSB |
 
-Over the three corners the output is dark within 49 ns of dis rising and back at its code within 7.07 us of dis falling, where an SFP module must darken its laser within 10 us of TX disable and bring it back within 1 ms.
+Run: runs/standby.txt, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 <!-- standby end -->
 
-The rows of the standby mode judge the slow and the fast corner, and standby_uw the typical and the fast corner. The typical column is given for reference. Standby power is that of the reference, the copy, the vbc branch, the detector and the pull-ups.
+The rows of the standby mode are judged at the slow and the fast corner, and standby_uw at the typical and the fast corner. The typical column is given for reference. Both the dark time and the return lie far inside the 10 us and 1 ms that an SFP module allows for TX disable and its release. Standby power is that of the reference, the copy, the vbc branch, the detector and the pull-ups.
 
 ![Disable and enable at code 1023, slow corner](standby.png)
 
@@ -191,23 +126,80 @@ The plot shows dis, vbp and iout at code 1023 at the slow corner for the start a
 
 ### Brownout
 
-The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. If vddd falls below the detector's trip while vdd stays up, hold rises and the hold device of each driver pulls swb low. Near the trip the drivers' set devices still conduct, so hold alone would leave both switches of a cell on and the output near a quarter of the code. While vddd is missing the bias therefore also turns the cells off as standby does, with a current-limited pull-up on vbp and the strap opened behind it. A lost vddd also asks for standby, as dis does, so the drivers' pull-downs open and every switch is parked at the dump. When vddd returns, hold falls once vddd passes the release, below the 1.08 V from which the logic is specified, and the output comes back to its code through the same stretch and enable sequence as after a standby, from below and without overshoot. The detector's sense device is sized to outrun its pull-up about 0.25 V above its threshold, so that hold rises while vddd is still near the logic's lowest supply and not only once it has nearly gone.
+The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. While vddd is below the detector's trip and vdd is up, missing is high, and three things follow. hold rises, and the hold device of each driver pulls swb low. The bias lifts vbp through a current-limited pull-up and opens the strap behind it, so the cells are off, since near the trip the drivers' set devices still conduct and hold alone would leave both switches of a cell on and the output near a quarter of the code. A lost vddd also asks for standby, as dis does, so the drivers' pull-downs open and every switch is parked at the dump.
 
-The flip-flops of the registers may lose their state below the logic's rated supply, so rst_n is held low while vddd recovers, as at power-up. The guard is judged at every corner by three rows, whose figures are in the table of electrical characteristics.
+When vddd returns, hold falls once vddd passes the release, below the 1.08 V from which the logic is specified, and the output comes back to its code through the same stretch and enable sequence as after a standby, from below and without overshoot. The detector's sense device is sized to outrun its pull-up about 0.25 V above its threshold, so that hold rises while vddd is still near the logic's lowest supply and not only once it has nearly gone.
 
-| Row | Measured as | Limit |
-|---|---|---|
-| brownout_trip_v | vddd at which the output goes dark on a 1 ms fall from code 1023, vdd up | at least 0.8 V |
-| hold_release_v | vddd at which hold falls on a 1 ms rise | at most 1.0 V |
-| brownout_dark_us | Time from vddd passing the trip to the output at or under 1 LSB, on falls of 1 us, 100 us and 1 ms | at most 1 us |
+The flip-flops of the registers may lose their state below the logic's rated supply, so rst_n is held low while vddd recovers, as at power-up. The trip, the release, the time to dark and the return are given in the table of electrical characteristics as brownout_trip_v, hold_release_v, brownout_dark_us and brownout_return_peak_lsb.
 
-## Power-up
+### Power-up
 
-isa_bias detects a missing vddd and drives hold to vdd until vddd is valid, and each driver holds swb low while hold is high. Every latch therefore settles on the dump side, whatever the order of the supplies. The flip-flops of the input and output registers power up in any state, so rst_n must be held low while vddd comes up. The output then stays near the code-0 current until the reset has loaded code 0 and the first valid code is clocked in. A missing vddd also holds the bias in standby, so vbp is at vdd and the cells are off until vddd is valid. The powerup bench keeps dis low and ramps vdd and vddd in both orders over 1 us, 100 us and 1 ms with three fixed-seed mismatch samples at every corner, and the peak in the table above is the largest. The peak comes on the 1 us ramps, from the switch gates rising with vdd.
-
-If vddd drops while vdd stays up, the detector raises hold again, as described under Brownout.
+Until vddd is valid the detector holds missing high, so every latch is held on the dump side, vbp is held at vdd and the strap is open, whatever the order of the supplies. The flip-flops of the input and output registers power up in any state, so rst_n must be held low while vddd comes up. The output then stays near the code-0 current until the reset has loaded code 0 and the first valid code is clocked in. The peak above the code-0 current over both supply orders and ramps of 1 us to 1 ms is powerup_peak_lsb in the table of electrical characteristics. It comes on the 1 us ramps, from the switches' junctions and overlaps charging with vdd.
 
 With dis left open, the pin follows vdd from the first instant of a ramp through a capacitor inside the IP, so the bias is in standby and the switches are parked at the dump as vdd rises, whatever the register outputs hold. What reaches iout is displacement current from the n-well junctions and overlaps of the output switches, which charge from vdd, and the turning over of the latches into their parked state. Its peak over both orders and the three ramps is dis_open_powerup_peak_lsb in the table of electrical characteristics, and it scales with the ramp rate.
+
+## Curves
+
+### Linearity
+
+Static linearity over all 1024 codes is swept on the transistors for 16 fixed-seed mismatch draws at the slow corner, one operating point a code. INL is the endpoint INL. The plot shows the range of INL and DNL at each code over the draws, from runs/mc_codes.csv.
+
+![INL and DNL over the seeds](linearity.png)
+
+<!-- linearity begin -->
+Worst DNL over 16 seeds is 0.1503 LSB, at seed 2. Worst boundary DNL over 16 seeds is 0.1503 LSB, at seed 2. Worst INL over 16 seeds is 0.3294 LSB, at seed 14. 16 of 16 seeds are monotonic.
+
+The model's INL over 200 draws of its own at the same corner is spread as follows.
+
+| Draws | Median abs INL (LSB) | 95th percentile (LSB) | Largest (LSB) | Within 1.0 LSB | Within 0.5 LSB | Monotonic |
+|---|---|---|---|---|---|---|
+| 200 | 0.2412 | 0.3900 | 0.5055 | 100.0 % | 99.5 % | 200 of 200 |
+
+Run: runs/mc.txt, slow corner, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
+<!-- linearity end -->
+
+### Full scale against temperature and output voltage
+
+![Full scale against temperature](fullscale_temperature.png)
+
+![Full scale against output voltage](fullscale_output.png)
+
+The current against temperature flows into the next stage, and the current against output voltage is taken with the output forced.
+
+<!-- curves begin -->
+Run: runs/fullscale_temp.csv and runs/fullscale_vout.csv, code 1023 at the three corners, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
+<!-- curves end -->
+
+### Dynamic behaviour
+
+![Carry at the slow corner](carry.png)
+
+The 511 to 512 carry at the slow corner is shown above, from runs/carry_trace.csv. The switch gates swing 0 to vdd, and their gate-drain capacitance couples each edge into iout, which gives a short dip and an overshoot before the output settles. A full-scale step (code 0 to 1023) gives the largest spike, because all 67 switch pairs change at once. Both spikes are measured in the current into the next stage.
+
+<!-- glitch begin -->
+| Figure | typ | slow | fast | Unit |
+|---|---|---|---|---|
+| Glitch area of the 511 to 512 carry | 6.07 | 3.46 | 7.86 | fC |
+| Largest spike of the 511 to 512 carry | 11.2 | 10.1 | 11.9 | LSB |
+| Largest spike of the func run, at 0 to 1023 | 238 | 129 | 368 | LSB |
+
+Run: runs/glitch.txt, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
+<!-- glitch end -->
+
+## Power
+
+The power of vdd and vddd is that of the transistor circuit with dis low and the code alternating between 0 and 1023 on every clock at 50 MHz. The logic's power is taken from the OpenROAD flow's report at the flow's default switching activity.
+
+<!-- power begin -->
+| Part | Power | Source |
+|---|---|---|
+| Transistor circuit, code alternating 0 and 1023 at 50 MHz, typical, 3.3 V | 6.06 mW | power bench |
+| Transistor circuit, static at code 1023 | 3.42 mW | power bench |
+| Logic, worse of the slow and fast corners | 0.354 mW | flow report |
+| Total, switching | 6.42 mW | sum |
+
+Run: the sign-off run (runs/signoff/figures.csv), on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+<!-- power end -->
 
 ## Device stress
 
@@ -217,19 +209,17 @@ Every node of the analog core lies between vss and vdd, so no hv device sees mor
 
 ![Current source array](isa_unary_array.png)
 
-The picture comes from make picture at commit ea12256. The whole array is at the top, and below it is the binary slot next to the centre, between rows of unary cells, with its four cascodes standing into its routing channel.
+The whole array is at the top of the picture, and below it is the binary slot next to the centre, between rows of unary cells, with its four cascodes standing into its routing channel.
 
-The current sources are drawn as one array by layout/isa_unary_array.py with the kit's PCells, an 8 by 8 grid of cell slots in a ring of dummies. The 63 unary cells take 63 slots on a common-centroid switching sequence whose pairs are point-symmetric about the centre, so that a linear gradient cancels pair by pair. A slot is about twelve times wider than it is tall, so the pairs are taken one from each column distance in turn, which keeps the error of a bowl-shaped gradient from building up along the code. The slot next to the centre holds the binary cells, 15 unit fingers and one dummy finger, so that a linear gradient moves the binary sum least against any unary cell. Within the slot b1, b2 and b3 are placed symmetric about its centre, and the four binary cascodes stand in a line from the slot's cascode place into its routing channel. The reference replica of isa_bias, 16 unit fingers and a cascode carrying iref, takes two slots of the dummy ring with 8 fingers each, point-symmetric about the centre, so that a linear gradient leaves the mirror ratio as drawn. The array passes DRC and LVS in its own sign-off, whose matching rows are in the README.
+The current sources are drawn as one array with the kit's PCells, an 8 by 8 grid of cell slots in a ring of dummies. The 63 unary cells take 63 slots on a common-centroid switching sequence whose pairs are point-symmetric about the centre, so that a linear gradient cancels pair by pair. A slot is about twelve times wider than it is tall, so the pairs are taken one from each column distance in turn, which keeps the error of a bowl-shaped gradient from building up along the code. The slot next to the centre holds the binary cells, 15 unit fingers and one dummy finger, so that a linear gradient moves the binary sum least against any unary cell. Within the slot b1, b2 and b3 are placed symmetric about its centre, and the four binary cascodes stand in a line from the slot's cascode place into its routing channel. The reference replica of isa_bias, 16 unit fingers and a cascode carrying iref, takes two slots of the dummy ring with 8 fingers each, point-symmetric about the centre, so that a linear gradient leaves the mirror ratio as drawn. The array passes DRC and LVS.
 
 <!-- drop begin -->
-In `bash .ci/run` (make test) in a clean clone at commit 12d02ac, which ended SIGNOFF PASS, make gds printed a worst vdd drop of 0.0868 mV from the pin to a cell's source, under the 0.2 mV that the straps are sized for.
+The worst vdd drop from the pin to a cell's source is 0.0868 mV, under the 0.2 mV that the straps are sized for (the sign-off run, runs/signoff/figures.csv).
 <!-- drop end -->
 
-The extraction holds capacitance only and the kit's mismatch has no spatial term, so no bench sees a gradient across the array. make gradient therefore reads each source device's centroid from the GDS, the binary slot and the replica's two slots included, and gives each source of the merged extracted netlist the threshold shift of the gradient there. Since signoff takes no voltage source into an extracted netlist, the shift enters as the current change it makes, a multiplier m of 1 - (gm/Id) times the shift. The dnl bench's static boundary sweep then runs at the typical corner without mismatch under a linear gradient of 2 mV/mm in x, one of 2 mV/mm in y (about 1 C/mm of thermal gradient) and a bowl rising to 2 mV at 1 mm from the centre, each with the drawn switching order and with a row-by-row order of the same slots. The table gives the worst boundary DNL and the worst INL at the boundary codes for each case.
+The kit's mismatch has no spatial term, so the array's response to a gradient is found by giving each source device the threshold shift of the gradient at its centroid on the drawn GDS, the binary slot and the replica's two slots included. The table gives the worst boundary DNL and the worst INL at the boundary codes under a linear gradient of 2 mV/mm in x, one of 2 mV/mm in y (about 1 C/mm of thermal gradient) and a bowl rising to 2 mV at 1 mm from the centre, each with the drawn switching order and with a row-by-row order of the same slots.
 
 <!-- gradient begin -->
-From make gradient at commit 2ae4dc2 (runs/gradient.txt), at the typical corner without mismatch.
-
 | Gradient | Switching order | Boundary DNL (LSB) | INL at the boundaries (LSB) |
 |---|---|---|---|
 | None | Either | 0.0001 | 0.0001 |
@@ -240,9 +230,11 @@ From make gradient at commit 2ae4dc2 (runs/gradient.txt), at the typical corner 
 | Bowl, 2 mV at 1 mm from the centre | Drawn, common centroid | 0.0149 | 0.0127 |
 | Bowl, 2 mV at 1 mm from the centre | Row by row | 0.0149 | 0.0161 |
 
-The bowl moves the drawn order's boundary DNL by 0.0148 LSB and its INL by 0.0126 LSB against the run without gradient, within the 0.1 and 0.25 LSB beyond which the slots' 16 fingers are to be folded into rows.
+Run: runs/gradient.txt, typical corner without mismatch, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+
+The bowl moves the drawn order's boundary DNL by 0.0148 LSB and its INL by 0.0126 LSB against the case without gradient, within the 0.1 and 0.25 LSB beyond which the slots' 16 fingers would be folded into rows.
 <!-- gradient end -->
 
 The boundary DNL does not depend on the order, because its worst step sets the unary cell farthest from the centre against the binary slot beside it, whatever the cell's number. The order shows in the INL, where the point-symmetric pairs cancel a linear gradient pair by pair and the sequence of column distances keeps a bowl's error from building up along the code.
 
-The bias's remaining devices, the drivers and the switches are not drawn yet. They are drawn in a later step.
+The bias's remaining devices, the drivers and the switches are not drawn yet.

@@ -12,7 +12,7 @@ With the switch bulk at vdd, the body effect raises |Vtp| to about 1.28 V at a 1
 
 ## Static sweeps slowed by latch flips
 
-The dnl bench first stepped the code with a .dc sweep on the default solver. Every step that flips a driver latch stopped Newton and fell back to gmin stepping, at 2.5 CPU minutes a run. KLU halved that. At -40 C the operating points at nonzero codes then failed both gmin and source stepping, which a 1 TOhm shunt on every node (`rshunt`, about 1 pA on iout) cured. The bench is still past its 30 s budget (runs/bench_times.csv), which is listed as open.
+The dnl bench first stepped the code with a .dc sweep on the default solver. Every step that flips a driver latch stopped Newton and fell back to gmin stepping, at 2.5 CPU minutes a run. KLU halved that. At -40 C the operating points at nonzero codes then failed both gmin and source stepping, which a 1 TOhm shunt on every node (`rshunt`, about 1 pA on iout) cured. The bench was still past its first budget of 30 s, which was planned again at 2 min once the extracted array was timed (doc/benches.md), and the sweep was later rebuilt as one operating point a code (Newton from the previous code ran into NaN, below).
 
 ## Code arithmetic in bench sources
 
@@ -112,7 +112,7 @@ ngspice stopped with a timestep too small at iref when the held gate was release
 
 ## Output lit after the brownout trip
 
-Once the sense device was resized to trip at 0.83 to 0.97 V of vddd, a 1 ms fall at the typical corner left the output near 250 uA from the moment hold rose, at 0.884 V, until vddd reached 0.829 V, 46 us later. At the new trip the drivers' set devices are still on and pull sw low while hold pulls swb low, so both switches of every cell conduct. The old trip near 0.7 V hid this, because the set devices were then nearly off. isa_bias now lifts vbp through a current-limited pull-up and opens the strap while vddd is missing, as standby does, and the output is dark within 0.12 to 0.72 us of the trip over the four corners.
+Once the sense device was resized to trip at 0.83 to 0.97 V of vddd, a 1 ms fall at the typical corner left the output near 250 uA from the moment hold rose, at 0.884 V, until vddd reached 0.829 V, 46 us later. At the new trip the drivers' set devices are still on and pull sw low while hold pulls swb low, so both switches of every cell conduct. The old trip near 0.7 V hid this, because the set devices were then nearly off. isa_bias now lifts vbp through a current-limited pull-up and opens the strap while vddd is missing, as standby does, and in the scratch runs of this fix the output was dark within 0.72 us of the trip at worst over the four corners.
 
 ## Step collapse while the detector turns over on a slow ramp
 
@@ -120,7 +120,7 @@ On the 1 ms vddd ramps of the brownout bench, ngspice stopped with a timestep to
 
 ## Power-up runs stopped by the brownout lift
 
-The first brownout lift took its gate from hold through a weak inverter, as standby takes enable from dis. The power-up bench then stopped with the same step collapse in its 1 ms vdd-first case in 7 of 12 runs over the four corners and three samples. Without the lift all 12 ran through. With the lift's gates on present they ran through too, but present's extra load to vdd raised the peak on the 1 us vdd-first ramp at the latch corner from 0.955 to 0.972 LSB. The lift now has an inverter of its own from missing, which runs all 12 through and gives 0.949 LSB on that ramp.
+The first brownout lift took its gate from hold through a weak inverter, as standby takes enable from dis. The power-up bench then stopped with the same step collapse in its 1 ms vdd-first case in 7 of 12 runs over the four corners and three samples. Without the lift all 12 ran through. With the lift's gates on present they ran through too, but present's extra load to vdd raised the peak on the 1 us vdd-first ramp at the latch corner from 0.955 to 0.972 LSB. The lift now has an inverter of its own from missing, which runs all 12 through. The clean-clone CI run at commit 5cd4e68 then read 0.957 LSB on that ramp.
 
 ## Short disable locked the output dark
 
