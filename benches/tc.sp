@@ -2,6 +2,10 @@ Isacarry full-scale gain over temperature
 
 .include ../cells/isa_dac.sp
 
+* KLU with a 1 TOhm shunt on every node and gmin stepping from zero, as in the dnl bench.
+* The default sparse solver and a first Newton attempt from nothing took minutes an op.
+.option klu rshunt=1e12 noopiter gminfactor=3
+
 * supplies
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
