@@ -6,7 +6,8 @@ Isacarry static linearity at the segment boundaries
 * node to converge, which moves iout by about 1 pA.
 * Each code's operating point goes straight to gmin stepping from zero (noopiter), because
 * Newton from the previous code's solution mostly ends in NaN where a driver latch flips.
-.option klu rshunt=1e12 noopiter
+* Gmin falls by a factor of 3 a step in place of 10, so fewer steps fail at the latches.
+.option klu rshunt=1e12 noopiter gminfactor=3
 
 * supplies
 vdd vdd 0 {vdd}

@@ -2,9 +2,9 @@ Isacarry static sweep of all 1024 codes
 
 .include ../cells/isa_dac.sp
 
-* KLU with a 1 TOhm shunt on every node, and gmin stepping from zero at every code (noopiter),
-* as in the dnl bench
-.option klu rshunt=1e12 noopiter
+* KLU with a 1 TOhm shunt on every node, and gmin stepping from zero at every code in steps
+* of 3 (noopiter), as in the dnl bench
+.option klu rshunt=1e12 noopiter gminfactor=3
 
 * supplies
 vdd vdd 0 {vdd}

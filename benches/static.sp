@@ -3,8 +3,8 @@ Isacarry analog core at the func bench's codes, static
 .include ../cells/isa_dac.sp
 .include $ROOT/benches/stimulus/static_codes.sp
 
-* KLU with a 1 TOhm shunt on every node, as in the dnl bench
-.option klu rshunt=1e12
+* KLU with a 1 TOhm shunt on every node and gmin stepping from zero, as in the dnl bench
+.option klu rshunt=1e12 noopiter gminfactor=3
 
 * supplies
 vdd vdd 0 {vdd}
