@@ -174,3 +174,7 @@ Under the planted pull-down on dis, the dis_open bench's 100 us and 1 ms power-u
 
 In the first clean-clone CI run with the parked drivers, the brownout bench's rise case lost its operating point at the slow corner. With vddd at 0 from the start, dynamic and true gmin stepping and source stepping all failed, and the transient fallback stopped at dis. Taking park and run off the drivers, or widening the switches again, did not bring the operating point back in scratch runs. The rise case now starts at the full vddd of the falls, drops it to 0 over 1 us and holds it there for 20 us before the 1 ms rise, and its peak is taken from the last sample with vddd at 0.
 
+
+## Operating points slowed by the drivers' latches
+
+The clean-clone CI run at commit 12d02ac took 82 minutes on 8 cores, most of it in the dnl bench, whose 30 runs each spent about 11 CPU minutes at the slow corner where a record had once measured 106 s. Each code's operating point took about 500 Newton iterations of dynamic gmin stepping, about 5 s. With the drivers swapped for ideal gate sources in a scratch copy the same points took 1.4 s, so most of the iterations go to the 67 latches, whose weak loads only take over once gmin has fallen below their currents. Stepping gmin down by 3 in place of 10 (`gminfactor=3`) fails fewer steps and halved the bench with the same boundary DNL to six digits. The compliance and tc benches still ran the default sparse solver with a first Newton attempt from nothing, at minutes an operating point, and now run KLU from gmin stepping as the dnl bench does, 16 s and 34 s a run at the slow corner in place of 331 s and 499 s.
