@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the analog-core bench includes: driver inputs from a code node, and the latch check."""
+"""Types out the analog-core bench includes: driver inputs from a code node or one step, and the latch check."""
 
 import sys
 from pathlib import Path
@@ -37,6 +37,13 @@ def core_inputs():
     return lines
 
 
+def step_inputs():
+    lines = [GENERATED, "* every driver input from node drive, each through 50 Ohm", ""]
+    lines += [f"rt{k} drive t{k} 50" for k in range(1, UNARY + 1)]
+    lines += [f"rb{n} drive b{n} 50" for n in range(BINARY)]
+    return lines
+
+
 def latch_check():
     lines = [GENERATED, "* latch outputs on the wrong side of their commanded state, counted on node faults", ""]
     terms = []
@@ -69,7 +76,8 @@ def static_codes():
 
 def main():
     OUTPUT_FOLDER.mkdir(exist_ok=True)
-    for name, lines in (("core_inputs.sp", core_inputs()), ("latch_check.sp", latch_check()),
+    for name, lines in (("core_inputs.sp", core_inputs()), ("step_inputs.sp", step_inputs()),
+                        ("latch_check.sp", latch_check()),
                         ("park_check.sp", park_check()), ("static_codes.sp", static_codes())):
         path = OUTPUT_FOLDER / name
         path.write_text("\n".join(lines) + "\n")
