@@ -40,11 +40,19 @@ CASCODE_X = 82.0
 CHANNEL_X = 88.6
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
-# Tracks of a channel: the vbp and vbc ties, one for each grid row, and three more that carry
-# the binary outputs and the upper replica half's iref to the bottom edge
-TRACKS = 2 + GRID + 3
+# Tracks of a channel from the left: the vbc tie beside its own slot's cascodes, a vdd shield,
+# one track for each grid row, three that carry the binary outputs, a second shield, the upper
+# replica half's iref and the vbp tie beside the next slot. The gate lines thus reach their ties
+# without crossing an output track, and the shields part the output tracks from the ties. The
+# array's left channel holds a vbc tie, a shield and a vbp tie for the pins.
+TRACKS = GRID + 8
+VBC_TRACK = 0
+SHIELD_TRACKS = (1, GRID + 5)
+REPLICA_TRACK = GRID + 6
+VBP_TRACK = GRID + 7
+LEFT_TRACKS = {VBC_TRACK: 0, SHIELD_TRACKS[0]: 1, VBP_TRACK: 2}
 SLOT_WIDTH = CHANNEL_X + TRACKS * TRACK_PITCH + 0.4
-LEFT_CHANNEL = 2 * TRACK_PITCH + 0.6
+LEFT_CHANNEL = len(LEFT_TRACKS) * TRACK_PITCH + 0.7
 ARRAY_WIDTH = LEFT_CHANNEL + SLOTS * SLOT_WIDTH
 ARRAY_HEIGHT = SLOTS * ROW_PITCH
 
@@ -63,6 +71,13 @@ VDD_STACKS = (10.0, 30.0, 50.0, 70.0)
 VIA2_OFFSET = 1.0
 VIA2_GROUP = (1.0, 0.29)
 GATE_STACKS = (2.5, 78.0)
+
+# The top row of the ring carries no output track, so the gate lines run the whole width there
+# as spines that join every channel's ties. Below it each slot's vbp line comes from the tie on
+# its left and its vbc line from the tie on its right.
+VBP_SPINE = (2.6, 4.6)
+VBC_SPINE = (6.0, 8.0)
+SHIELD_PAD = 0.62
 
 # Binary slot: one unary source's diffusion with drains on the even columns. Each drain column
 # serves the two fingers beside it, the end columns one finger each. Fingers by drain column,
@@ -94,7 +109,6 @@ REPLICA_SLOTS = {1: (0, 5), 2: (SLOTS - 1, 4)}
 REPLICA_FINGERS = {1: range(0, 8), 2: range(8, 16)}
 REPLICA_GATES = {1: (7, 12), 2: (15, 2)}
 REPLICA_DROP_X = 45.0
-REPLICA_TRACK = GRID + 2
 
 # vdd mesh on TopMetal2
 BUS_WIDTH = 20.0
@@ -293,8 +307,24 @@ def channel_left(column):
 
 
 def output_track(row):
-    """Channel track of the cells of a slot row; tracks 0 and 1 are the vbp and vbc ties."""
+    """Channel track of the cells of a grid row, 1 to GRID."""
     return row + 1
+
+
+def tie_x(column, track):
+    """Centre of a tie or shield track in the channel to the right of slot column, -1 the left channel."""
+    if column < 0:
+        return track_x(channel_left(-1), LEFT_TRACKS[track])
+    return track_x(channel_left(column), track)
+
+
+def channel_tracks(column):
+    """Tie and shield tracks drawn in the channel to the right of slot column."""
+    if column < 0:
+        return list(LEFT_TRACKS)
+    if column == SLOTS - 1:
+        return [VBC_TRACK]
+    return [VBC_TRACK, *SHIELD_TRACKS, VBP_TRACK]
 
 
 def bar_centers():
@@ -586,12 +616,25 @@ def draw_output(drawing, x, y, track_center, bottom):
     drawing.box("Metal5", track_center - TRACK_WIDTH / 2, bottom, track_center + TRACK_WIDTH / 2, y + OUTPUT[1])
 
 
-def draw_row_lines(drawing, y):
-    """Straps along one row: Metal3 vdd, Metal4 vbp and vbc, TopMetal2 vdd, and the stacks."""
+def draw_row_lines(drawing, row):
+    """Straps along one row: Metal3 vdd, Metal4 vbp and vbc, TopMetal2 vdd, and the stacks of vdd and the shields."""
+    y = row * ROW_PITCH
     drawing.box("Metal3", 0, y + VDD_METAL3[0], ARRAY_WIDTH, y + VDD_METAL3[1])
-    for line_y in (SOURCE_GATE_Y, CASCODE_GATE_Y):
-        drawing.box("Metal4", 0, y + line_y - GATE_LINE_WIDTH / 2, ARRAY_WIDTH, y + line_y + GATE_LINE_WIDTH / 2)
     drawing.box("TopMetal2", 0, y + VDD_TOP[0], ARRAY_WIDTH, y + VDD_TOP[1])
+
+    # Gate lines: spines along the top row, and below it each slot's vbp line from the tie on its
+    # left across the sources and its vbc line from the cascodes to the tie on its right
+    half = GATE_LINE_WIDTH / 2
+    if row == SLOTS - 1:
+        drawing.box("Metal4", 0, y + VBP_SPINE[0], ARRAY_WIDTH, y + VBP_SPINE[1])
+        drawing.box("Metal4", 0, y + VBC_SPINE[0], ARRAY_WIDTH, y + VBC_SPINE[1])
+    else:
+        for column in range(SLOTS):
+            x, _ = slot_origin(row, column)
+            drawing.box("Metal4", tie_x(column - 1, VBP_TRACK) - half, y + SOURCE_GATE_Y - half,
+                        x + SOURCE_LENGTH, y + SOURCE_GATE_Y + half)
+            drawing.box("Metal4", x + CASCODE_X, y + CASCODE_GATE_Y - half,
+                        tie_x(column, VBC_TRACK) + half, y + CASCODE_GATE_Y + half)
 
     for column in range(SLOTS):
         x, _ = slot_origin(0, column)
@@ -603,11 +646,18 @@ def draw_row_lines(drawing, y):
             for layer, span in STACK:
                 drawing.cuts(layer, center, y + STACK_Y, span, span)
 
-    # ties to the vbp and vbc grid in every channel
+    # gate lines to the ties, and the shields to the TopMetal2 strap
     for column in range(-1, SLOTS):
-        left = channel_left(column)
-        drawing.cuts("Via4", track_x(left, 0), y + SOURCE_GATE_Y, 0.19, 0.19)
-        drawing.cuts("Via4", track_x(left, 1), y + CASCODE_GATE_Y, 0.19, 0.19)
+        tracks = channel_tracks(column)
+        if VBP_TRACK in tracks:
+            drawing.cuts("Via4", tie_x(column, VBP_TRACK), y + SOURCE_GATE_Y, 0.19, 0.19)
+        if column >= 0 or row == SLOTS - 1:
+            drawing.cuts("Via4", tie_x(column, VBC_TRACK), y + CASCODE_GATE_Y, 0.19, 0.19)
+        for shield in (tie_x(column, track) for track in tracks if track in SHIELD_TRACKS):
+            drawing.square("Metal5", shield, y + STACK_Y, SHIELD_PAD)
+            drawing.cuts("TopVia1", shield, y + STACK_Y, 0.42, 0.42)
+            drawing.square("TopMetal1", shield, y + STACK_Y, 2.2)
+            drawing.cuts("TopVia2", shield, y + STACK_Y, 0.9, 0.9)
 
 
 def draw_ring(drawing, x1, y1, x2, y2, substrate):
@@ -739,11 +789,12 @@ def kit_resistances():
 
 
 def vbp_resistance():
-    """Upper bound of the resistance from the vbp pin to the farthest gate strap."""
+    """Upper bound of the resistance from the vbp pin up to the spine, along it and down to the farthest gate strap."""
     sheet, via = kit_resistances()
     tie = sheet["Metal5"] * ARRAY_HEIGHT / TRACK_WIDTH
-    line = sheet["Metal4"] * SLOT_WIDTH / 2 / GATE_LINE_WIDTH
-    return tie + via["Via4"] + line + via["Via3"] + via["Via2"] + via["Via1"]
+    spine = sheet["Metal4"] * ARRAY_WIDTH / (VBP_SPINE[1] - VBP_SPINE[0])
+    line = sheet["Metal4"] * SLOT_WIDTH / GATE_LINE_WIDTH
+    return 2 * tie + 2 * via["Via4"] + spine + via["Via4"] + line + via["Via3"] + via["Via2"] + via["Via1"]
 
 
 def main():
@@ -780,8 +831,7 @@ def main():
     # unary cells, binary cells, replica halves and dummies
     drops = {}
     for row in range(SLOTS):
-        x, y = slot_origin(row, 0)
-        draw_row_lines(drawing, y)
+        draw_row_lines(drawing, row)
         for column in range(SLOTS):
             x, y = slot_origin(row, column)
             left = channel_left(column)
@@ -811,14 +861,13 @@ def main():
     drop = drops[1]
     drawing.pin("Metal5", "iref", drop - TRACK_WIDTH / 2, bottom, drop + TRACK_WIDTH / 2, bottom + 0.6)
 
-    # vbp and vbc grid: a Metal5 tie of each in every channel
+    # vbp and vbc grid: the Metal5 ties and shields of every channel
     for column in range(-1, SLOTS):
-        left = channel_left(column)
-        for track in (0, 1):
-            center = track_x(left, track)
+        for track in channel_tracks(column):
+            center = tie_x(column, track)
             drawing.box("Metal5", center - TRACK_WIDTH / 2, bottom if column < 0 else 0, center + TRACK_WIDTH / 2, ARRAY_HEIGHT)
-    for track, name in ((0, "vbp"), (1, "vbc")):
-        center = track_x(channel_left(-1), track)
+    for track, name in ((VBP_TRACK, "vbp"), (VBC_TRACK, "vbc")):
+        center = tie_x(-1, track)
         drawing.pin("Metal5", name, center - TRACK_WIDTH / 2, bottom, center + TRACK_WIDTH / 2, bottom + 0.6)
 
     # vdd bars over the channels and the bus with the pin
