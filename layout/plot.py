@@ -15,7 +15,7 @@ SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (50, 0), (67, 0), (31, 0)}
 
 # Detail of the binary slot next to the centre, with its cascodes in its channel and the unary
 # cells above and below it
-DETAIL = (480.0, 29.0, 605.0, 62.0)
+DETAIL = (491.0, 29.0, 616.0, 62.0)
 
 
 def main():
