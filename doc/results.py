@@ -312,7 +312,7 @@ def times_table():
               "model": "2 min", "yield": "1 s", "logic": "1 min", "flow": "8 min"}
     spent = dict(line.split() for line in (RUNS / "signoff" / "time.txt").read_text().splitlines())
     lines = [f"The whole CI run, {(RUNS / 'signoff' / 'run.txt').read_text().strip()}, took {spent['wall']} "
-             f"of wall time and {spent['cpu']} of user CPU time on {spent['cores']} cores.", "",
+             f"of wall time and {spent['cpu']} of user CPU time on {spent['cores']} cores, against the aim of 30 minutes.", "",
              f"Measured by {comment(path)}.", "",
              "| Bench | Budget a run | CPU a run | Wall a run |", "|---|---|---|---|"]
     for record in csv.DictReader(record_lines(path)):
