@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from isacarry.records import revision  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("func", "power", "carry", "walk", "dnl", "zero", "tc", "compliance", "bias_step", "bias_start", "powerup",
+BENCHES = ("func", "power", "carry", "walk", "dnl", "zero", "tc", "compliance", "bias_step", "bias_start", "step_tail", "powerup",
            "standby", "standby_power", "dis_open", "dis_open_powerup",
            "brownout", "model", "yield", "logic", "flow")
 

@@ -7,7 +7,7 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | Bench | What it runs | Figures | Runs in CI |
 |---|---|---|---|
 | func | Whole DAC with logic, code 0 from reset, then 14 slots of 40 ns from the top down and codes 3, 2, 1 at 200 ns | code_error_lsb, code_0_lsb, code_1_lsb | 4 |
-| power | Whole DAC with logic, code alternating 0 and 1023 every clock for 8 cycles after full scale | power_mw, static_power_mw | 1 |
+| power | Whole DAC with logic, code alternating 0 and 1023 every clock for 8 cycles after full scale | power_mw, static_power_mw, line_power_uw | 1 |
 | carry | Whole DAC with logic, 511 to 512 and back, 200 ns each | settle_ns, settle_back_ns, glitch_fc, both_off_ns, c_excursion_v, clock_to_driver_ns | 1 |
 | walk | Whole DAC with logic, codes 1, 2, 4 to 512 and 1023, every driver input checked | walk_errors | 1 |
 | dnl | Analog core, one operating point for each of the 128 codes that the boundary row needs | boundary_dnl_lsb, inl_boundary_lsb, unit_vov_v | 30 |
@@ -16,6 +16,7 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | compliance | Analog core at code 1023, output forced to 0.5 and 1.8 V | fs_shift_lsb | 1 |
 | bias_step | Analog core at code 1023, reference current up 10 % at 1 us and back at 6 us | vbp_overshoot_pct, vbp_ringing_pct | 2 |
 | bias_start | Analog core at code 1023, reference current from zero at 1 us | start_us | 2 |
+| step_tail | Analog core, every driver input from one source through 50 Ohm with 0.2 ns edges, code 0 to 1023 at 100 ns, the final value from the operating point at code 1023 in the same deck | step_tail_lsb | 2 |
 | standby | Analog core at codes 1023 and 16, dis raised through 50 Ohm with 2 ns edges for 1 ms from 5 us, then for 20 ns, 100 ns, 300 ns, 1 us, 3 us and 10 us, each disable followed by 30 us enabled | dis_dark_ns, dis_peak_lsb, en_settle_us, en_peak_lsb | 2 |
 | standby_power | Analog core at code 1023 with dis held high, vdd and vddd power and the output over the last 5 us of 20 us | standby_uw | 2 |
 | dis_open | Analog core at code 1023 with dis connected to nothing, the output over the last 5 us of 20 us with the supplies up | dis_open_lsb | 2 |

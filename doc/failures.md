@@ -72,7 +72,15 @@ The first gradient record of the array with its binary cells and replica drawn, 
 
 ## Slow tail on the bias lines after a large code step
 
-make agreement, run again on the array with its binary cells and replica drawn, put the func bench's current at code 1023 under the static operating point by more than the record's 0.05 LSB (runs/agreement.txt), where its record at commit b5c526b, made on the schematic array, was within it. make typ at the same commit shows an INL bow at the boundaries several times the one it recorded at b5c526b (runs/typ.txt). A scratch run of the func bench at commit 80ee2cf, before this step, gave 0.162 LSB at code 1023, so most of the tail came with the first extracted array and the records had not been run since. A scratch transient of the analog core stepped from code 0 to 1023 at the typical corner shows the cause. The step kicks vbp up by about 45 uV and vbc by about 1 mV through the extracted wiring between the cascode drains, the vbc line and the vbp line, and the bias loop pulls them back with a time constant near 300 ns. The output stays 0.19 LSB low 20 ns after the step and comes within 0.01 LSB after about 1 us. Every row holds, since the settling row steps one cell and the function rows take endpoint INL. The tail is not mended in this step, and the agreement record's 0.05 LSB stands in signoff/pending. Shielding the vbp lines from the vbc lines and the cascode drains in the array would reduce the kick.
+make agreement, run again on the array with its binary cells and replica drawn, put the func bench's current at code 1023 0.185 LSB under the static operating point, against the record's 0.05 LSB. The schematic array had been within it. Each cell's cascode drain, the common node of its switch pair, sits 19 mV higher when the pair conducts into iout than into the dump, since the switch's Vsg follows its drain. On a step from code 0 to 1023 that step reached vbp through 26 fF where the output tracks crossed the gate lines, reached iref through 9.7 fF beside the iref track, and kicked vbc by about 1.1 mV through 94 fF of wiring and the cascodes' gate-drain capacitance. vbc passed its kick on to vbp through 394 fF of adjacent ties and through the cells' source nodes. vbp recovers with the replica's gm over a few hundred nanoseconds, and the output follows vbp at about 4.2e-3 LSB per uV. Each slot's gate lines now come from ties beside it, joined along the top ring row, vdd shields run on both sides of the output tracks, and vbc's decoupling is about 7.1 pF in place of 2.4 pF. In the scratch runs of the fix, step_tail_lsb fell from 0.105 to 0.015 LSB at the slow corner and from 0.112 to 0.018 LSB at the fast corner.
+
+## Shielded ties beside parallel gate lines
+
+Moving the ties to the channel's end and shielding them cut the output tracks' coupling to vbp to 0.3 fF, but vbc still coupled 250 fF to vbp, because each slot's vbc line ran 3.1 um beside its vbp line across the whole slot and the spines added about 23 fF. The vbc tie now stands at the left end of the slot's own channel, so the vbc line is about 7 um long.
+
+## Via on a tie without a line
+
+The array's DRC failed at nine places at the left edge (V4.c1), where the left channel's vbc tie had a Via4 in every row but only the top row has a vbc line there. The tie now has a Via4 only on the spine.
 
 ## Output lifted by a fast disable edge
 
