@@ -47,6 +47,8 @@ meas tran vdd_static avg i(vdd) from=$&static_start to=$&static_stop
 meas tran vddd_static avg i(vddd) from=$&static_start to=$&static_stop
 
 * figures, in mW
+let power_mw = -1
+let static_power_mw = -1
 if vdd_switching lt 0 & vddd_switching le 0
   let power_mw = -(vdd_switching * vdd_level + vddd_switching * vddd_level) * 1e3
   echo "power_mw = $&power_mw"
@@ -54,6 +56,12 @@ end
 if vdd_static lt 0 & vddd_static le 0
   let static_power_mw = -(vdd_static * vdd_level + vddd_static * vddd_level) * 1e3
   echo "static_power_mw = $&static_power_mw"
+end
+
+* switching power of each driver line that toggles, in uW
+if power_mw gt 0 & static_power_mw gt 0
+  let line_power_uw = (power_mw - static_power_mw) * 1e3 / power_lines
+  echo "line_power_uw = $&line_power_uw"
 end
 quit
 .endc

@@ -218,17 +218,31 @@ def carry_include():
                     "carry, 511 to 512 and back")
 
 
+def driver_levels(code):
+    """Levels of t1 .. t63 and then b0 .. b3 for a code."""
+    return [int(code >> 4 >= k) for k in range(1, UNARY + 1)] + [(code >> n) & 1 for n in range(BINARY)]
+
+
+def toggling_lines(codes):
+    """Number of driver inputs that change at least once along a sequence of codes."""
+    levels = [driver_levels(code) for code in codes]
+    return sum(1 for line in zip(*levels) if len(set(line)) > 1)
+
+
 def power_include():
     steps = [(1023, POWER_FULL_SCALE_SLOT)] + [(0, schedule.CLOCK_PERIOD), (1023, schedule.CLOCK_PERIOD)] * (
         POWER_CYCLES // 2)
     slots = chain_slots(steps, POWER_RESET_TIME)
     window_start = slots[1].t_edge
     window_stop = window_start + POWER_CYCLES * schedule.CLOCK_PERIOD
+
+    # The first slot is the settled full scale that the window starts from.
     parameters = {
         "static_start": slots[0].t_end - schedule.CLOCK_PERIOD,
         "static_stop": slots[0].t_end,
         "power_start": window_start,
         "power_stop": window_stop,
+        "power_lines": toggling_lines([slot.code for slot in slots]),
     }
     return stimulus(slots, POWER_RESET_TIME, window_stop + schedule.READ_WINDOW, parameters,
                     f"power, code 1023 and then {POWER_CYCLES} clocks alternating 0 and 1023")
