@@ -20,8 +20,8 @@ cref iref 0 1p
 * of the switch device carries 100 nA x W/L with its source following c through a buffer,
 * which draws nothing from c. |Vtp| is its source-gate voltage at the operating point.
 ethreshold threshold_source 0 xdac.cu32 0 1
-xthreshold threshold_gate threshold_gate threshold_source vdd sg13_hv_pmos w=6u l=0.4u ng=1  ; the switch
-ithreshold threshold_gate 0 1.5u
+xthreshold threshold_gate threshold_gate threshold_source vdd sg13_hv_pmos w=1u l=0.4u ng=1  ; the switch
+ithreshold threshold_gate 0 250n
 
 * Use KLU, because the default sparse solver spends most of a run factoring this matrix.
 .option klu

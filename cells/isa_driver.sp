@@ -17,6 +17,9 @@ xresetfoot resetfoot run vss vss sg13_hv_nmos w=4u l=0.45u ng=2  ; same as the s
 
 * Keep the cross-coupled loads weak. The rising output then trails the falling one, so the
 * switch that turns on conducts before the other lets go.
+* On a vdd ramp the latch nodes float near a tenth of vdd until the loads turn on at about
+* 0.9 V, and sw then jumps to vdd. The narrow output switches keep the charge of that edge in
+* iout small. Capacitors to vdd that held sw near 0.6 of vdd cost about 14 uW a line.
 xloadsw sw swb vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1     ; rise trails the fall by 3.3 ns at slow
 xloadswb swb sw vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1    ; same as the sw side
 
@@ -34,11 +37,5 @@ xholdtwin sw vss vss vss sg13_hv_nmos w=2u l=0.45u ng=1    ; same as the hold de
 * through its load, so the dump side always conducts before the output side lets go.
 xparkdump swb park vss vss sg13_hv_nmos w=1u l=0.45u ng=1       ; outdrives the swb load several times over
 xparkdumptwin sw vss vss vss sg13_hv_nmos w=1u l=0.45u ng=1     ; same as the park device, gate off
-
-* Hold both latch nodes near 0.6 of vdd while the loads are still off, below about 0.8 V.
-* Left near a fifth of vdd, sw jumps to vdd within about 60 ns on a 1 us ramp, and the overlaps
-* of the 67 output switches carry about 0.9 uA of that edge into iout.
-xtracksw sw vdd cap_cmim w=4u l=4u                         ; about 25 fF, bottom plate on vdd
-xtrackswb swb vdd cap_cmim w=4u l=4u                       ; same as the sw side
 
 .ends isa_driver
