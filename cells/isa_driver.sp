@@ -17,10 +17,10 @@ xresetfoot resetfoot run vss vss sg13_hv_nmos w=4u l=0.45u ng=2  ; same as the s
 
 * Keep the cross-coupled loads weak. The rising output then trails the falling one, so the
 * switch that turns on conducts before the other lets go.
-* On a vdd ramp the latch nodes float near a tenth of vdd until the loads turn on at about
-* 0.9 V, and sw then jumps to vdd. The narrow output switches keep the charge of that edge in
-* iout small. Capacitors to vdd that held sw near 0.6 of vdd cost about 14 uW a line.
-xloadsw sw swb vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1     ; rise trails the fall by 3.3 ns at slow
+* On a 1 us vdd ramp sw floats near a tenth of vdd until the loads turn on, at about 0.9 V at
+* the latch corner, and then jumps to vdd. The output switches are narrow so that little of
+* that edge reaches iout. Capacitors that held sw near 0.6 of vdd cost about 14 uW a line.
+xloadsw sw swb vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1     ; rise trails the fall by 1.5 ns at slow
 xloadswb swb sw vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1    ; same as the sw side
 
 * power-up hold on the dump side
