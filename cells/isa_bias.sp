@@ -127,7 +127,7 @@ xcascodediode vbc vbc ntriode vdd sg13_hv_pmos w=10u l=1u ng=2      ; half a una
 
 * decoupling to vdd
 xdecouplep vdd vbp cap_cmim w=40u l=40u                             ; about 2.4 pF, nothing switches on vbp
-xdecouplec vdd vbc cap_cmim w=69u l=69u                             ; about 7.1 pF, takes the cascode drains' kick on a full-scale step
+xdecouplec vdd vbc cap_cmim w=96u l=96u                             ; about 14 pF, takes the kick that the cascode drains give vbc on a full-scale step
 
 * missing-vddd detector, vdd domain
 * It takes no bias from iref, which may still be absent while vdd comes up. The sense device

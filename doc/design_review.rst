@@ -171,6 +171,12 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - A lost vddd asks for standby as dis does, by setting the same stretch, so the return from a brownout runs the stretch, the timer, the copy hold and the landing (doc/failures.md).
      - Row brownout_return_peak_lsb, at most 0.5 LSB at every corner, from the brownout bench's 1 ms rise at code 1023.
      - In |signoff run| the peak over the final current was |worst brownout_return_peak_lsb| LSB at worst over the four corners.
+   * - R27
+     - The power row would not see the modulation channel switching. At typical and 3.3 V with the code alternating 0 and 1023 at 50 MHz the power bench read 6.10 mW, of which 2.70 mW was switching, about 40 uW a driver line, so the channel's 19 more lines and its 0.82 mW of steered current would leave little under the locked 8 mW.
+     - Serious
+     - The drivers' switching power is cut before the channel goes in. The tracking capacitors from vdd to both latch nodes took about 14 uW a line and are gone, and the steering switches are 1 um wide in place of 3 um, which keeps the power-up peak down without them (doc/failures.md).
+     - Row line_power_uw, the power above the static full-scale power over the 67 lines that toggle, at most 25 uW, on the power bench at the typical corner. powerup_peak_lsb is held to 0.75 LSB at every corner.
+     - In |signoff run| line_power_uw was |worst line_power_uw| uW and powerup_peak_lsb |worst powerup_peak_lsb| LSB at worst over its corners.
    * - R29
      - Code 1023, dis high for 300 ns, fast corner. The opening strap lifted iref and the copy followed it, and the timer was already charged at enable, so the copy hold caught the copy's gate near vdd. The closing current and the timer's current were mirrored from that held gate and stopped, and the output stayed dark.
      - Critical
@@ -205,4 +211,4 @@ clock_period and timing_derate are the period and the derate at which the flow t
 
 brownout_trip_v (|margin brownout_trip_v|) and hold_release_v (|margin hold_release_v|) sit near opposite edges of the window from 0.8 to 1.0 V. The trip is lowest at the fast corner and the release highest at the latch corner. The detector compares vddd with the threshold of one sg13_hv_nmos and its pull-up, so its trip moves with that threshold over process and -40 to 95 C, which spans about 0.13 V of the 0.2 V window. The window's centre already lies at the centre of that spread, so neither edge can gain without the other losing. A trip set by a reference in place of a threshold would spread less, but the detector must act while vddd and iref are both absent at power-up, so it would need a reference of its own on vdd, with its own start-up and several microamperes of standby current. We keep the threshold detector.
 
-standby_uw (|margin standby_uw|) is worst at the fast corner, at 3.6 V. A scratch run of the standby_power bench at that corner, with a 0 V source in each vdd branch of isa_bias and not recorded under runs/, found 35.3 uA from vdd. Of it 15.6 uA is the reference current through the replica, 7.9 uA the half-current copy and 8.0 uA the vbc branch, 1.6 uA the detector's pull-up, 1.1 uA the stretch held against its drain and 1.0 uA the sequence copy, with 0.26 uA from vddd. The reference, the copy and the vbc branch keep running in standby so that an enable returns without overshoot (R21), and they draw 89 % of the total. Running the copy and the vbc branch at a quarter of the reference would save about 29 uW but double the impedance of vbc, which the 2.4 pF of decoupling holds through the cascodes' edges. The stretch's 4 uW could be saved by opening its drain while a request holds it, which would still leave the row under 20 %.
+standby_uw (|margin standby_uw|) is worst at the fast corner, at 3.6 V. A scratch run of the standby_power bench at that corner, with a 0 V source in each vdd branch of isa_bias and not recorded under runs/, found 35.3 uA from vdd. Of it 15.6 uA is the reference current through the replica, 7.9 uA the half-current copy and 8.0 uA the vbc branch, 1.6 uA the detector's pull-up, 1.1 uA the stretch held against its drain and 1.0 uA the sequence copy, with 0.26 uA from vddd. The reference, the copy and the vbc branch keep running in standby so that an enable returns without overshoot (R21), and they draw 89 % of the total. Running the copy and the vbc branch at a quarter of the reference would save about 29 uW but double the impedance of vbc, whose kick from the cascodes' edges sets how far the output departs after a large code step (doc/failures.md). The stretch's 4 uW could be saved by opening its drain while a request holds it, which would still leave the row under 20 %.

@@ -48,10 +48,12 @@ Figures from `bash .ci/run` (make test) in a clean clone at commit 12d02ac, whic
 | code_walk | at most 0 | 0 |  | zero limit | 1 | met on the extracted array |
 | switch_overlap | at most 0.3 | 0 | ns | 100 % | 1 | met on the extracted array |
 | cascode_excursion | at most 0.3 | 0.0598 | V | 80 % | 1 | met on the extracted array |
+| line_power_uw | at most 25 |  | uW |  | 0 | not measured, pending |
 | bias_overshoot | at most 10 | 0.01114 | % | 100 % | 2 | met on the extracted array |
 | bias_ringing | at most 2 | 0.0004373 | % | 100 % | 2 | met on the extracted array |
 | bias_start | at most 10 | 4.825 | us | 52 % | 2 | met on the extracted array |
-| powerup_peak_lsb | at most 1 | 0.6791 | LSB | 32 % | 12 | met on the extracted array |
+| step_tail_lsb | at most 0.05 |  | LSB |  | 0 | not measured, pending |
+| powerup_peak_lsb | at most 0.75 | 0.6791 | LSB | 9 % | 12 | met on the extracted array |
 | latch_flip | at most 0.5 | 0.1118 | LSB | 78 % | 1 | met on the extracted array |
 | dis_dark_ns | at most 200 | 48.95 | ns | 76 % | 2 | met on the extracted array |
 | dis_peak_lsb | at most 1 | 0.2876 | LSB | 71 % | 2 | met on the extracted array |

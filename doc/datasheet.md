@@ -68,7 +68,7 @@ Each figure is the worst at its corner. Corners typ, slow and fast are the speci
 | Full-scale shift with the output forced from 0.5 to 1.8 V | compliance | - | 0.004371 | - | - | at most 0.5 | LSB | transistors, extracted array |
 | Settling of the 511 to 512 step to 0.5 LSB into the load | settling | - | 7.443 | - | - | at most 20 | ns | transistors, extracted array |
 | Power of vdd and vddd, code alternating 0 and 1023 at 50 MHz | power | 6.063 | - | - | - | at most 8 | mW | transistors, extracted array |
-| Peak output above the settled code-0 current while the supplies come up | powerup_peak_lsb | 0.5451 | 0.5773 | 0.5094 | 0.6791 | at most 1 | LSB | transistors, extracted array |
+| Peak output above the settled code-0 current while the supplies come up | powerup_peak_lsb | 0.5451 | 0.5773 | 0.5094 | 0.6791 | at most 0.75 | LSB | transistors, extracted array |
 | vddd at which the output goes dark on a 1 ms fall from code 1023 | brownout_trip_v | 0.8847 | 0.918 | 0.8362 | 0.9675 | at least 0.8 | V | transistors, extracted array |
 | vddd at which hold falls on a 1 ms rise | hold_release_v | 0.8857 | 0.9193 | 0.8358 | 0.9675 | at most 1 | V | transistors, extracted array |
 | Time from vddd passing the trip to the output at or under 1 LSB, falls of 1 us to 1 ms | brownout_dark_us | 0.4869 | 0.4781 | 0.426 | 0.3287 | at most 1 | us | transistors, extracted array |

@@ -72,7 +72,7 @@ The first gradient record of the array with its binary cells and replica drawn, 
 
 ## Slow tail on the bias lines after a large code step
 
-make agreement, run again on the array with its binary cells and replica drawn, put the func bench's current at code 1023 0.185 LSB under the static operating point, against the record's 0.05 LSB. The schematic array had been within it. Each cell's cascode drain, the common node of its switch pair, sits 19 mV higher when the pair conducts into iout than into the dump, since the switch's Vsg follows its drain. On a step from code 0 to 1023 that step reached vbp through 26 fF where the output tracks crossed the gate lines, reached iref through 9.7 fF beside the iref track, and kicked vbc by about 1.1 mV through 94 fF of wiring and the cascodes' gate-drain capacitance. vbc passed its kick on to vbp through 394 fF of adjacent ties and through the cells' source nodes. vbp recovers with the replica's gm over a few hundred nanoseconds, and the output follows vbp at about 4.2e-3 LSB per uV. Each slot's gate lines now come from ties beside it, joined along the top ring row, vdd shields run on both sides of the output tracks, and vbc's decoupling is about 7.1 pF in place of 2.4 pF. In the scratch runs of the fix, step_tail_lsb fell from 0.105 to 0.015 LSB at the slow corner and from 0.112 to 0.018 LSB at the fast corner.
+make agreement, run again on the array with its binary cells and replica drawn, put the func bench's current at code 1023 0.185 LSB under the static operating point, against the record's 0.05 LSB. The schematic array had been within it. Each cell's cascode drain, the common node of its switch pair, sits 19 mV higher when the pair conducts into iout than into the dump, since the switch's Vsg follows its drain. On a step from code 0 to 1023 that step reached vbp through 26 fF where the output tracks crossed the gate lines, reached iref through 9.7 fF beside the iref track, and kicked vbc by about 1.1 mV through 94 fF of wiring and the cascodes' gate-drain capacitance. vbc passed its kick on to vbp through 394 fF of adjacent ties and through the cells' source nodes. vbp recovers with the replica's gm over a few hundred nanoseconds, and the output follows vbp at about 4.2e-3 LSB per uV. Each slot's gate lines now come from ties beside it, joined along the top ring row, vdd shields run on both sides of the output tracks, and vbc's decoupling went from 2.4 to about 7.1 pF. In the scratch runs of the fix, step_tail_lsb fell from 0.105 to 0.015 LSB at the slow corner and from 0.112 to 0.018 LSB at the fast corner, and make agreement's figure from 0.185 to 0.041 LSB. The 1 um steering switches that came next (Tracking capacitors dominating the switching power, below) raised the drain step, and a scratch agreement run gave 0.054 LSB. vbc's decoupling is now about 14 pF, which gave 0.039 LSB in a scratch run, and bias_start at the fast corner went from 5.7 to 6.6 us. Adding about 5 pF on vbp as well took a further 0.003 LSB off, and was left out so that the standby edges keep their timing.
 
 ## Shielded ties beside parallel gate lines
 
@@ -186,3 +186,7 @@ In the first clean-clone CI run with the parked drivers, the brownout bench's ri
 ## Operating points slowed by the drivers' latches
 
 The clean-clone CI run at commit 12d02ac took 82 minutes on 8 cores, most of it in the dnl bench, whose 30 runs each spent about 11 CPU minutes at the slow corner where a record had once measured 106 s. Each code's operating point took about 500 Newton iterations of dynamic gmin stepping, about 5 s. With the drivers swapped for ideal gate sources in a scratch copy the same points took 1.4 s, so most of the iterations go to the 67 latches, whose weak loads only take over once gmin has fallen below their currents. Stepping gmin down by 3 in place of 10 (`gminfactor=3`) fails fewer steps and halved the bench with the same boundary DNL to six digits. The compliance and tc benches still ran the default sparse solver with a first Newton attempt from nothing, at minutes an operating point, and now run KLU from gmin stepping as the dnl bench does, 16 s and 34 s a run at the slow corner in place of 331 s and 499 s.
+
+## Tracking capacitors dominating the switching power
+
+With the code alternating 0 and 1023 at 50 MHz at the typical corner, each driver line took about 39.5 uW of switching power, against the 25 uW that leaves room for the modulation channel. The two 25 fF tracking capacitors from vdd to the latch nodes, which held both nodes together on a vdd ramp, took about 14 uW of it, since each swings the whole of vdd on every edge. Without them the 3 um steering switches let the power-up peak reach 1.24 LSB at the latch corner, because sw jumps to vdd once the loads turn on near 0.9 V and the switches' overlaps carry that edge into iout. The switches are now 1 um wide, which shrinks both that charge and the gate load, and in the scratch runs of the change a line took 19.2 uW and the power-up peak at the latch corner fell from 0.68 to 0.48 LSB.
