@@ -186,7 +186,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R30
      - dis open, driver inputs high, vddd up first, then vdd over 1 us: iout peaked at 5.9 to 14 LSB. The review took the cause to be the pin's weak pull-up, which lets enable stay high until dis catches up.
      - Serious
-     - A capacitor from vdd to dis makes the pin follow vdd from the first instant of a ramp, so standby holds vbp at vdd throughout. That alone left the peak at 13.9 LSB, because it is displacement current from the cells' junction and overlap capacitances, which the switches steered to iout while the latches followed their inputs. Every driver therefore has a park device on its dump side and a device that opens its pull-downs, driven from isa_bias by park and run while dis or standby is high, so every switch rests on the dump in standby. The output switches are 3 um wide instead of 6 um, which halves what their drain junctions and overlaps couple from a vdd ramp into iout (doc/failures.md).
+     - A capacitor from vdd to dis makes the pin follow vdd from the first instant of a ramp, so standby holds vbp at vdd throughout. That alone left the peak at 13.9 LSB, because it is displacement current from the cells' junction and overlap capacitances, which the switches steered to iout while the latches followed their inputs. Every driver therefore has a park device on its dump side and a device that opens its set pull-down, driven from isa_bias by park and run while dis or standby is high, so every switch rests on the dump in standby. The output switches are 3 um wide instead of 6 um, which halves what their drain junctions and overlaps couple from a vdd ramp into iout (doc/failures.md).
      - Row dis_open_powerup_peak_lsb, at most 1 LSB at every corner, both supply orders, ramps of 1 us, 100 us and 1 ms, from the dis_open_powerup bench.
      - In |signoff run| the worst peak was |worst dis_open_powerup_peak_lsb| LSB.
 
@@ -198,7 +198,7 @@ The binary cells and the reference replica of isa_bias are drawn in the array (R
 Disable time and the rise while turning off
 -------------------------------------------
 
-dis_dark_ns and dis_peak_lsb met their limits with less than 20 % margin while standby turned off the cells through vbp alone (R28). The output then fell only as fast as the pull-up lifted vbp, and a faster lift raised the output as it turned off, because each cell's drain follows vbp and the cascode passes that charge into iout. Standby now also parks every switch at the dump. park turns the dump side on within a few nanoseconds, and run opens the drivers' pull-downs over tens of nanoseconds, so the output switches let go behind the dump. In make standby at commit f38833c (runs/standby.txt) the output is dark within |standby fast dis_dark_ns| ns at worst over the three corners, at the fast corner, against 200 ns, and rises at most |standby typ dis_peak_lsb| LSB above its code while it turns off, at the typical corner, against 1 LSB. In a signoff sim run at the fast corner made during the design and not recorded under runs/, with run falling in about 2 ns, the channel charge of the 134 opening pull-downs pulled every sw below vss and raised the output by 4.6 LSB at the fast corner (doc/failures.md), so run's pull-down is kept weak.
+dis_dark_ns and dis_peak_lsb met their limits with less than 20 % margin while standby turned off the cells through vbp alone (R28). The output then fell only as fast as the pull-up lifted vbp, and a faster lift raised the output as it turned off, because each cell's drain follows vbp and the cascode passes that charge into iout. Standby now also parks every switch at the dump. park turns the dump side on within a few nanoseconds, and run opens the drivers' set pull-downs over tens of nanoseconds, so the output switches let go behind the dump. In |standby run| (runs/standby.txt) the output is dark within |standby fast dis_dark_ns| ns at worst over the three corners, at the fast corner, against 200 ns, and rises at most |standby typ dis_peak_lsb| LSB above its code while it turns off, at the typical corner, against 1 LSB. In a signoff sim run at the fast corner made during the design and not recorded under runs/, with run falling in about 2 ns, the channel charge of the 134 opening pull-downs pulled every sw below vss and raised the output by 4.6 LSB at the fast corner (doc/failures.md), so run's pull-down is kept weak.
 
 Thin margins
 ------------

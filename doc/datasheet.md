@@ -99,7 +99,7 @@ Isacarry has three modes. In normal operation the output follows the code. In st
 
 The pin dis lies in the vdd domain and takes 3.3 V CMOS levels. Two long PMOS devices in series pull it up inside, so that a module that leaves its TX disable line open keeps the laser dark. In normal operation a PMOS switch of about 80 Ohm, the strap, joins the reference's gate node to the cells' vbp line. While dis is high that switch is open and a pull-up holds vbp at vdd, so every cell is off whatever its latch holds. The reference, the half-current copy and the vbc branch keep running, so vbc and the reference's own gate stay at their operating points.
 
-Standby also parks every switch pair at the dump. Two lines from isa_bias reach all 67 drivers. park turns on a device in each driver that pulls the dump side's gate low, so the dump conducts within a few nanoseconds of dis rising, and run then falls over tens of nanoseconds and opens the drivers' pull-downs, after which each latch rests with its output switch off whatever its input holds. The output is therefore dark well before vbp reaches vdd, and the cells' internal nodes discharge into the dump and not into iout. On an enable the pull-downs close again while the cells are still off, and each latch takes up its input before the strap closes.
+Standby also parks every switch pair at the dump. Two lines from isa_bias reach all 67 drivers. park turns on a device in each driver that pulls the dump side's gate low, so the dump conducts within a few nanoseconds of dis rising, and run then falls over tens of nanoseconds and opens each driver's set pull-down, after which each latch rests with its output switch off whatever its input holds. The output is therefore dark well before vbp reaches vdd, and the cells' internal nodes discharge into the dump and not into iout. On an enable the set pull-downs close again while the cells are still off, and each latch takes up its input before the strap closes.
 
 A request for standby comes from dis or from a lost vddd (see Brownout), and every request is stretched to last at least about 1 us, however short the pulse on dis. The internal enable falls over tens of nanoseconds once a request begins, so the pull-up on vbp turns on gently, and the strap switch opens behind it. A fast step on vbp would couple through each cell's gate-drain capacitance and its cascode into iout, and the output would rise before it falls. By the end of the stretch the strap is open, vbp is at vdd and the half-current copy has settled on the reference again, so every return starts from the same state.
 
@@ -126,7 +126,7 @@ The plot shows dis, vbp and iout at code 1023 at the slow corner for the start a
 
 ### Brownout
 
-The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. While vddd is below the detector's trip and vdd is up, missing is high, and three things follow. hold rises, and the hold device of each driver pulls swb low. The bias lifts vbp through a current-limited pull-up and opens the strap behind it, so the cells are off, since near the trip the drivers' set devices still conduct and hold alone would leave both switches of a cell on and the output near a quarter of the code. A lost vddd also asks for standby, as dis does, so the drivers' pull-downs open and every switch is parked at the dump.
+The missing-vddd detector in isa_bias is also the brownout guard. It runs in the vdd domain and takes no bias from iref. While vddd is below the detector's trip and vdd is up, missing is high, and three things follow. hold rises, and the hold device of each driver pulls swb low. The bias lifts vbp through a current-limited pull-up and opens the strap behind it, so the cells are off, since near the trip the drivers' set devices still conduct and hold alone would leave both switches of a cell on and the output near a quarter of the code. A lost vddd also asks for standby, as dis does, so the drivers' set pull-downs open and every switch is parked at the dump.
 
 When vddd returns, hold falls once vddd passes the release, below the 1.08 V from which the logic is specified, and the output comes back to its code through the same stretch and enable sequence as after a standby, from below and without overshoot. The detector's sense device is sized to outrun its pull-up about 0.25 V above its threshold, so that hold rises while vddd is still near the logic's lowest supply and not only once it has nearly gone.
 
