@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R8
      - With gates swinging 0 to vdd, a crossing at vdd/2 leaves both switches off and c flies up.
      - Serious
-     - The driver's weak latch loads let the rising edge trail the falling one, by about 3.3 ns at the slow corner, so the switch that turns on conducts before the other lets go.
+     - The driver's weak latch loads let the rising edge trail the falling one, by about 1.5 ns at the slow corner, so the switch that turns on conducts before the other lets go.
      - The carry bench at the slow corner (rows switch_overlap and cascode_excursion).
      - both_off_ns |carry slow both_off_ns| and c_excursion_v |carry slow c_excursion_v| V in the sign-off run.
    * - R9
@@ -186,7 +186,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
    * - R30
      - dis open, driver inputs high, vddd up first, then vdd over 1 us: iout peaked at 5.9 to 14 LSB. The review took the cause to be the pin's weak pull-up, which lets enable stay high until dis catches up.
      - Serious
-     - A capacitor from vdd to dis makes the pin follow vdd from the first instant of a ramp, so standby holds vbp at vdd throughout. That alone left the peak at 13.9 LSB, because it is displacement current from the cells' junction and overlap capacitances, which the switches steered to iout while the latches followed their inputs. Every driver therefore has a park device on its dump side and a device that opens its set pull-down, driven from isa_bias by park and run while dis or standby is high, so every switch rests on the dump in standby. The output switches are 3 um wide instead of 6 um, which halves what their drain junctions and overlaps couple from a vdd ramp into iout (doc/failures.md).
+     - A capacitor from vdd to dis makes the pin follow vdd from the first instant of a ramp, so standby holds vbp at vdd throughout. That alone left the peak at 13.9 LSB, because it is displacement current from the cells' junction and overlap capacitances, which the switches steered to iout while the latches followed their inputs. Every driver therefore has a park device on its dump side and a device that opens its set pull-down, driven from isa_bias by park and run while dis or standby is high, so every switch rests on the dump in standby. The output switches were narrowed from 6 um, first to 3 um here and then to 1 um with R27, which shrinks what their drain junctions and overlaps couple from a vdd ramp into iout (doc/failures.md).
      - Row dis_open_powerup_peak_lsb, at most 1 LSB at every corner, both supply orders, ramps of 1 us, 100 us and 1 ms, from the dis_open_powerup bench.
      - In |signoff run| the worst peak was |worst dis_open_powerup_peak_lsb| LSB.
 

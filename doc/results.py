@@ -130,6 +130,21 @@ def is_ancestor(older, newer):
     return result.returncode == 0
 
 
+# The commit from which the drivers, the switches and the bias lines stand as they are now. A
+# record made before it is said to come from an earlier circuit.
+CIRCUIT_FROM = "653d409"
+
+
+def record_age(path):
+    """A sentence for a record made on an earlier circuit than the present one, else nothing."""
+    match = re.search(r"at commit ([0-9a-f]{7,40})", comment(path))
+    if not match:
+        raise SystemExit(f"{path.name} names no commit")
+    if is_ancestor(CIRCUIT_FROM, match.group(1)):
+        return ""
+    return " It was made on an earlier circuit, before the present drivers, switches and bias-line shielding."
+
+
 def record_array_parts(path):
     """What the extracted array held in a record made outside the sign-off run, from the record's commit."""
     match = re.search(r"at commit ([0-9a-f]{7,40})", comment(path))
@@ -403,7 +418,7 @@ def glitch_table():
                 raise SystemExit(f"runs/glitch.txt lacks {bench} {corner} {name}")
             cells.append(f"{float(value):.3g}")
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
-    lines += ["", f"Run: runs/glitch.txt, on {array_words(record_array_parts(path))}."]
+    lines += ["", f"Run: runs/glitch.txt, on {array_words(record_array_parts(path))}.{record_age(path)}"]
     return "\n".join(lines)
 
 
@@ -430,7 +445,7 @@ def linearity_summary():
                       "The model's INL over 200 draws of its own at the same corner is spread as follows.", "",
                       "| " + " | ".join(names) + " |", "|" + "---|" * len(names),
                       "| " + " | ".join(values) + " |", "",
-                      f"Run: runs/mc.txt, slow corner, on {array_words(record_array_parts(path))}."])
+                      f"Run: runs/mc.txt, slow corner, on {array_words(record_array_parts(path))}.{record_age(path)}"])
 
 
 def fullscale_sentence():
@@ -450,7 +465,7 @@ def fullscale_sentence():
 def curves_sentence():
     path = RUNS / "fullscale_temp.csv"
     return (f"Run: runs/fullscale_temp.csv and runs/fullscale_vout.csv, code 1023 at the three corners, on "
-            f"{array_words(record_array_parts(path))}.")
+            f"{array_words(record_array_parts(path))}.{record_age(path)}")
 
 
 # Standby record
@@ -513,7 +528,7 @@ def standby_table():
                              for key in ("max", "min") if key in row)
         cells = [f"{figures[corner][name]:.3g}" for corner in STANDBY_CORNERS]
         lines.append(f"| {parameter} | {name} | " + " | ".join(cells) + f" | {limit} | {row.get('unit', '')} |")
-    lines += ["", f"Run: runs/standby.txt, on {array_words(record_array_parts(path))}."]
+    lines += ["", f"Run: runs/standby.txt, on {array_words(record_array_parts(path))}.{record_age(path)}"]
     return "\n".join(lines)
 
 
@@ -569,7 +584,8 @@ def gradient_table():
     dnl_cost = abs(figures[("bowl", "drawn")][0] - figures[plain][0])
     inl_cost = abs(figures[("bowl", "drawn")][1] - figures[plain][1])
     verdict = "within" if dnl_cost <= 0.1 and inl_cost <= 0.25 else "past"
-    lines += ["", f"Run: runs/gradient.txt, typical corner without mismatch, on {array_words(record_array_parts(path))}.",
+    lines += ["", f"Run: runs/gradient.txt, typical corner without mismatch, on "
+              f"{array_words(record_array_parts(path))}.{record_age(path)}",
               "", f"The bowl moves the drawn order's boundary DNL by {dnl_cost:.3g} LSB and its INL by {inl_cost:.3g} LSB "
               f"against the case without gradient, {verdict} the 0.1 and 0.25 LSB beyond which the slots' "
               "16 fingers would be folded into rows."]

@@ -115,7 +115,7 @@ On an enable, the strap switch's gate falls over about a microsecond, and the cl
 | Power of vdd and vddd with dis high, code 1023 | standby_uw | 116 | 105 | 127 | at most 150 | uW |
 | Output at code 1023 with dis left open | dis_open_lsb | 2.49e-05 | -5.69e-08 | 0.00251 | at most 0.1 | LSB |
 
-Run: runs/standby.txt, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+Run: runs/standby.txt, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
 <!-- standby end -->
 
 The rows of the standby mode are judged at the slow and the fast corner, and standby_uw at the typical and the fast corner. The typical column is given for reference. Both the dark time and the return lie far inside the 10 us and 1 ms that an SFP module allows for TX disable and its release. Standby power is that of the reference, the copy, the vbc branch, the detector and the pull-ups.
@@ -155,7 +155,7 @@ The model's INL over 200 draws of its own at the same corner is spread as follow
 |---|---|---|---|---|---|---|
 | 200 | 0.2412 | 0.3900 | 0.5055 | 100.0 % | 99.5 % | 200 of 200 |
 
-Run: runs/mc.txt, slow corner, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
+Run: runs/mc.txt, slow corner, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
 <!-- linearity end -->
 
 ### Full scale against temperature and output voltage
@@ -167,7 +167,7 @@ Run: runs/mc.txt, slow corner, on the drawn unary array, extracted, with the bia
 The current against temperature flows into the next stage, and the current against output voltage is taken with the output forced.
 
 <!-- curves begin -->
-Run: runs/fullscale_temp.csv and runs/fullscale_vout.csv, code 1023 at the three corners, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
+Run: runs/fullscale_temp.csv and runs/fullscale_vout.csv, code 1023 at the three corners, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
 <!-- curves end -->
 
 ### Dynamic behaviour
@@ -183,7 +183,7 @@ The 511 to 512 carry at the slow corner is shown above, from runs/carry_trace.cs
 | Largest spike of the 511 to 512 carry | 11.2 | 10.1 | 11.9 | LSB |
 | Largest spike of the func run, at 0 to 1023 | 238 | 129 | 368 | LSB |
 
-Run: runs/glitch.txt, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads.
+Run: runs/glitch.txt, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
 <!-- glitch end -->
 
 ## Power
@@ -230,7 +230,7 @@ The kit's mismatch has no spatial term, so the array's response to a gradient is
 | Bowl, 2 mV at 1 mm from the centre | Drawn, common centroid | 0.0149 | 0.0127 |
 | Bowl, 2 mV at 1 mm from the centre | Row by row | 0.0149 | 0.0161 |
 
-Run: runs/gradient.txt, typical corner without mismatch, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+Run: runs/gradient.txt, typical corner without mismatch, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
 
 The bowl moves the drawn order's boundary DNL by 0.0148 LSB and its INL by 0.0126 LSB against the case without gradient, within the 0.1 and 0.25 LSB beyond which the slots' 16 fingers would be folded into rows.
 <!-- gradient end -->
