@@ -319,7 +319,7 @@ def results_table(run):
 def times_table():
     path = RUNS / "bench_times.csv"
     budget = {"func": "8 min", "power": "3 min", "carry": "5 min", "walk": "none in the plan",
-              "dnl": "2 min, planned again", "zero": "1 min", "tc": "1 min", "compliance": "1 min",
+              "dnl": "6 min, planned again", "zero": "1 min", "tc": "1 min", "compliance": "1 min",
               "bias_step": "none in the plan", "bias_start": "none in the plan", "step_tail": "none in the plan", "powerup": "none in the plan",
               "standby": "none in the plan", "standby_power": "none in the plan", "dis_open": "none in the plan",
               "dis_open_powerup": "none in the plan",
