@@ -50,7 +50,7 @@ Measured by make times at commit 9a9d33c, 15 benches at once on 8 cores.
 | power | 3 min | 153 s | 178 s |
 | carry | 5 min | 96 s | 122 s |
 | walk | none in the plan | 150 s | 176 s |
-| dnl | 2 min, planned again | 106 s | 131 s |
+| dnl | 6 min, planned again | 106 s | 131 s |
 | zero | 1 min | 25 s | 42 s |
 | tc | 1 min | 55 s | 84 s |
 | compliance | 1 min | 31 s | 51 s |

@@ -49,7 +49,7 @@ I(iout) = code x 0.9766 uA
 with the reference at 15.625 uA. The gain follows the reference current, and the figures below are relative to it. The error is the mirror's and is not trimmed.
 
 <!-- fullscale begin -->
-At code 1023 with the output forced to 1.0 V the output is 1000.19 uA at the slow corner, 1000.43 uA at typical and 1000.68 uA at the fast corner, 0.12 to 0.17 % from the nominal 999.02 uA (runs/fullscale_vout.csv).
+At code 1023 with the output forced to 1.0 V the output is 1000.18 uA at the slow corner, 1000.43 uA at typical and 1000.65 uA at the fast corner, 0.12 to 0.16 % from the nominal 999.02 uA (runs/fullscale_vout.csv).
 <!-- fullscale end -->
 
 ## Electrical characteristics
@@ -167,7 +167,7 @@ Run: runs/mc.txt, slow corner, on the drawn unary array, extracted, with the bia
 The current against temperature flows into the next stage, and the current against output voltage is taken with the output forced.
 
 <!-- curves begin -->
-Run: runs/fullscale_temp.csv and runs/fullscale_vout.csv, code 1023 at the three corners, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
+Run: runs/fullscale_temp.csv and runs/fullscale_vout.csv, code 1023 at the three corners, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 <!-- curves end -->
 
 ### Dynamic behaviour

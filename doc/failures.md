@@ -44,7 +44,7 @@ On a 1 us vdd ramp with vddd at 0, the detector's pull-up to vdd was too weak to
 
 ## Latch node pulled up on a fast ramp
 
-With hold high, one latch node of each driver sat near a fifth of vdd and jumped to vdd within about 60 ns on the 1 us ramp, which put about 0.9 uA into iout for that time. The node had nothing tying it to vdd as vdd rose. isa_driver now has tracking capacitors (cap_cmim, 4 um by 4 um) from vdd to both latch nodes, which hold the two sides together until hold has taken over.
+With hold high, one latch node of each driver sat near a fifth of vdd and jumped to vdd within about 60 ns on the 1 us ramp, which put about 0.9 uA into iout for that time. The node had nothing tying it to vdd as vdd rose. isa_driver now has tracking capacitors (cap_cmim, 4 um by 4 um) from vdd to both latch nodes, which hold the two sides together until hold has taken over. They were later taken out for their switching power (Tracking capacitors dominating the switching power, below).
 
 ## Power-up run stalled at the slow corner
 
