@@ -39,7 +39,7 @@ xstandbyp standby stretchlow vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xstandbyn standby stretchlow vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * park lines to the drivers
-* park steers every switch to the dump, and run opens the drivers' pull-downs, while dis or
+* park steers every switch to the dump, and run opens the drivers' set pull-downs, while dis or
 * standby is high. dis follows a vdd ramp from its first instant, so an open pin parks the
 * switches through a power-up, and standby holds them parked for the rest of the sequence.
 * park rises at once, so the dump conducts first. run falls over tens of nanoseconds, since
@@ -52,8 +52,8 @@ xparkbdisn parkb dis vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xparkp park parkb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1           ; 67 park gates within a few ns
 xparkn park parkb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xrunp run standby rundis vdd sg13_hv_pmos w=8u l=0.4u ng=2       ; with its series twin, charges
-xrundisp rundis dis vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2        ; 1.5 pF of 134 pull-down gates
-xrunn run standby vss vss sg13_hv_nmos w=0.3u l=1u ng=1          ; falls over about 70 ns
+xrundisp rundis dis vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2        ; about 0.8 pF of 67 pull-down gates
+xrunn run standby vss vss sg13_hv_nmos w=0.3u l=1u ng=1          ; falls over about 40 ns
 xrundisn run dis vss vss sg13_hv_nmos w=0.3u l=1u ng=1
 
 * enable falls slowly from standby
