@@ -179,11 +179,11 @@ The 511 to 512 carry at the slow corner is shown above, from runs/carry_trace.cs
 <!-- glitch begin -->
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| Glitch area of the 511 to 512 carry | 6.07 | 3.46 | 7.86 | fC |
-| Largest spike of the 511 to 512 carry | 11.2 | 10.1 | 11.9 | LSB |
-| Largest spike of the func run, at 0 to 1023 | 238 | 129 | 368 | LSB |
+| Glitch area of the 511 to 512 carry | 2.11 | 1.22 | 2.31 | fC |
+| Largest spike of the 511 to 512 carry | 7.98 | 5.18 | 9 | LSB |
+| Largest spike of the func run, at 0 to 1023 | 142 | 87.8 | 162 | LSB |
 
-Run: runs/glitch.txt, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
+Run: runs/glitch.txt, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 <!-- glitch end -->
 
 ## Power
