@@ -209,6 +209,6 @@ model_inl (|margin model_inl|), model_inl_stretch (|margin model_inl_stretch|) a
 
 clock_period and timing_derate are the period and the derate at which the flow times the logic, so each meets its limit exactly. Their margin lies in the slack, |worst setup_slack| ns of setup and |worst hold_slack| ns of hold in the sign-off run, each after 100 ps of clock uncertainty. The hold path is the direct one from the input register's code_q[9] to the output register's therm[31] at the fast library (runs/sta.txt), which no decoding delays.
 
-brownout_trip_v (|margin brownout_trip_v|) and hold_release_v (|margin hold_release_v|) sit near opposite edges of the window from 0.8 to 1.0 V. The trip is lowest at the fast corner and the release highest at the latch corner. The detector compares vddd with the threshold of one sg13_hv_nmos and its pull-up, so its trip moves with that threshold over process and -40 to 95 C, which spans about 0.13 V of the 0.2 V window. The window's centre already lies at the centre of that spread, so neither edge can gain without the other losing. A trip set by a reference in place of a threshold would spread less, but the detector must act while vddd and iref are both absent at power-up, so it would need a reference of its own on vdd, with its own start-up and several microamperes of standby current. We keep the threshold detector.
+brownout_trip_v (|margin brownout_trip_v|) and hold_release_v (|margin hold_release_v|) sit near opposite edges of the window from 0.8 to 1.0 V. The trip is lowest at the fast corner and the release highest at the latch corner. The detector compares vddd with the threshold of one sg13_hv_nmos and its pull-up, so its trip moves with that threshold over process and -40 to 95 C, which spans most of the 0.2 V window. The window's centre already lies at the centre of that spread, so neither edge can gain without the other losing. A trip set by a reference in place of a threshold would spread less, but the detector must act while vddd and iref are both absent at power-up, so it would need a reference of its own on vdd, with its own start-up and several microamperes of standby current. We keep the threshold detector.
 
 standby_uw (|margin standby_uw|) is worst at the fast corner, at 3.6 V. A scratch run of the standby_power bench at that corner, with a 0 V source in each vdd branch of isa_bias and not recorded under runs/, found 35.3 uA from vdd. Of it 15.6 uA is the reference current through the replica, 7.9 uA the half-current copy and 8.0 uA the vbc branch, 1.6 uA the detector's pull-up, 1.1 uA the stretch held against its drain and 1.0 uA the sequence copy, with 0.26 uA from vddd. The reference, the copy and the vbc branch keep running in standby so that an enable returns without overshoot (R21), and they draw 89 % of the total. Running the copy and the vbc branch at a quarter of the reference would save about 29 uW but double the impedance of vbc, whose kick from the cascodes' edges sets how far the output departs after a large code step (doc/failures.md). The stretch's 4 uW could be saved by opening its drain while a request holds it, which would still leave the row under 20 %.

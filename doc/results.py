@@ -135,26 +135,28 @@ def is_ancestor(older, newer):
 CIRCUIT_FROM = "653d409"
 
 
-def record_age(path):
-    """A sentence for a record made on an earlier circuit than the present one, else nothing."""
+def record_commit(path):
     match = re.search(r"at commit ([0-9a-f]{7,40})", comment(path))
     if not match:
         raise SystemExit(f"{path.name} names no commit")
-    if is_ancestor(CIRCUIT_FROM, match.group(1)):
+    return match.group(1)
+
+
+def record_age(path):
+    """A sentence for a record made on an earlier circuit than the present one, else nothing."""
+    if is_ancestor(CIRCUIT_FROM, record_commit(path)):
         return ""
     return " It was made on an earlier circuit, before the present drivers, switches and bias-line shielding."
 
 
 def record_array_parts(path):
     """What the extracted array held in a record made outside the sign-off run, from the record's commit."""
-    match = re.search(r"at commit ([0-9a-f]{7,40})", comment(path))
-    if not match:
-        raise SystemExit(f"{path.name} names no commit")
-    if is_ancestor(match.group(1), UNARY_ONLY_UNTIL):
+    commit = record_commit(path)
+    if is_ancestor(commit, UNARY_ONLY_UNTIL):
         return ("unary",)
-    if CORE_DRAWN_FROM and is_ancestor(CORE_DRAWN_FROM, match.group(1)):
+    if CORE_DRAWN_FROM and is_ancestor(CORE_DRAWN_FROM, commit):
         return ("unary", "binary", "replica")
-    raise SystemExit(f"{path.name} was made at {match.group(1)}, after the unary array alone, and CORE_DRAWN_FROM "
+    raise SystemExit(f"{path.name} was made at {commit}, after the unary array alone, and CORE_DRAWN_FROM "
                      "in doc/results.py does not cover it")
 
 

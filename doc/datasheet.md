@@ -211,7 +211,7 @@ Every node of the analog core lies between vss and vdd, so no hv device sees mor
 
 The whole array is at the top of the picture, and below it is the binary slot next to the centre, between rows of unary cells, with its four cascodes standing into its routing channel.
 
-The current sources are drawn as one array with the kit's PCells, an 8 by 8 grid of cell slots in a ring of dummies. The 63 unary cells take 63 slots on a common-centroid switching sequence whose pairs are point-symmetric about the centre, so that a linear gradient cancels pair by pair. A slot is about twelve times wider than it is tall, so the pairs are taken one from each column distance in turn, which keeps the error of a bowl-shaped gradient from building up along the code. The slot next to the centre holds the binary cells, 15 unit fingers and one dummy finger, so that a linear gradient moves the binary sum least against any unary cell. Within the slot b1, b2 and b3 are placed symmetric about its centre, and the four binary cascodes stand in a line from the slot's cascode place into its routing channel. The reference replica of isa_bias, 16 unit fingers and a cascode carrying iref, takes two slots of the dummy ring with 8 fingers each, point-symmetric about the centre, so that a linear gradient leaves the mirror ratio as drawn. Each slot takes vbp and vbc from ties at the two ends of its own routing channel, which are joined along the top ring row, and vdd shields run on both sides of the channel's output tracks, so that no output track crosses or runs beside vbp, vbc or iref. A full-scale step would otherwise couple the cells' drains into the bias lines and leave the output low for several hundred nanoseconds. The array measures about 1013 um by 110 um and passes DRC and LVS.
+The current sources are drawn as one array with the kit's PCells, an 8 by 8 grid of cell slots in a ring of dummies. The 63 unary cells take 63 slots on a common-centroid switching sequence whose pairs are point-symmetric about the centre, so that a linear gradient cancels pair by pair. A slot is about twelve times wider than it is tall, so the pairs are taken one from each column distance in turn, which keeps the error of a bowl-shaped gradient from building up along the code. The slot next to the centre holds the binary cells, 15 unit fingers and one dummy finger, so that a linear gradient moves the binary sum least against any unary cell. Within the slot b1, b2 and b3 are placed symmetric about its centre, and the four binary cascodes stand in a line from the slot's cascode place into its routing channel. The reference replica of isa_bias, 16 unit fingers and a cascode carrying iref, takes two slots of the dummy ring with 8 fingers each, point-symmetric about the centre, so that a linear gradient leaves the mirror ratio as drawn. Each slot takes vbp and vbc from ties at the two ends of its own routing channel, which are joined along the top ring row, and vdd shields run on both sides of the channel's output tracks, so that no output track crosses or runs beside vbp, vbc or iref. A full-scale step would otherwise couple the cells' drains into the bias lines and leave the output low for several hundred nanoseconds. The array passes DRC and LVS.
 
 <!-- drop begin -->
 The worst vdd drop from the pin to a cell's source is 0.0868 mV, under the 0.2 mV that the straps are sized for (the sign-off run, runs/signoff/figures.csv).
