@@ -16,6 +16,7 @@ RUNS = ROOT / "runs"
 FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)")
 DROP = re.compile(r"^vdd drop from the pin to a source contact: worst ([0-9.]+) mV")
 POWERUP_CASE = re.compile(r"^case \w+ ramp (\S+) s: peak ([-+0-9.eE]+) LSB")
+FUNC_SPIKE = re.compile(r"^func (\w+) # largest spike \S+ LSB at (\d+) to (\d+)$")
 RAMPS = {"1e-6": "ramp_1us", "100e-6": "ramp_100us", "1e-3": "ramp_1ms"}
 
 
@@ -142,11 +143,11 @@ def record_commit(path):
     return match.group(1)
 
 
-def record_age(path):
+def record_age(path, subject="It"):
     """A sentence for a record made on an earlier circuit than the present one, else nothing."""
     if is_ancestor(CIRCUIT_FROM, record_commit(path)):
         return ""
-    return " It was made on an earlier circuit, before the present drivers, switches and bias-line shielding."
+    return f" {subject} was made on an earlier circuit, before the present drivers, switches and bias-line shielding."
 
 
 def record_array_parts(path):
@@ -313,7 +314,8 @@ def results_table(run):
         lines.append(f"| {row['name']} | {limit} | {shown} | {row.get('unit', '')} | {margin(row, value)} "
                      f"| {len(values)} "
                      f"| {status(row, value, netlist)} |")
-    return "\n".join(lines)
+    age = record_age(RUNS / "signoff" / "run.txt", "The run").strip()
+    return "\n".join(lines + (["", age] if age else []))
 
 
 # Bench times table
@@ -358,7 +360,8 @@ CHARACTERISTICS = [
     ("brownout_return_peak_lsb", "Peak over the final current after vddd returns over 1 ms, code 1023"),
     ("dis_open_powerup_peak_lsb", "Peak output with dis open through a power-up in either order, ramps of 1 us to 1 ms, "
                                   "driver inputs high"),
-    ("bias_start", "Bias start-up from a reference current of zero"),
+    ("bias_start", "Time for code 1023 to settle within 0.5 LSB once iref starts from zero, from an operating "
+                   "point with the supplies up"),
     ("model_inl", "Share of 200 draws with endpoint INL within 1.0 LSB over all 1024 codes"),
     ("model_inl_stretch", "Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes"),
     ("model_monotonic", "Every one of 200 draws monotonic over all 1024 codes (1 if so)"),
@@ -397,22 +400,36 @@ def characteristics_table(run):
         else:
             netlist = "transistors, schematic"
         lines.append(f"| {parameter} | {name} | " + " | ".join(cells) + f" | {limit} | {row.get('unit', '')} | {netlist} |")
-    lines += ["", f"Run: the sign-off run (runs/signoff/values.csv), on {array_words(signoff_array_parts())}."]
+    lines += ["", f"Run: the sign-off run (runs/signoff/values.csv), on {array_words(signoff_array_parts())}."
+              f"{record_age(RUNS / 'signoff' / 'run.txt')}"]
     return "\n".join(lines)
 
 
 def glitch_table():
     path = RUNS / "glitch.txt"
     figures = {}
+    steps = {}
     for line in record_lines(path):
         bench, _, rest = line.partition(" ")
         corner, _, pairs = rest.partition(": ")
         if bench in ("carry", "func") and corner in ("typ", "slow", "fast") and pairs:
             figures[(bench, corner)] = dict(pair.split("=") for pair in pairs.split(", "))
+        match = FUNC_SPIKE.match(line)
+        if match:
+            steps[match.group(1)] = f"{match.group(2)} to {match.group(3)}"
+
+    # the func run's spike is labelled with the step at which the record found it
+    if sorted(steps) != ["fast", "slow", "typ"]:
+        raise SystemExit("runs/glitch.txt does not name the step of the func run's largest spike at every corner")
+    if len(set(steps.values())) == 1:
+        func_label = f"Largest spike of the func run, at its {steps['typ']} step"
+    else:
+        func_label = ("Largest spike of the func run, at steps " +
+                      ", ".join(f"{steps[corner]} ({corner})" for corner in ("typ", "slow", "fast")))
     lines = ["| Figure | typ | slow | fast | Unit |", "|---|---|---|---|---|"]
     for label, bench, name, unit in (("Glitch area of the 511 to 512 carry", "carry", "glitch_fc", "fC"),
                                      ("Largest spike of the 511 to 512 carry", "carry", "spike_lsb", "LSB"),
-                                     ("Largest spike of the func run, at 0 to 1023", "func", "spike_lsb", "LSB")):
+                                     (func_label, "func", "spike_lsb", "LSB")):
         cells = []
         for corner in ("typ", "slow", "fast"):
             value = figures.get((bench, corner), {}).get(name)
@@ -611,7 +628,8 @@ def power_table(run):
         f"| Transistor circuit, static at code 1023 | {figures[('power', 'static_power_mw')]:.3g} mW | power bench |",
         f"| Logic, worse of the slow and fast corners | {logic:.3g} mW | flow report |",
         f"| Total, switching | {core + logic:.3g} mW | sum |", "",
-        f"Run: the sign-off run (runs/signoff/figures.csv), on {array_words(signoff_array_parts())}."])
+        f"Run: the sign-off run (runs/signoff/figures.csv), on {array_words(signoff_array_parts())}."
+        f"{record_age(RUNS / 'signoff' / 'run.txt')}"])
 
 
 # Substitutions for the review table

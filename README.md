@@ -68,6 +68,8 @@ Figures from `bash .ci/run` (make test) in a clean clone at commit 12d02ac, whic
 | brownout_return_peak_lsb | at most 0.5 | 0.1759 | LSB | 65 % | 4 | met on the extracted array |
 | unary_matching | at most 0.25 | 0.117 | LSB | 53 % | 10 | met on the extracted array |
 | binary_matching | at most 0.25 | 0.06012 | LSB | 76 % | 10 | met on the extracted array |
+
+The run was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
 <!-- results end -->
 
 ## Sign-off

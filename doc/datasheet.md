@@ -31,7 +31,7 @@ The six MSBs of the code drive 63 equal unary cells of 16 LSB through a thermome
 | vdd | supply | 3.0 to 3.6 V | Current cells, bias, drivers and switches |
 | vddd | supply | 1.08 to 1.32 V | Logic, kit buffers and the drivers' input stage |
 | vss | ground | | Common ground and the dump of the steered current |
-| iref | input | vdd | Reference current of 15.625 uA, sunk from the pin by a cascoded reference |
+| iref | input | vdd | Reference current of 15.625 uA, sunk from the pin by a cascoded reference that comes up with vdd (see Power-up) |
 | iout | output | vdd | DAC current into the next stage, 0.5 to 1.8 V |
 | dis | input | vdd | Standby, active high, driven to 0 or vdd. Pulled up inside by about 1 uA and coupled to vdd by about 0.4 pF, so an open pin disables from the first instant of a vdd ramp. A pulse of any width disables for at least about 1 us |
 | code[9:0] | input | vddd | Code, sampled on the rising edge of clk |
@@ -74,16 +74,18 @@ Each figure is the worst at its corner. Corners typ, slow and fast are the speci
 | Time from vddd passing the trip to the output at or under 1 LSB, falls of 1 us to 1 ms | brownout_dark_us | 0.4869 | 0.4781 | 0.426 | 0.3287 | at most 1 | us | transistors, extracted array |
 | Peak over the final current after vddd returns over 1 ms, code 1023 | brownout_return_peak_lsb | 0.1759 | 0.1578 | 0.1751 | 0.167 | at most 0.5 | LSB | transistors, extracted array |
 | Peak output with dis open through a power-up in either order, ramps of 1 us to 1 ms, driver inputs high | dis_open_powerup_peak_lsb | 0.4906 | 0.5163 | 0.4194 | 0.6208 | at most 1 | LSB | transistors, extracted array |
-| Bias start-up from a reference current of zero | bias_start | - | 3.925 | 4.825 | - | at most 10 | us | transistors, extracted array |
+| Time for code 1023 to settle within 0.5 LSB once iref starts from zero, from an operating point with the supplies up | bias_start | - | 3.925 | 4.825 | - | at most 10 | us | transistors, extracted array |
 | Share of 200 draws with endpoint INL within 1.0 LSB over all 1024 codes | model_inl | 1 | 1 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
 | Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes | model_inl_stretch | 1 | 0.995 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
 | Every one of 200 draws monotonic over all 1024 codes (1 if so) | model_monotonic | 1 | 1 | 1 | - | at least 1 |  | model, cell data from the transistors with the extracted array |
 | Model INL against the transistors' at 32 codes on one draw | model_agreement | 1.994e-05 | 6.177e-06 | 0.001147 | - | at most 0.1 | LSB | model, cell data from the transistors with the extracted array |
 
-Run: the sign-off run (runs/signoff/values.csv), on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+Run: the sign-off run (runs/signoff/values.csv), on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
 <!-- characteristics end -->
 
 The stretch row of gain TC, 15 ppm/C, is met as well. The INL rows over 200 draws come from the Verilog-A cell model (model/isa_cell.va), whose cells take their currents and output conductances from the transistors of the run's own draw, and the model's agreement with the transistors is the last row.
+
+The bias_start row starts from an operating point with vdd and vddd up and iref at zero, a state that a power-up does not reach. There the enable timer is empty, so the half-current copy follows iref and vbc sits near vdd, and the cells turn on while vbc is far from its operating point. The output therefore rises far above its code before it settles, and the row judges only the time to settle. A reference that arrives after the supplies have come up fails the row, as described under Power-up.
 
 ## Modes
 
@@ -138,6 +140,8 @@ Until vddd is valid the detector holds missing high, so every latch is held on t
 
 With dis left open, the pin follows vdd from the first instant of a ramp through a capacitor inside the IP, so the bias is in standby and the switches are parked at the dump as vdd rises, whatever the register outputs hold. What reaches iout is displacement current from the n-well junctions and overlaps of the output switches, which charge from vdd, and the turning over of the latches into their parked state. Its peak over both orders and the three ramps is dis_open_powerup_peak_lsb in the table of electrical characteristics, and it scales with the ramp rate.
 
+The power-up and standby figures hold for a reference that comes up with vdd, and iref must do so. A reference that starts later, or that drops and returns while the supplies stay up, makes the output peak above its code before it settles. When the reference comes after the supplies, the standby of the power-up has charged the enable timer, and nothing discharges it until the reference comes. The output then reaches its code on a low vbc, since the timer holds the copy's gate. Several microseconds later the timer falls past its threshold and lets the gate go, vbc climbs, and the output peaks above its code. It settles more than 10 us after the reference arrives, later than bias_start allows.
+
 ## Curves
 
 ### Linearity
@@ -174,14 +178,14 @@ Run: runs/fullscale_temp.csv and runs/fullscale_vout.csv, code 1023 at the three
 
 ![Carry at the slow corner](carry.png)
 
-The 511 to 512 carry at the slow corner is shown above, from runs/carry_trace.csv. The switch gates swing 0 to vdd, and their gate-drain capacitance couples each edge into iout, which gives a short dip and an overshoot before the output settles. A full-scale step (code 0 to 1023) gives the largest spike, because all 67 switch pairs change at once. Both spikes are measured in the current into the next stage.
+The 511 to 512 carry at the slow corner is shown above, from runs/carry_trace.csv. The switch gates swing 0 to vdd, and their gate-drain capacitance couples each edge into iout, which gives a short dip and an overshoot before the output settles. The table gives the carry's glitch area and largest spike, and the largest spike of the func run, whose codes include no falling full-scale step. Every spike is measured in the current into the next stage. A falling full-scale step, such as 1023 to 15, takes the output farther outside the span of its two codes than any spike in the table, and no bench of the project records it.
 
 <!-- glitch begin -->
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
 | Glitch area of the 511 to 512 carry | 2.11 | 1.22 | 2.31 | fC |
 | Largest spike of the 511 to 512 carry | 7.98 | 5.18 | 9 | LSB |
-| Largest spike of the func run, at 0 to 1023 | 142 | 87.8 | 162 | LSB |
+| Largest spike of the func run, at its 1007 to 513 step | 142 | 87.8 | 162 | LSB |
 
 Run: runs/glitch.txt, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 <!-- glitch end -->
@@ -198,7 +202,7 @@ The power of vdd and vddd is that of the transistor circuit with dis low and the
 | Logic, worse of the slow and fast corners | 0.354 mW | flow report |
 | Total, switching | 6.42 mW | sum |
 
-Run: the sign-off run (runs/signoff/figures.csv), on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
+Run: the sign-off run (runs/signoff/figures.csv), on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
 <!-- power end -->
 
 ## Device stress
