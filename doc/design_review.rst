@@ -176,7 +176,7 @@ The plan was reviewed before any circuit was designed, by reading alone, and a s
      - Serious
      - The drivers' switching power is cut before the channel goes in. The tracking capacitors from vdd to both latch nodes took about 14 uW a line and are gone, and the steering switches are 1 um wide in place of 3 um, which keeps the power-up peak down without them (doc/failures.md).
      - Row line_power_uw, the power above the static full-scale power over the 67 lines that toggle, at most 25 uW, on the power bench at the typical corner. powerup_peak_lsb is held to 0.75 LSB at every corner.
-     - Not yet judged in a sign-off run that passed. The clean-clone run at commit 653d409 ended in an error because 9 of the 12 powerup runs passed their time-out on a loaded machine. In it line_power_uw was 19.0 uW, and the 3 powerup runs that finished were met.
+     - In |signoff run| line_power_uw was |worst line_power_uw| uW, and the worst power-up peak over its 12 runs was |worst powerup_peak_lsb| LSB.
    * - R29
      - Code 1023, dis high for 300 ns, fast corner. The opening strap lifted iref and the copy followed it, and the timer was already charged at enable, so the copy hold caught the copy's gate near vdd. The closing current and the timer's current were mirrored from that held gate and stopped, and the output stayed dark.
      - Critical

@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "runs"
-FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)")
+FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
 DROP = re.compile(r"^vdd drop from the pin to a source contact: worst ([0-9.]+) mV")
 POWERUP_CASE = re.compile(r"^case \w+ ramp (\S+) s: peak ([-+0-9.eE]+) LSB")
 FUNC_SPIKE = re.compile(r"^func (\w+) # largest spike \S+ LSB at (\d+) to (\d+)$")

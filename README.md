@@ -21,21 +21,21 @@ Isacarry is a 10-bit current-steering DAC that sets the bias current of a VCSEL 
 ## Results
 
 <!-- results begin -->
-Figures from `bash .ci/run` (make test) in a clean clone at commit 12d02ac, which ended SIGNOFF PASS, as recorded in runs/signoff/. A status on the extracted array means that the run simulated the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. The margin is how far the worst value sits inside its limit, in % of the limit, and a row whose limit is zero has none to give. doc/design_review.rst, Thin margins, takes up every row under 20 %.
+Figures from `bash .ci/run` (make test) in a clean clone at commit ca9e3c3, which ended SIGNOFF PASS, as recorded in runs/signoff/. A status on the extracted array means that the run simulated the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. The margin is how far the worst value sits inside its limit, in % of the limit, and a row whose limit is zero has none to give. doc/design_review.rst, Thin margins, takes up every row under 20 %.
 
 | Row | Limit | Worst | Unit | Margin | Runs | Status |
 |---|---|---|---|---|---|---|
 | boundary_dnl | at most 0.5 | 0.1608 | LSB | 68 % | 30 | met on the extracted array |
 | model_inl | at least 0.95 | 1 |  | 5 % | 3 | met by the model |
 | model_monotonic | at least 1 | 1 |  | 0 % | 600 | met by the model |
-| zero_code | at most 0.1 | 0.00232 | LSB | 98 % | 4 | met on the extracted array |
-| gain_tc | at most 30 | 0.1003 | ppm/C | 100 % | 4 | met on the extracted array |
-| compliance | at most 0.5 | 0.004371 | LSB | 99 % | 1 | met on the extracted array |
-| settling | at most 20 | 7.443 | ns | 63 % | 1 | met on the extracted array |
-| power | at most 8 | 6.063 | mW | 24 % | 1 | met on the extracted array |
-| function_typ | at most 0.5 | 0.09118 | LSB | 82 % | 1 | met on the extracted array |
-| function | at most 0.5 | 0.1118 | LSB | 78 % | 4 | met on the extracted array |
-| model_agreement | at most 0.1 | 0.001147 | LSB | 99 % | 9 | met by the model |
+| zero_code | at most 0.1 | 0.0008197 | LSB | 99 % | 4 | met on the extracted array |
+| gain_tc | at most 30 | 0.1025 | ppm/C | 100 % | 4 | met on the extracted array |
+| compliance | at most 0.5 | 0.004142 | LSB | 99 % | 1 | met on the extracted array |
+| settling | at most 20 | 3.274 | ns | 84 % | 1 | met on the extracted array |
+| power | at most 8 | 4.693 | mW | 41 % | 1 | met on the extracted array |
+| function_typ | at most 0.5 | 0.01376 | LSB | 97 % | 1 | met on the extracted array |
+| function | at most 0.5 | 0.01636 | LSB | 97 % | 4 | met on the extracted array |
+| model_agreement | at most 0.1 | 0.000424 | LSB | 100 % | 9 | met by the model |
 | logic_bench | at most 0 | 0 |  | zero limit | 1 | met on the RTL |
 | logic_reset | at most 0 | 0 |  | zero limit | 1 | met on the RTL |
 | clock_period | at most 20 | 20 | ns | 0 % | 1 | met on the routed logic |
@@ -44,32 +44,30 @@ Figures from `bash .ci/run` (make test) in a clean clone at commit 12d02ac, whic
 | hold_slack | at least 0 | 0.06083 | ns | zero limit | 1 | met on the routed logic |
 | route_violations | at most 0 | 0 |  | zero limit | 1 | met on the routed logic |
 | model_inl_stretch | at least 0.95 | 0.995 |  | 5 % | 3 | met by the model (stretch) |
-| gain_tc_stretch | at most 15 | 0.1003 | ppm/C | 99 % | 4 | met on the extracted array (stretch) |
+| gain_tc_stretch | at most 15 | 0.1025 | ppm/C | 99 % | 4 | met on the extracted array (stretch) |
 | code_walk | at most 0 | 0 |  | zero limit | 1 | met on the extracted array |
 | switch_overlap | at most 0.3 | 0 | ns | 100 % | 1 | met on the extracted array |
-| cascode_excursion | at most 0.3 | 0.0598 | V | 80 % | 1 | met on the extracted array |
-| line_power_uw | at most 25 |  | uW |  | 0 | not measured, pending |
-| bias_overshoot | at most 10 | 0.01114 | % | 100 % | 2 | met on the extracted array |
-| bias_ringing | at most 2 | 0.0004373 | % | 100 % | 2 | met on the extracted array |
-| bias_start | at most 10 | 4.825 | us | 52 % | 2 | met on the extracted array |
-| step_tail_lsb | at most 0.05 |  | LSB |  | 0 | not measured, pending |
-| powerup_peak_lsb | at most 0.75 | 0.6791 | LSB | 9 % | 12 | met on the extracted array |
-| latch_flip | at most 0.5 | 0.1118 | LSB | 78 % | 1 | met on the extracted array |
-| dis_dark_ns | at most 200 | 48.95 | ns | 76 % | 2 | met on the extracted array |
-| dis_peak_lsb | at most 1 | 0.2876 | LSB | 71 % | 2 | met on the extracted array |
-| en_settle_us | at most 10 | 7.071 | us | 29 % | 2 | met on the extracted array |
-| en_peak_lsb | at most 0.5 | 0.158 | LSB | 68 % | 2 | met on the extracted array |
+| cascode_excursion | at most 0.3 | 0.07351 | V | 75 % | 1 | met on the extracted array |
+| line_power_uw | at most 25 | 19.02 | uW | 24 % | 1 | met on the extracted array |
+| bias_overshoot | at most 10 | 0.1114 | % | 99 % | 2 | met on the extracted array |
+| bias_ringing | at most 2 | 0.01169 | % | 99 % | 2 | met on the extracted array |
+| bias_start | at most 10 | 6.645 | us | 34 % | 2 | met on the extracted array |
+| step_tail_lsb | at most 0.05 | 0.01901 | LSB | 62 % | 2 | met on the extracted array |
+| powerup_peak_lsb | at most 0.75 | 0.3287 | LSB | 56 % | 12 | met on the extracted array |
+| latch_flip | at most 0.5 | 0.01636 | LSB | 97 % | 1 | met on the extracted array |
+| dis_dark_ns | at most 200 | 32.96 | ns | 84 % | 2 | met on the extracted array |
+| dis_peak_lsb | at most 1 | 0.246 | LSB | 75 % | 2 | met on the extracted array |
+| en_settle_us | at most 10 | 6.897 | us | 31 % | 2 | met on the extracted array |
+| en_peak_lsb | at most 0.5 | 0.1712 | LSB | 66 % | 2 | met on the extracted array |
 | standby_uw | at most 150 | 127.4 | uW | 15 % | 2 | met on the extracted array |
-| dis_open_lsb | at most 0.1 | 0.002513 | LSB | 97 % | 2 | met on the extracted array |
-| dis_open_powerup_peak_lsb | at most 1 | 0.6208 | LSB | 38 % | 4 | met on the extracted array |
-| brownout_trip_v | at least 0.8 | 0.8362 | V | 5 % | 4 | met on the extracted array |
+| dis_open_lsb | at most 0.1 | 0.0008196 | LSB | 99 % | 2 | met on the extracted array |
+| dis_open_powerup_peak_lsb | at most 1 | 0.3482 | LSB | 65 % | 4 | met on the extracted array |
+| brownout_trip_v | at least 0.8 | 0.8363 | V | 5 % | 4 | met on the extracted array |
 | hold_release_v | at most 1 | 0.9675 | V | 3 % | 4 | met on the extracted array |
-| brownout_dark_us | at most 1 | 0.4869 | us | 51 % | 4 | met on the extracted array |
-| brownout_return_peak_lsb | at most 0.5 | 0.1759 | LSB | 65 % | 4 | met on the extracted array |
-| unary_matching | at most 0.25 | 0.117 | LSB | 53 % | 10 | met on the extracted array |
-| binary_matching | at most 0.25 | 0.06012 | LSB | 76 % | 10 | met on the extracted array |
-
-The run was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
+| brownout_dark_us | at most 1 | 0.4631 | us | 54 % | 4 | met on the extracted array |
+| brownout_return_peak_lsb | at most 0.5 | 0.1929 | LSB | 61 % | 4 | met on the extracted array |
+| unary_matching | at most 0.25 | 0.1165 | LSB | 53 % | 10 | met on the extracted array |
+| binary_matching | at most 0.25 | 0.05492 | LSB | 78 % | 10 | met on the extracted array |
 <!-- results end -->
 
 ## Sign-off

@@ -40,7 +40,7 @@ The standby bench runs at reltol 1e-5, since at 1e-4 the step collapses at iref 
 `make times` runs every bench above but array at the slow corner at once, one ngspice thread each, and records each run's CPU and wall time in runs/bench_times.csv. The table and the CI time below are generated from the records by doc/results.py.
 
 <!-- times begin -->
-The whole CI run, `bash .ci/run` (make test) in a clean clone at commit 12d02ac, which ended SIGNOFF PASS, took 81m49.451s of wall time and 539m24.284s of user CPU time on 8 cores, against the aim of 30 minutes.
+The whole CI run, `bash .ci/run` (make test) in a clean clone at commit ca9e3c3, which ended SIGNOFF PASS, took 55m21.513s of wall time and 336m19.694s of user CPU time on 8 cores, against the aim of 30 minutes.
 
 Measured by make times at commit 9a9d33c, 15 benches at once on 8 cores.
 

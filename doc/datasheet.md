@@ -62,25 +62,25 @@ Each figure is the worst at its corner. Corners typ, slow and fast are the speci
 | Parameter | Row | typ | slow | fast | latch | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Worst segment-boundary DNL, 10 fixed-seed mismatch samples a corner | boundary_dnl | 0.1427 | 0.1608 | 0.1277 | - | at most 0.5 | LSB | transistors, extracted array |
-| Worst endpoint INL over the func bench's codes, whole DAC with its logic | function | 0.09118 | 0.09588 | 0.08771 | 0.1118 | at most 0.5 | LSB | transistors, extracted array |
-| Output current at code 0 and 95 C | zero_code | 0.0003529 | 0.0001183 | 0.00232 | 0.001019 | at most 0.1 | LSB | transistors, extracted array |
-| Full-scale gain TC from -40 to 95 C, against the bench reference | gain_tc | 0.08015 | 0.0837 | 0.1003 | 0.0755 | at most 30 | ppm/C | transistors, extracted array |
-| Full-scale shift with the output forced from 0.5 to 1.8 V | compliance | - | 0.004371 | - | - | at most 0.5 | LSB | transistors, extracted array |
-| Settling of the 511 to 512 step to 0.5 LSB into the load | settling | - | 7.443 | - | - | at most 20 | ns | transistors, extracted array |
-| Power of vdd and vddd, code alternating 0 and 1023 at 50 MHz | power | 6.063 | - | - | - | at most 8 | mW | transistors, extracted array |
-| Peak output above the settled code-0 current while the supplies come up | powerup_peak_lsb | 0.5451 | 0.5773 | 0.5094 | 0.6791 | at most 0.75 | LSB | transistors, extracted array |
-| vddd at which the output goes dark on a 1 ms fall from code 1023 | brownout_trip_v | 0.8847 | 0.918 | 0.8362 | 0.9675 | at least 0.8 | V | transistors, extracted array |
+| Worst endpoint INL over the func bench's codes, whole DAC with its logic | function | 0.01376 | 0.01369 | 0.01404 | 0.01636 | at most 0.5 | LSB | transistors, extracted array |
+| Output current at code 0 and 95 C | zero_code | 0.0001245 | 4.059e-05 | 0.0008197 | 0.0003639 | at most 0.1 | LSB | transistors, extracted array |
+| Full-scale gain TC from -40 to 95 C, against the bench reference | gain_tc | 0.07881 | 0.07647 | 0.1025 | 0.07558 | at most 30 | ppm/C | transistors, extracted array |
+| Full-scale shift with the output forced from 0.5 to 1.8 V | compliance | - | 0.004142 | - | - | at most 0.5 | LSB | transistors, extracted array |
+| Settling of the 511 to 512 step to 0.5 LSB into the load | settling | - | 3.274 | - | - | at most 20 | ns | transistors, extracted array |
+| Power of vdd and vddd, code alternating 0 and 1023 at 50 MHz | power | 4.693 | - | - | - | at most 8 | mW | transistors, extracted array |
+| Peak output above the settled code-0 current while the supplies come up | powerup_peak_lsb | 0.2595 | 0.2863 | 0.2766 | 0.3287 | at most 0.75 | LSB | transistors, extracted array |
+| vddd at which the output goes dark on a 1 ms fall from code 1023 | brownout_trip_v | 0.8847 | 0.918 | 0.8363 | 0.9675 | at least 0.8 | V | transistors, extracted array |
 | vddd at which hold falls on a 1 ms rise | hold_release_v | 0.8857 | 0.9193 | 0.8358 | 0.9675 | at most 1 | V | transistors, extracted array |
-| Time from vddd passing the trip to the output at or under 1 LSB, falls of 1 us to 1 ms | brownout_dark_us | 0.4869 | 0.4781 | 0.426 | 0.3287 | at most 1 | us | transistors, extracted array |
-| Peak over the final current after vddd returns over 1 ms, code 1023 | brownout_return_peak_lsb | 0.1759 | 0.1578 | 0.1751 | 0.167 | at most 0.5 | LSB | transistors, extracted array |
-| Peak output with dis open through a power-up in either order, ramps of 1 us to 1 ms, driver inputs high | dis_open_powerup_peak_lsb | 0.4906 | 0.5163 | 0.4194 | 0.6208 | at most 1 | LSB | transistors, extracted array |
-| Time for code 1023 to settle within 0.5 LSB once iref starts from zero, from an operating point with the supplies up | bias_start | - | 3.925 | 4.825 | - | at most 10 | us | transistors, extracted array |
+| Time from vddd passing the trip to the output at or under 1 LSB, falls of 1 us to 1 ms | brownout_dark_us | 0.4631 | 0.4575 | 0.3994 | 0.3096 | at most 1 | us | transistors, extracted array |
+| Peak over the final current after vddd returns over 1 ms, code 1023 | brownout_return_peak_lsb | 0.187 | 0.1929 | 0.1878 | 0.183 | at most 0.5 | LSB | transistors, extracted array |
+| Peak output with dis open through a power-up in either order, ramps of 1 us to 1 ms, driver inputs high | dis_open_powerup_peak_lsb | 0.2644 | 0.3082 | 0.2797 | 0.3482 | at most 1 | LSB | transistors, extracted array |
+| Time for code 1023 to settle within 0.5 LSB once iref starts from zero, from an operating point with the supplies up | bias_start | - | 5.515 | 6.645 | - | at most 10 | us | transistors, extracted array |
 | Share of 200 draws with endpoint INL within 1.0 LSB over all 1024 codes | model_inl | 1 | 1 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
 | Share of 200 draws with endpoint INL within 0.5 LSB over all 1024 codes | model_inl_stretch | 1 | 0.995 | 1 | - | at least 0.95 |  | model, cell data from the transistors with the extracted array |
 | Every one of 200 draws monotonic over all 1024 codes (1 if so) | model_monotonic | 1 | 1 | 1 | - | at least 1 |  | model, cell data from the transistors with the extracted array |
-| Model INL against the transistors' at 32 codes on one draw | model_agreement | 1.994e-05 | 6.177e-06 | 0.001147 | - | at most 0.1 | LSB | model, cell data from the transistors with the extracted array |
+| Model INL against the transistors' at 32 codes on one draw | model_agreement | 7.415e-06 | 1.254e-05 | 0.000424 | - | at most 0.1 | LSB | model, cell data from the transistors with the extracted array |
 
-Run: the sign-off run (runs/signoff/values.csv), on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
+Run: the sign-off run (runs/signoff/values.csv), on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 <!-- characteristics end -->
 
 The stretch row of gain TC, 15 ppm/C, is met as well. The INL rows over 200 draws come from the Verilog-A cell model (model/isa_cell.va), whose cells take their currents and output conductances from the transistors of the run's own draw, and the model's agreement with the transistors is the last row.
@@ -197,12 +197,12 @@ The power of vdd and vddd is that of the transistor circuit with dis low and the
 <!-- power begin -->
 | Part | Power | Source |
 |---|---|---|
-| Transistor circuit, code alternating 0 and 1023 at 50 MHz, typical, 3.3 V | 6.06 mW | power bench |
+| Transistor circuit, code alternating 0 and 1023 at 50 MHz, typical, 3.3 V | 4.69 mW | power bench |
 | Transistor circuit, static at code 1023 | 3.42 mW | power bench |
 | Logic, worse of the slow and fast corners | 0.354 mW | flow report |
-| Total, switching | 6.42 mW | sum |
+| Total, switching | 5.05 mW | sum |
 
-Run: the sign-off run (runs/signoff/figures.csv), on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
+Run: the sign-off run (runs/signoff/figures.csv), on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 <!-- power end -->
 
 ## Device stress
@@ -218,7 +218,7 @@ The whole array is at the top of the picture, and below it is the binary slot ne
 The current sources are drawn as one array with the kit's PCells, an 8 by 8 grid of cell slots in a ring of dummies. The 63 unary cells take 63 slots on a common-centroid switching sequence whose pairs are point-symmetric about the centre, so that a linear gradient cancels pair by pair. A slot is about twelve times wider than it is tall, so the pairs are taken one from each column distance in turn, which keeps the error of a bowl-shaped gradient from building up along the code. The slot next to the centre holds the binary cells, 15 unit fingers and one dummy finger, so that a linear gradient moves the binary sum least against any unary cell. Within the slot b1, b2 and b3 are placed symmetric about its centre, and the four binary cascodes stand in a line from the slot's cascode place into its routing channel. The reference replica of isa_bias, 16 unit fingers and a cascode carrying iref, takes two slots of the dummy ring with 8 fingers each, point-symmetric about the centre, so that a linear gradient leaves the mirror ratio as drawn. Each slot takes vbp and vbc from ties at the two ends of its own routing channel, which are joined along the top ring row, and vdd shields run on both sides of the channel's output tracks, so that no output track crosses or runs beside vbp, vbc or iref. A full-scale step would otherwise couple the cells' drains into the bias lines and leave the output low for several hundred nanoseconds. The array passes DRC and LVS.
 
 <!-- drop begin -->
-The worst vdd drop from the pin to a cell's source is 0.0868 mV, under the 0.2 mV that the straps are sized for (the sign-off run, runs/signoff/figures.csv).
+The worst vdd drop from the pin to a cell's source is 0.0876 mV, under the 0.2 mV that the straps are sized for (the sign-off run, runs/signoff/figures.csv).
 <!-- drop end -->
 
 The kit's mismatch has no spatial term, so the array's response to a gradient is found by giving each source device the threshold shift of the gradient at its centroid on the drawn GDS, the binary slot and the replica's two slots included. The table gives the worst boundary DNL and the worst INL at the boundary codes under a linear gradient of 2 mV/mm in x, one of 2 mV/mm in y (about 1 C/mm of thermal gradient) and a bowl rising to 2 mV at 1 mm from the centre, each with the drawn switching order and with a row-by-row order of the same slots.
