@@ -62,7 +62,7 @@ Measured by make times at commit 9a9d33c, 15 benches at once on 8 cores.
 | logic | 1 min | 13 s | 15 s |
 | flow | 8 min | 211 s | 174 s |
 
-From bash's time of `make -o merged -o gds mc` at commit 9a9d33c, copied from its output by grep (runs/mc_time.txt), make mc took 27m27.228s of wall time and 208m39.417s of user CPU time on 8 cores, against its budget of 45 minutes.
+From bash's time of `make -o merged -o gds mc` at commit 5522e79, copied from its output by grep (runs/mc_time.txt), make mc took 69m29.425s of wall time and 529m24.692s of user CPU time on 8 cores, against its budget of 45 minutes.
 <!-- times end -->
 
 The dnl bench was planned at 30 s a run and went past it in the first record, because every code step flips driver latches. Its budget was planned again at 2 min once the extracted array was timed (R16 in the design review). The record at commit 839e96e then went past 1.25 times that budget, and the sweep was rebuilt as one operating point a code with gmin stepping from the start (doc/failures.md), which brought it back within it. Its budget is now planned again at 6 min a run. Since the standby circuit and the parked drivers went in, each code's operating point takes several times as many gmin steps, most of them spent while the 67 latches take up their states, and stepping gmin more finely only halved the time (doc/failures.md). The yield bench's time is that of one signoff sim call, most of which is set-up, and a yield run inside the sign-off's sweep of 600 draws costs a small part of it. The flow runs on two threads, so its CPU time passes its wall time.

@@ -110,14 +110,14 @@ On an enable, the strap switch's gate falls over about a microsecond, and the cl
 <!-- standby begin -->
 | Parameter | Row | typ | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 42.9 | 37.8 | 49 | at most 200 | ns |
-| Rise of the output above its value before the disable while it turns off, worse of codes 16 and 1023 | dis_peak_lsb | 0.306 | 0.288 | 0.282 | at most 1 | LSB |
-| Time from dis falling to the output within 0.5 LSB of its final value, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_settle_us | 6.98 | 7.07 | 6.48 | at most 10 | us |
-| Overshoot above the final current on enable, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_peak_lsb | 0.134 | 0.158 | 0.134 | at most 0.5 | LSB |
+| Time from dis rising to the output at or under 1 LSB, code 1023 | dis_dark_ns | 28.6 | 24.9 | 33 | at most 200 | ns |
+| Rise of the output above its value before the disable while it turns off, worse of codes 16 and 1023 | dis_peak_lsb | 0.233 | 0.246 | 0.206 | at most 1 | LSB |
+| Time from dis falling to the output within 0.5 LSB of its final value, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_settle_us | 6.95 | 6.9 | 6.47 | at most 10 | us |
+| Overshoot above the final current on enable, worst over disables of 20 ns to 1 ms at codes 16 and 1023 | en_peak_lsb | 0.154 | 0.171 | 0.141 | at most 0.5 | LSB |
 | Power of vdd and vddd with dis high, code 1023 | standby_uw | 116 | 105 | 127 | at most 150 | uW |
-| Output at code 1023 with dis left open | dis_open_lsb | 2.49e-05 | -5.69e-08 | 0.00251 | at most 0.1 | LSB |
+| Output at code 1023 with dis left open | dis_open_lsb | 8.84e-06 | 7.35e-10 | 0.00082 | at most 0.1 | LSB |
 
-Run: runs/standby.txt, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
+Run: runs/standby.txt, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 <!-- standby end -->
 
 The rows of the standby mode are judged at the slow and the fast corner, and standby_uw at the typical and the fast corner. The typical column is given for reference. Both the dark time and the return lie far inside the 10 us and 1 ms that an SFP module allows for TX disable and its release. Standby power is that of the reference, the copy, the vbc branch, the detector and the pull-ups.
@@ -151,15 +151,15 @@ Static linearity over all 1024 codes is swept on the transistors for 16 fixed-se
 ![INL and DNL over the seeds](linearity.png)
 
 <!-- linearity begin -->
-Worst DNL over 16 seeds is 0.1503 LSB, at seed 2. Worst boundary DNL over 16 seeds is 0.1503 LSB, at seed 2. Worst INL over 16 seeds is 0.3294 LSB, at seed 14. 16 of 16 seeds are monotonic.
+Worst DNL over 16 seeds is 0.1608 LSB, at seed 5. Worst boundary DNL over 16 seeds is 0.1608 LSB, at seed 5. Worst INL over 16 seeds is 0.3623 LSB, at seed 1. 16 of 16 seeds are monotonic.
 
 The model's INL over 200 draws of its own at the same corner is spread as follows.
 
 | Draws | Median abs INL (LSB) | 95th percentile (LSB) | Largest (LSB) | Within 1.0 LSB | Within 0.5 LSB | Monotonic |
 |---|---|---|---|---|---|---|
-| 200 | 0.2412 | 0.3900 | 0.5055 | 100.0 % | 99.5 % | 200 of 200 |
+| 200 | 0.2268 | 0.3695 | 0.5040 | 100.0 % | 99.5 % | 200 of 200 |
 
-Run: runs/mc.txt, slow corner, on the drawn unary array, extracted, with the bias, the binary cells, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
+Run: runs/mc.txt, slow corner, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 <!-- linearity end -->
 
 ### Full scale against temperature and output voltage
@@ -227,16 +227,16 @@ The kit's mismatch has no spatial term, so the array's response to a gradient is
 | Gradient | Switching order | Boundary DNL (LSB) | INL at the boundaries (LSB) |
 |---|---|---|---|
 | None | Either | 0.0001 | 0.0001 |
-| Linear in x, 2 mV/mm | Drawn, common centroid | 0.0505 | 0.0512 |
-| Linear in x, 2 mV/mm | Row by row | 0.0505 | 0.108 |
+| Linear in x, 2 mV/mm | Drawn, common centroid | 0.0516 | 0.0522 |
+| Linear in x, 2 mV/mm | Row by row | 0.0516 | 0.111 |
 | Linear in y, 2 mV/mm | Drawn, common centroid | 0.0043 | 0.0038 |
 | Linear in y, 2 mV/mm | Row by row | 0.0043 | 0.0702 |
-| Bowl, 2 mV at 1 mm from the centre | Drawn, common centroid | 0.0149 | 0.0127 |
-| Bowl, 2 mV at 1 mm from the centre | Row by row | 0.0149 | 0.0161 |
+| Bowl, 2 mV at 1 mm from the centre | Drawn, common centroid | 0.0156 | 0.0132 |
+| Bowl, 2 mV at 1 mm from the centre | Row by row | 0.0156 | 0.0169 |
 
-Run: runs/gradient.txt, typical corner without mismatch, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads. It was made on an earlier circuit, before the present drivers, switches and bias-line shielding.
+Run: runs/gradient.txt, typical corner without mismatch, on the array with its unary cells, binary cells and the reference replica of isa_bias drawn and extracted, and the bias's remaining devices, the drivers and the switches as schematics with estimated wire loads.
 
-The bowl moves the drawn order's boundary DNL by 0.0148 LSB and its INL by 0.0126 LSB against the case without gradient, within the 0.1 and 0.25 LSB beyond which the slots' 16 fingers would be folded into rows.
+The bowl moves the drawn order's boundary DNL by 0.0155 LSB and its INL by 0.0131 LSB against the case without gradient, within the 0.1 and 0.25 LSB beyond which the slots' 16 fingers would be folded into rows.
 <!-- gradient end -->
 
 The boundary DNL does not depend on the order, because its worst step sets the unary cell farthest from the centre against the binary slot beside it, whatever the cell's number. The order shows in the INL, where the point-symmetric pairs cancel a linear gradient pair by pair and the sequence of column distances keeps a bowl's error from building up along the code.

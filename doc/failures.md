@@ -190,3 +190,7 @@ The clean-clone CI run at commit 12d02ac took 82 minutes on 8 cores, most of it 
 ## Tracking capacitors dominating the switching power
 
 With the code alternating 0 and 1023 at 50 MHz at the typical corner, each driver line took about 39.5 uW of switching power, against the 25 uW that leaves room for the modulation channel. The two 25 fF tracking capacitors from vdd to the latch nodes, which held both nodes together on a vdd ramp, took about 14 uW of it, since each swings the whole of vdd on every edge. Without them the 3 um steering switches let the power-up peak reach 1.24 LSB at the latch corner, because sw jumps to vdd once the loads turn on near 0.9 V and the switches' overlaps carry that edge into iout. The switches are now 1 um wide, which shrinks both that charge and the gate load, and in the scratch runs of the change a line took 19.2 uW and the power-up peak at the latch corner fell from 0.68 to 0.48 LSB. At the fast corner, with vddd up before vdd at code 0, the peak was then 0.93 LSB on the 1 us ramp. The reset pull-down sat behind a device on run, which is low until the bias is up, so swb floated above sw until about 0.7 V of vdd and the output switches carried the cells' junction charge into iout. The reset side only ever pulls toward the dump, so it lost its device on run, and holds swb low from the start of the ramp. The scratch run after the change gave 0.28 LSB at the fast corner.
+
+## Output peak when the reference arrives after the supplies
+
+With vdd and vddd ramped and no reference, the standby of the power-up charges the enable timer, and nothing discharges it until iref arrives. The timer then holds the copy's gate low, so the output reaches its code on a low vbc, and once the timer falls past its threshold several microseconds later vbc climbs and the output peaks above its code. It settles later than the 10 us that bias_start allows. The bias_start bench starts instead from an operating point in which gmin leaves the timer empty and vbc near vdd, a state that a power-up never reaches, and there too the output rises far above its code before it settles. Its post script reads only the time to settle, so neither peak was seen. The datasheet now requires the reference to come up with vdd. No circuit fix has gone in, and the case stays open in signoff/pending beside dis_late_release, whose fix, an enable sequence that waits for the reference, would serve both.
